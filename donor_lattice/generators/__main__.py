@@ -1,0 +1,25 @@
+import argparse
+import sys
+from pathlib import Path
+
+from donor_lattice import design as design_file
+from donor_lattice.generators import pixel
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m donor_lattice.generators")
+    parser.add_argument("folder", type=Path, help="folder that receives the netlists")
+    parser.add_argument("--design", type=Path, default=design_file.REPOSITORY / "design" / "pixel.toml")
+    arguments = parser.parse_args()
+
+    try:
+        design = design_file.load(arguments.design)
+        pixel.build(design, arguments.folder)
+    except (design_file.DesignError, pixel.NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

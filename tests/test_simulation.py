@@ -1,0 +1,79 @@
+import pytest
+
+from donor_lattice.ngspice import NgspiceError, operating_point
+
+PHOTOCURRENT = 20e-9
+
+
+def kit_header(pixel_design):
+    return f".lib {pixel_design.kit_library} tt\n.option gmin=1e-15\n"
+
+
+def pixel_bench(pixel_design, netlist, lit):
+    # a dark neighbour sits at the same base voltage, so PS_NEXT joins PS
+    return f"""* retina_pixel bench, {lit} lit
+{kit_header(pixel_design)}.include {netlist}
+x1 VDD33 VE 0 VG VBI PD ROW_B SEL_B DSEL_B ISO SMO PI PS PS retina_pixel
+vsupply VDD33 0 3.3
+vemitter VE 0 3.3
+vrow ROW_B 0 0
+vselect SEL_B 0 0
+vdeselect DSEL_B 0 3.3
+vdischarge PD 0 0
+vgate VG 0 0
+vbody VBI 0 0
+viso ISO 0 3.3
+vsmo SMO 0 3.3
+iphoto {lit} 0 {PHOTOCURRENT}
+"""
+
+
+@pytest.fixture(scope="module")
+def isolated_lit(pixel_design, pixel_netlist, tmp_path_factory):
+    path, _ = pixel_netlist
+    deck = pixel_bench(pixel_design, path, "PI")
+    return operating_point(deck, {"iiso": "-i(viso)", "ismo": "-i(vsmo)", "vemitter": "v(x1.ei)"},
+                           tmp_path_factory.mktemp("isolated_lit"))
+
+
+def test_isolated_emitter_matches_bare_transistors(pixel_design, isolated_lit, tmp_path):
+    instances = "\n".join(f"xq{index} 0 base emitter sky130_fd_pr__pnp_05v5_W3p40L3p40"
+                          for index in range(pixel_design.pnp_count))
+    deck = f"""* {pixel_design.pnp_count} bare phototransistors
+{kit_header(pixel_design)}{instances}
+vemitter emitter 0 {isolated_lit['vemitter']!r}
+iphoto base 0 {PHOTOCURRENT}
+"""
+    bare = operating_point(deck, {"iemitter": "-i(vemitter)"}, tmp_path)
+
+    assert 0.2e-6 < isolated_lit["iiso"] < 0.6e-6
+    assert isolated_lit["iiso"] == pytest.approx(bare["iemitter"], rel=0.02)
+
+
+def test_dark_smoothing_base(isolated_lit):
+    assert 0 <= isolated_lit["ismo"] < 1e-12
+
+
+def test_lit_smoothing_base(pixel_design, pixel_netlist, tmp_path):
+    path, _ = pixel_netlist
+    lit = operating_point(pixel_bench(pixel_design, path, "PS"), {"ismo": "-i(vsmo)"}, tmp_path)
+
+    assert 100e-9 < lit["ismo"] < 1e-6
+
+
+def test_failed_run_is_reported(tmp_path):
+    deck = """* garbled deck
+x1 a b no_such_cell
+vsource a 0 1
+"""
+    with pytest.raises(NgspiceError):
+        operating_point(deck, {"va": "v(a)"}, tmp_path)
+
+
+def test_missing_result_is_reported(tmp_path):
+    deck = """* divider without the node asked for
+vsource a 0 1
+rload a 0 1k
+"""
+    with pytest.raises(NgspiceError, match="no value for vb"):
+        operating_point(deck, {"vb": "v(b)"}, tmp_path)
