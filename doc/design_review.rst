@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With PD high but ROW_B and one SEL_B asserted, the selected pixel keeps its emitters at 3.3 V through the switches and the readout buses. Its lit isolated phototransistor alone draws 154 nA (tt, -40 C) to 426 nA (ss, 85 C), and with every select asserted the line draws 5 to 14 uA.
+     - high
+     - The line gates the row switches with ROW_B or PD in thick-oxide logic from VDD33, so every emitter floats in power-down.
+     - Open. The power-down bench with every select asserted, and the wake-up bench with column 7 selected throughout, both part of the line (``retina_line:spec:powerdown*``, ``retina_line:spec:settle*``).
+   * - R2
+     - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
+     - high
+     - The link sits in an isolated p-well whose body line VBI follows a replica base, with an offset that the sizing tool solves. The starting link is 1200/8, and the tool must hold the 0.6 point at or below 3.25 V at ss, -40 C.
+     - Open. The window table of the sizing tool at nine corners (``unbuilt:tool:sizing``), and ratio_high on the extracted line.
+   * - R3
+     - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
+     - high
+     - The tool models m and beta(I) and takes the shift at every corner as an objective. After three recorded attempts that leave the corner spread above 30 points, the row is carried as out of reach with its best figure.
+     - Open. The photo bench at nine corners beside the tool's prediction (``retina_line:spec:decade_shift*``).
+   * - R4
+     - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
+     - high
+     - A low-impedance body-bias generator (about 75 kOhm and 4 uA of slew for 40 pF, scaled to the chosen link) raises VBI before the row switches close, settling counts from the first enable edge, and the wake-up bench drives VG through its stated source impedance.
+     - Open. The wake-up bench and model_settle (``unbuilt:bench:wakeup``).
+   * - R5
+     - ngspice's default gmin of 1e-12 S puts about 44 pA on a base of fifteen W3p40L3p40 at 2.9 V, against 0.07 pA of real dark current, and moves the 0.3 ratio at 2 nA by about 9%.
+     - medium
+     - ``gmin=1e-15`` in the ``[spice]`` options of ``signoff/retina_line.toml``, and the same setting in every project simulation.
+     - ``tests/test_simulation.py``: a dark smoothing base of the pixel netlist carries 0.22 pA at 27 C, under the 1 pA bound. The photo bench is still open.
+   * - R6
+     - At the 0.3 set-point the fixed pattern is 3.2% to 4.4% of the edge response at 3 sigma against a limit of 5%, and the standard error of sigma from 30 samples is about 13%, so a fixed seed can read above 5% about one time in five.
+     - medium
+     - The tool sizes for a design target of 4% at 3 sigma, and the fpn bench prints the upper confidence bound beside its figure. The limit is unchanged.
+     - Open. The fpn bench with 30 samples in CI and 300 through ``make mc`` (``unbuilt:bench:fpn``).
+   * - R7
+     - A profile bench that reads 16 columns at 5 mV steps needs about 10,600 DC solves a corner, and with the fault reruns about two hours.
+     - medium
+     - Benches read only the columns they need on a coarse grid and search for set-points. A whole signoff run is timed as soon as the profile bench lands.
+     - Open. The CI log of the first landing with the profile bench. The pixel alone signs off in about 25 s of a CI run.
+   * - R8
+     - At the set-point biases the inverted link channel loads every base. A 250/8 link shows 4.6 pF of common-mode capacitance at VG = 3.2 V, and a base loaded by a 1000/8 link settled to 1% in 141 to 144 us against 3.2 us unloaded.
+     - high
+     - Gate area is a settling constraint of the sizing solve, with the capacitance taken from the kit model at the set point.
+     - Open. The tool's settling prediction against the wake-up bench at nine corners (``unbuilt:tool:sizing``).
+   * - R9
+     - The read pixel draws from ISO and SMO held at 3.3 V while the rest of the line is fed through the power-down switch. In the fpn bench 0.66 mV of switch drop shifts its difference output by -2.6% (27 C) to -3.0% (85 C) of the edge response.
+     - medium
+     - The line brings out VE_SENSE after the power-down switch, and the readout holds ISO and SMO at it.
+     - Open. The fpn bench (mean and 3 sigma) and the power-down bench.
+   * - S1
+     - The plan ties the deep n-well of the link to the switched rail VE. After a long power-down VE is at 0 V, and raising VBI to about 2.7 V ahead of the rail forward-biases the p-well into the deep n-well. VBI is then clamped about 0.6 V above VE, and the parasitic p-well, deep n-well and substrate PNP passes the generator's current into the substrate. The kit's nMOS model has no deep n-well junction, so a bench on a schematic netlist would not show it.
+     - high
+     - Fixed in the pixel. It has a VDD33 port, and the deep n-well ring and the n-well of the six switches are tied to it. Since VBI is generated from VDD33 it can never exceed it, so the junction stays reversed in every order of wake-up. No simulation of the clamp was run. A DC run with the kit's pw2dn diode model did not converge and was stopped.
+     - The pixel layout (``layout/retina_pixel.tcl``) places the ring taps on VDD33, and LVS checks the switch bodies on VDD33. The deep n-well leakage in power-down falls in the power-down row, which is open.
+   * - S2
+     - A pixel that was dark in the last burst has its smoothing base about 0.25 V above the lit level. After a 20 us power-down and with the pixel newly lit at 20 nA, only the photocurrent can lower the base, and removing about 3.3 pC takes about 160 us against the 100 us limit. A bench that starts from the fully discharged power-down state passes anyway.
+     - high
+     - Fixed in the pixel. An nfet_g5v0d10v5 of 0.42/2 um from PS to VSS, gated by PD, discharges the smoothing base in power-down. Its length keeps its off-state leakage low. An ngspice operating point at tt of a bare stack of fifteen W3p40L3p40 with this switch on its base, run for this row and not committed, gave 0.12 pA of dark emitter current at 27 C (0.07 pA without the switch) and 135 pA at 85 C (130 pA without it).
+     - The spec row settle_dark_burst in ``signoff/retina_line.toml`` holds the dark-burst case, open under ``retina_line:spec:settle*`` until the wake-up bench exists. The dark-base test of R5 covers the switch's leakage at 27 C.
+   * - S3
+     - The wake-up bench and the tool's settling prediction name no gate bias. At the 0.3 set-point the 1% band is 1.6 times tighter, while at 0.6 the lit base has less than half the current, so a bench can pick a bias that passes while the other misses 100 us.
+     - medium
+     - The wake-up bench must run at the published 0.3 and 0.6 gate biases and report the slower settling, and the tool must publish a prediction for each, with the larger error taken for model_settle.
+     - Open. The rule is in the pending rows ``retina_line:spec:settle*`` and ``retina_line:spec:model_settle*``.

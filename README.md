@@ -22,8 +22,8 @@ The kit is looked up under `$PDK_ROOT`, which defaults to `/opt/pdk` when the en
 | ngspice 45 | simulation of the pixel and the line with the kit's models |
 | Magic 8.3 | layout, DRC and extraction |
 | netgen | layout against schematic comparison |
-| OpenVAF | compiling the Verilog-A model of the line |
-| xschem | schematic symbols |
+| OpenVAF | compiling the Verilog-A model of the line (later) |
+| xschem | schematic symbols (later) |
 | signoff | the sign-off command installed on the machine |
 | Python 3.11 | the generators, the sizing tool and the tests |
 
@@ -31,7 +31,7 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` means th
 
 ## Netlists
 
-The pixel netlist is generated with hdl21 and the sky130-hdl21 primitives, which run in their own environment `build/hdl21-venv`. A plain SPICE writer produces the same file when hdl21 cannot be imported. The build prints which of the two ran, either `netlist: hdl21` or `netlist: plain SPICE fallback` followed by the import error.
+The pixel netlist is generated with hdl21 and the sky130-hdl21 primitives, which run in their own environment `build/hdl21-venv`. A plain SPICE writer produces the same file when hdl21 cannot be imported. The build prints which of the two ran, either `netlist: hdl21` or `netlist: plain SPICE fallback` followed by the import error. CI installs hdl21 7.0.0 and sky130-hdl21 7.0.0 from PyPI, and its log shows `netlist: hdl21`.
 
 ```
 make netlist
@@ -43,12 +43,12 @@ This writes `build/netlist/retina_pixel.spice`. The devices use the kit's subcir
 
 | port | function |
 |---|---|
-| VDD33 | 3.3 V supply and n-well of the switches |
+| VDD33 | unswitched 3.3 V supply, deep n-well of the link and n-well of the switches |
 | VE | emitter level of a pixel that is not read |
 | VSS | ground and collector of the phototransistors |
 | VG | gate of the smoothing links |
 | VBI | body of the smoothing links |
-| PD | gate of the smoothing base discharge |
+| PD | power-down, high discharges the smoothing base |
 | ROW_B | row select, active low |
 | SEL_B | column select, active low |
 | DSEL_B | column deselect, active low |
@@ -68,7 +68,7 @@ This writes `build/netlist/retina_pixel.spice`. The devices use the kit's subcir
 | `benches/` | the simulation benches (later) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
-| `doc/` | design notes |
+| `doc/` | the pixel description (`pixel.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | the tests, with `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
 All build products go to `build/`, which is not committed.
