@@ -211,7 +211,6 @@ set array_y [expr {$switch_y + 5.0}]
 set placed 0
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
-        set half [expr {$row < $rows / 2 ? 0 : 1}]
         set slot [expr {($row % ($rows / 2)) * $columns + $column}]
         if {$slot >= $pnp_count} continue
         place_pnp $pnp_cell xq[incr placed] [expr {$array_x + $column * $pnp_pitch}] [expr {$array_y + $row * $pnp_pitch}]

@@ -25,7 +25,7 @@ The kit is looked up under `$PDK_ROOT`, which defaults to `/opt/pdk` when the en
 | OpenVAF | compiling the Verilog-A model of the line (later) |
 | xschem | schematic symbols (later) |
 | signoff | the sign-off command installed on the machine |
-| Python 3.11 | the generators, the sizing tool and the tests |
+| Python 3.11 | the generators and the tests, and later the sizing tool |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason.
 
@@ -39,24 +39,9 @@ make netlist
 
 This writes `build/netlist/retina_pixel.spice`. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts.
 
-## Pixel ports
+## Pixel
 
-| port | function |
-|---|---|
-| VDD33 | unswitched 3.3 V supply, deep n-well of the link and n-well of the switches |
-| VE | emitter level of a pixel that is not read |
-| VSS | ground and collector of the phototransistors |
-| VG | gate of the smoothing links |
-| VBI | body of the smoothing links |
-| PD | power-down, high discharges the smoothing base |
-| ROW_B | row select, active low |
-| SEL_B | column select, active low |
-| DSEL_B | column deselect, active low |
-| ISO | isolated emitter output |
-| SMO | smoothing emitter output |
-| PI | base of the isolated phototransistors |
-| PS | base of the smoothing phototransistors |
-| PS_NEXT | smoothing base of the next pixel |
+The pixel's devices, ports and layout are described in `doc/pixel.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`.
 
 ## Repository layout
 
