@@ -1,55 +1,104 @@
+import logging
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
-RESULT = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 # the kit's own spinit settings, plus one thread so that runs stay
-# reproducible and several tests can share the machine
+# reproducible and several runs can share the machine
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
+
+# gmin as in signoff's [spice] options. abstol and vntol are tightened
+# because dark bases carry picoamperes and the default 1 pA tolerance lets
+# the operating point of a lightly lit line wander by tens of percent
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000 itl2=1000"
+
+# a stuck run is a failure, never a result
+TIMEOUT = 900
+
+ERROR_LINE = re.compile(r"^.*(\berror\b|timestep too small|singular matrix|no convergence).*$",
+                        re.IGNORECASE | re.MULTILINE)
+
+logging.getLogger("spicelib").setLevel(logging.ERROR)
+NGspiceSimulator.set_compatibility_mode("hsa")
 
 
 class NgspiceError(Exception):
     pass
 
 
-def operating_point(deck, measures, folder, timeout=300):
+def header(library, process, temperature):
+    return f".lib {library} {process}\n.temp {temperature:g}\n{OPTIONS}\n"
+
+
+def run(deck, folder, name="bench"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(deck.rstrip() + "\n")
 
-    control = ["", ".control", "set num_threads=1", "set numdgt=12", "op"]
+    try:
+        code = NGspiceSimulator.run(netlist.name, timeout=TIMEOUT, cwd=folder, exe_log=True)
+    except Exception as error:
+        raise NgspiceError(f"ngspice did not finish in {folder}: {error}") from None
+    log = ""
+    for path in (folder / f"{name}.log", folder / f"{name}.exe.log"):
+        if path.is_file():
+            log += path.read_text(errors="replace")
+    if code != 0:
+        raise NgspiceError(f"ngspice exited with {code}, see {folder / (name + '.log')}")
+    problems = [match.group(0) for match in ERROR_LINE.finditer(log)]
+    # a failed source stepping is rescued only by a transient operating point
+    if log.count("source stepping failed") > log.count("Transient op finished successfully"):
+        problems.append("source stepping failed")
+    if problems:
+        raise NgspiceError(f"ngspice reported '{problems[0].strip()}' in {folder / (name + '.log')}")
+    return folder
+
+
+def read(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"ngspice wrote no {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        available = {trace.lower(): trace for trace in raw.get_trace_names()}
+        result = {}
+        for name in names:
+            # spicelib names a written vector after its type, v(x) or i(x)
+            found = [available[key] for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})")
+                     if key in available]
+            if not found:
+                raise NgspiceError(f"{path} has no trace {name}")
+            result[name] = np.real_if_close(np.asarray(raw.get_wave(found[0])))
+    except NgspiceError:
+        raise
+    except Exception as error:
+        raise NgspiceError(f"cannot read {path}: {error}") from None
+    for name, wave in result.items():
+        if wave.size == 0 or not np.all(np.isfinite(wave)):
+            raise NgspiceError(f"{path}: trace {name} is empty or not finite")
+    return result
+
+
+def operating_point(deck, measures, folder):
+    control = [".control", "set num_threads=1", "op"]
     for name, expression in measures.items():
         control.append(f"let {name} = {expression}")
-        control.append(f"print {name}")
-    control += ["quit", ".endc", ".end", ""]
-    (folder / "bench.spice").write_text(deck.rstrip() + "\n" + "\n".join(control))
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"ngspice ran longer than {timeout} s in {folder}") from None
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-
-    if run.returncode != 0:
-        raise NgspiceError(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
-    found = {name: value for name, value in RESULT.findall(run.stdout)}
+    control += [f"write op.raw {' '.join(measures)}", "quit", ".endc", ".end"]
+    run(deck.rstrip() + "\n" + "\n".join(control), folder)
+    waves = read(Path(folder) / "op.raw", list(measures))
     results = {}
-    for name in measures:
-        if name not in found:
-            raise NgspiceError(f"ngspice gave no value for {name}, see {folder / 'ngspice.log'}")
-        try:
-            results[name] = float(found[name])
-        except ValueError:
-            raise NgspiceError(f"ngspice gave {found[name]!r} for {name}") from None
-        if not math.isfinite(results[name]):
-            raise NgspiceError(f"ngspice gave {found[name]} for {name}")
+    for name, wave in waves.items():
+        value = float(np.real(wave.ravel()[0]))
+        if not math.isfinite(value):
+            raise NgspiceError(f"ngspice gave {value} for {name}")
+        results[name] = value
     return results

@@ -75,5 +75,5 @@ def test_missing_result_is_reported(tmp_path):
 vsource a 0 1
 rload a 0 1k
 """
-    with pytest.raises(NgspiceError, match="no value for vb"):
+    with pytest.raises(NgspiceError, match=r"v\(b\)"):
         operating_point(deck, {"vb": "v(b)"}, tmp_path)
