@@ -6,6 +6,7 @@ VENV := build/venv
 HDL21_VENV := build/hdl21-venv
 TOOLPY := $(VENV)/bin/python
 HDL21PY := $(HDL21_VENV)/bin/python
+DESIGN ?= design/pixel.toml
 
 .PHONY: all venv netlist layout test signoff clean distclean
 
@@ -30,10 +31,10 @@ $(HDL21_VENV)/.stamp:
 # views
 
 netlist: $(HDL21_VENV)/.stamp
-	PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators build/netlist
+	PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators build/netlist --design $(DESIGN)
 
 layout: $(VENV)/.stamp
-	mkdir -p build/layout && rm -f build/layout/retina_pixel.gds && $(TOOLPY) -m donor_lattice.design tcl design/pixel.toml build/layout/pixel_params.tcl && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
+	mkdir -p build/layout && rm -f build/layout/retina_pixel.gds && $(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
 	@test -f build/layout/retina_pixel.gds || (echo "layout: build/layout/retina_pixel.gds was not written"; tail -30 build/layout/retina_pixel.out; exit 1)
 
 # checks

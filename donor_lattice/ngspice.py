@@ -16,8 +16,10 @@ set num_threads=1
 
 # gmin as in signoff's [spice] options. abstol and vntol are tightened
 # because dark bases carry picoamperes and the default 1 pA tolerance lets
-# the operating point of a lightly lit line wander by tens of percent
-OPTIONS = ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000 itl2=1000"
+# the operating point of a lightly lit line wander by tens of percent. KLU
+# replaces Sparse 1.3, which failed on the line below about 3.22 V of gate
+# bias at tt
+OPTIONS = ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000 itl2=1000 klu"
 
 # a stuck run is a failure, never a result
 TIMEOUT = 900
@@ -55,9 +57,10 @@ def run(deck, folder, name="bench"):
     if code != 0:
         raise NgspiceError(f"ngspice exited with {code}, see {folder / (name + '.log')}")
     problems = [match.group(0) for match in ERROR_LINE.finditer(log)]
-    # a failed source stepping is rescued only by a transient operating point
-    if log.count("source stepping failed") > log.count("Transient op finished successfully"):
-        problems.append("source stepping failed")
+    # the transient operating point reports success on the line while
+    # leaving emitter currents of the wrong sign, so it counts as a failure
+    if "Transient op started" in log:
+        problems.append("a DC step needed the transient operating point")
     if problems:
         raise NgspiceError(f"ngspice reported '{problems[0].strip()}' in {folder / (name + '.log')}")
     return folder

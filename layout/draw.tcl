@@ -17,6 +17,14 @@ proc grow {rect d} {
     return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
+proc clearance {x others} {
+    set least inf
+    foreach other $others {
+        set least [expr {min($least, abs($x - $other))}]
+    }
+    return $least
+}
+
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]

@@ -4,18 +4,44 @@ source layout/draw.tcl
 set pitch 39.5
 set center [expr {$pitch / 2.0}]
 
+# drawing constants, mirrored in donor_lattice/sizing/geometry.py
+set sd_stripe 0.29
+set guard_side 1.0
+set guard_ends 2.58
+set hole_margin 0.9
+set dnw_margin 1.1
+set nwell_margin 0.5
+set finger_grid 0.01
+set rail_gap 2.0
+set rail_step 1.5
+set switch_gap 4.0
+set array_gap 5.0
+set pnp_pitch 6.44
+set pnp_size 6.7
+set columns 5
+set least_finger_w 2.5
+
 load retina_pixel -force
 select top cell
 
 # link in its isolated p-well
 
-set finger_w [expr {$link_w / $link_fingers}]
-set finger_pitch [expr {$link_l + 0.29}]
-set pwell_half_w [expr {$link_fingers * $finger_pitch / 2.0 + 1.0}]
-set pwell_h [expr {$finger_w + 2.58}]
-set hole_margin 0.9
-set dnw_margin 1.1
-set nwell_margin 0.5
+# magic centres the device on its origin, so the finger width is rounded to
+# 0.01 um to keep both diffusion edges on the 0.005 um grid
+set finger_w [expr {round($link_w / $link_fingers / $finger_grid) * $finger_grid}]
+set finger_pitch [expr {$link_l + $sd_stripe}]
+set pwell_half_w [expr {$link_fingers * $finger_pitch / 2.0 + $guard_side}]
+set pwell_h [expr {$finger_w + $guard_ends}]
+
+# shorter fingers bring the drain vias onto the lower gate contacts, and a
+# column with one phototransistor has no row for its base bar
+if {$finger_w < $least_finger_w} {
+    error "layout: link fingers of $finger_w um are shorter than $least_finger_w um"
+}
+if {$pnp_count < 2 * $columns} {
+    error "layout: $pnp_count phototransistors a side leave a column of the array with one row, at least [expr {2 * $columns}] are needed"
+}
+
 set ring [expr {$hole_margin + $dnw_margin + $nwell_margin}]
 
 set link_y [expr {$ring}]
@@ -65,26 +91,30 @@ hw m2 $drain_y [lindex $stripes 1] $odd_last 0.38
 
 # rails across the pitch
 set rail_names {VBI VG PS VSS VDD33 PD ROW_B VE SMO ISO}
-set rail_base [expr {$link_top + 2.0}]
+set rail_base [expr {$link_top + $rail_gap}]
 set index 0
 foreach name $rail_names {
-    set rail($name) [expr {$rail_base + 1.5 * $index}]
+    set rail($name) [expr {$rail_base + $rail_step * $index}]
     incr index
 }
 set rail(PS_NEXT) $rail(PS)
+
+# the break in PS falls between the link's outer source and drain, which move with the finger count
+set x_source [lindex $stripes 0]
+set x_drain [lindex $stripes end]
+if {$link_fingers % 2 == 0} { set x_drain [lindex $stripes end-1] }
+set ps_end [expr {max(10.0, $x_source + 0.25)}]
+set ps_next_start [expr {min(29.0, $x_drain - 0.25)}]
 foreach name $rail_names {
     if {$name eq "PS"} {
-        hw m4 $rail(PS) 0 10.0 0.8
-        hw m4 $rail(PS) 29.0 $pitch 0.8
+        hw m4 $rail(PS) 0 $ps_end 0.8
+        hw m4 $rail(PS) $ps_next_start $pitch 0.8
     } else {
         hw m4 $rail($name) 0 $pitch 0.8
     }
 }
 
 # link to rails
-set x_source [lindex $stripes 0]
-set x_drain [lindex $stripes end]
-if {$link_fingers % 2 == 0} { set x_drain [lindex $stripes end-1] }
 v2 $x_source $source_y
 riser $x_source $source_y $rail(PS)
 v2 $x_drain $drain_y
@@ -98,7 +128,8 @@ v2 $x_gate $gate_via_y
 riser $x_gate $gate_via_y $rail(VG)
 
 set guard_x [expr {$center - $pwell_half_w + 0.325}]
-set body_y [expr {$diff_top - 5.0}]
+# short fingers put the body contact at the foot of the guard ring
+set body_y [expr {max($diff_top - 5.0, $link_y + 1.0)}]
 mc $guard_x $body_y
 v1 $guard_x $body_y
 set x_body [expr {$guard_x - 1.0}]
@@ -106,13 +137,25 @@ hw m2 $body_y $guard_x $x_body 0.38
 v2 $x_body $body_y
 riser $x_body $body_y $rail(VBI)
 
+# the tap riser moves along the strip when a link riser comes closer than 0.8 um
+set link_risers [list $x_source $x_drain $x_gate $x_body]
 set x_tap [expr {$center + 2.0}]
+if {[clearance $x_tap $link_risers] < 0.8} {
+    set best 0.0
+    for {set step 0} {$step <= 42} {incr step} {
+        set x [expr {$center + 0.2 + 0.05 * $step}]
+        if {[clearance $x $link_risers] > $best} {
+            set best [clearance $x $link_risers]
+            set x_tap $x
+        }
+    }
+}
 v1 $x_tap $tap_y
 v2 $x_tap $tap_y
 riser $x_tap $tap_y $rail(VDD33)
 
 # switch row
-set switch_y [expr {$rail(ISO) + 4.0}]
+set switch_y [expr {$rail([lindex $rail_names end]) + $switch_gap}]
 set switch_names {di si ri rs ss ds}
 set index 0
 foreach name $switch_names {
@@ -203,11 +246,9 @@ v2 $x_dis $dis_gate_y
 riser $x_dis $dis_gate_y $rail(PD)
 
 # phototransistor array
-set pnp_pitch 6.44
-set columns 5
 set rows [expr {2 * int(ceil($pnp_count / double($columns)))}]
-set array_x [expr {($pitch - ($columns * $pnp_pitch + 0.26)) / 2.0}]
-set array_y [expr {$switch_y + 5.0}]
+set array_x [expr {($pitch - (($columns - 1) * $pnp_pitch + $pnp_size)) / 2.0}]
+set array_y [expr {$switch_y + $array_gap}]
 set placed 0
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
@@ -254,7 +295,7 @@ v2 $x_ps $base_bar(PS)
 riser $x_ps $base_bar(PS) $rail(PS)
 v2 $x_ps $switch_y
 
-set cell_top [expr {$array_y + $rows * $pnp_pitch + 0.26}]
+set cell_top [expr {$array_y + ($rows - 1) * $pnp_pitch + $pnp_size}]
 vw m3 $xs(si) $bar(SEL_B) $cell_top 0.4
 vw m3 $xs(di) $bar(DSEL_B) $cell_top 0.4
 

@@ -77,3 +77,14 @@ rload a 0 1k
 """
     with pytest.raises(NgspiceError, match=r"v\(b\)"):
         operating_point(deck, {"vb": "v(b)"}, tmp_path)
+
+
+def test_transient_operating_point_is_a_failure(tmp_path, monkeypatch):
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    def run(netlist, timeout=None, cwd=None, exe_log=False):
+        (tmp_path / "bench.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+        return 0
+    monkeypatch.setattr(NGspiceSimulator, "run", run)
+    with pytest.raises(NgspiceError, match="transient operating point"):
+        operating_point("* divider\nvsource a 0 1\nrload a 0 1k\n", {"va": "v(a)"}, tmp_path)

@@ -1,0 +1,418 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+import sympy as sp
+from scipy.integrate import solve_ivp
+from scipy.interpolate import CubicSpline, RectBivariateSpline
+from scipy.optimize import brentq
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+PIXELS = 16
+LIT = 7
+STIMULUS = 20e-9
+GATE_MAX = 3.3
+
+
+class ModelError(Exception):
+    pass
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+
+
+# the paper's equations
+
+Vt, I0, WL, kappa, m = sp.symbols("V_t I_0 W_L kappa m", positive=True)
+Vg, Vs, Vd, Vb, VE, Is = sp.symbols("V_g V_s V_d V_b V_E I_s", real=True)
+Ie1, Ie2 = sp.symbols("I_e1 I_e2", positive=True)
+mu_cox, Vth0, gamma, phi, Vsb = sp.symbols("mu_Cox V_th0 gamma phi V_sb", positive=True)
+Vgs = sp.symbols("V_gs", real=True)
+x, lam = sp.symbols("x lambda", positive=True)
+
+# subthreshold link, body referenced, with the source coefficient m in place of 1
+LINK_CURRENT = I0 * WL * sp.exp(kappa * (Vg - Vb) / Vt) * (sp.exp(-m * (Vs - Vb) / Vt) - sp.exp(-m * (Vd - Vb) / Vt))
+
+# emitter current of a base at Vs or Vd, solved for the base voltage
+BASE_OF_EMITTER = VE - Vt * sp.log(Ie1 / Is), VE - Vt * sp.log(Ie2 / Is)
+
+# with m = 1 the junction cancels the link's exponentials into a conductance on the emitter currents
+CANCELLED = sp.simplify(sp.expand(LINK_CURRENT.subs({m: 1, Vs: BASE_OF_EMITTER[0], Vd: BASE_OF_EMITTER[1]})))
+CONDUCTANCE = sp.simplify(CANCELLED / (Ie1 - Ie2))
+
+# small-signal conductance normalised to the emitter current, for any m
+NORMALISED = sp.simplify((sp.diff(LINK_CURRENT, Vd).subs(Vd, Vs) * Vt / Ie1).subs(Vs, BASE_OF_EMITTER[0]))
+
+# linear-region channel resistance with the threshold raised by the body bias
+THRESHOLD = Vth0 + gamma * (sp.sqrt(2 * phi + Vsb) - sp.sqrt(2 * phi))
+CHANNEL_RESISTANCE = 1 / (mu_cox * WL * (Vgs - THRESHOLD))
+
+# infinite-line decay, lambda + 1/lambda = 2 + 1/x with x = g (beta + 1)
+DECAY_EQUATION = sp.Eq(lam + 1 / lam, 2 + 1 / x)
+DECAY = [root for root in sp.solve(DECAY_EQUATION, lam) if root.subs(x, 1) < 1][0]
+
+conductance_of = sp.lambdify((I0, WL, kappa, Vg, Vb, VE, Is, Vt), CONDUCTANCE, "numpy")
+normalised_conductance_of = sp.lambdify((I0, WL, kappa, m, Vg, Vb, VE, Is, Vt, Ie1), NORMALISED, "numpy")
+channel_resistance_of = sp.lambdify((mu_cox, WL, Vgs, Vth0, gamma, phi, Vsb), CHANNEL_RESISTANCE, "numpy")
+decay_of = sp.lambdify(x, DECAY, "numpy")
+
+
+def finite_line(coupling, pixels=PIXELS, lit=LIT):
+    """Emitter currents of a linear line with free ends, x = g (beta + 1), lit pixel normalised to 1."""
+    laplacian = np.zeros((pixels, pixels))
+    for index in range(pixels - 1):
+        laplacian[index, index] += 1
+        laplacian[index + 1, index + 1] += 1
+        laplacian[index, index + 1] -= 1
+        laplacian[index + 1, index] -= 1
+    drive = np.zeros(pixels)
+    drive[lit] = 1.0
+    currents = np.linalg.solve(np.eye(pixels) + coupling * laplacian, drive)
+    return currents / currents[lit]
+
+
+# kit tables
+
+def spline_with_lines(grid, values):
+    """Cubic spline that continues as a straight line beyond its grid."""
+    spline = CubicSpline(grid, values)
+    low, high = grid[0], grid[-1]
+    slope_low, slope_high = spline(low, 1), spline(high, 1)
+
+    def evaluate(point, derivative=0):
+        point = np.asarray(point, dtype=float)
+        inside = np.clip(point, low, high)
+        if derivative == 0:
+            value = spline(inside)
+            value = np.where(point < low, values[0] + slope_low * (point - low), value)
+            return np.where(point > high, values[-1] + slope_high * (point - high), value)
+        value = spline(inside, 1)
+        value = np.where(point < low, slope_low, value)
+        return np.where(point > high, slope_high, value)
+
+    return evaluate
+
+
+class Phototransistor:
+    def __init__(self, table):
+        self.cell = table["cell"]
+        veb = np.array(table["veb"])
+        self.log_ie = spline_with_lines(veb, np.log(np.array(table["ie"])))
+        self.log_ib = spline_with_lines(veb, np.log(np.array(table["ib"])))
+        self.log_cap = spline_with_lines(np.array(table["veb_cap"]), np.log(np.array(table["cbase"])))
+        self.veb_range = veb[0], veb[-1]
+
+    def ie(self, veb):
+        return np.exp(self.log_ie(veb))
+
+    def ib(self, veb):
+        return np.exp(self.log_ib(veb))
+
+    def dib(self, veb):
+        return self.ib(veb) * self.log_ib(veb, 1)
+
+    def capacitance(self, veb):
+        return np.exp(self.log_cap(veb))
+
+    def veb_for_base_current(self, current):
+        low, high = self.veb_range
+        return brentq(lambda veb: float(self.log_ib(veb)) - math.log(current), low - 0.5, high)
+
+    def beta_plus_one(self, veb):
+        return self.ie(veb) / self.ib(veb)
+
+
+def channel_shape(z):
+    """sinh(z)/z, or tanh(|z|)/|z| for negative z."""
+    z = np.asarray(z, dtype=float)
+    magnitude = np.maximum(np.abs(z), 1e-12)
+    return np.where(z >= 0, np.sinh(np.minimum(magnitude, 50.0)) / magnitude, np.tanh(magnitude) / magnitude)
+
+
+class LinkTable:
+    def __init__(self, table, vgb, vmid, vgb_cap, vsb_cap):
+        self.length = float(table["length"])
+        self.reference_width = float(table["width"])
+        self.vgb, self.vmid = np.array(vgb), np.array(vmid)
+        self.vgb_cap, self.vsb_cap = np.array(vgb_cap), np.array(vsb_cap)
+        self.log_conductance = RectBivariateSpline(self.vgb, self.vmid, np.array(table["log_conductance"]), kx=3, ky=3)
+        self.shape = RectBivariateSpline(self.vgb, self.vmid, np.array(table["shape"]), kx=1, ky=1)
+        self.caps = {name: RectBivariateSpline(self.vgb_cap, self.vsb_cap, np.array(table[name]), kx=1, ky=1)
+                     for name in ("csd", "cbody", "cgate")}
+
+    def at_gate(self, vgb):
+        """channel current per um of width at one gate bias, as a function of (vsb source, vsb drain)."""
+        if not self.vgb[0] <= vgb <= self.vgb[-1]:
+            raise ModelError(f"gate-to-body voltage {vgb:.3f} V lies outside the characterised "
+                             f"{self.vgb[0]:g} to {self.vgb[-1]:g} V")
+        log_conductance = spline_with_lines(self.vmid, self.log_conductance(vgb, self.vmid)[0]
+                                            - math.log(self.reference_width))
+        shape = spline_with_lines(self.vmid, self.shape(vgb, self.vmid)[0])
+
+        def current(source, drain):
+            vds = drain - source
+            middle = 0.5 * (source + drain)
+            return np.exp(log_conductance(middle)) * vds * channel_shape(shape(middle) * vds)
+
+        return current
+
+    def source_coefficient(self, vgb, vmid, temp):
+        return -thermal_voltage(temp) * float(self.log_conductance(vgb, vmid, dy=1)[0, 0])
+
+    def gate_coefficient(self, vgb, vmid, temp):
+        return thermal_voltage(temp) * float(self.log_conductance(vgb, vmid, dx=1)[0, 0])
+
+    def capacitance(self, name, vgb, vsb):
+        """capacitance per um2 of channel."""
+        area = self.reference_width * self.length
+        vgb = np.clip(vgb, self.vgb_cap[0], self.vgb_cap[-1])
+        vsb = np.clip(vsb, self.vsb_cap[0], self.vsb_cap[-1])
+        return self.caps[name].ev(vgb, vsb) / area
+
+
+@dataclass(frozen=True)
+class Sizes:
+    pnp_cell: str
+    pnp_count: int
+    link_w: float
+    link_l: float
+    offset: float
+    reference_current: float = STIMULUS
+
+
+class CornerModel:
+    def __init__(self, data, corner_name):
+        if corner_name not in data["corners"]:
+            raise ModelError(f"the characterisation has no corner {corner_name}")
+        corner = data["corners"][corner_name]
+        self.name = corner_name
+        self.temp = float(corner["temp"])
+        self.vdd = float(corner["vdd"])
+        self.vt = thermal_voltage(self.temp)
+        self.pnp = {cell: Phototransistor(table) for cell, table in corner["pnp"].items()}
+        grids = data["grids"]
+        self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"])
+                      for key, table in corner["link"].items()}
+
+    def link(self, length):
+        if length not in self.links:
+            raise ModelError(f"link length {length:g} um is not characterised (have {sorted(self.links)})")
+        return self.links[length]
+
+    def line(self, sizes):
+        return Line(self, sizes)
+
+
+class Line:
+    def __init__(self, corner, sizes):
+        if sizes.pnp_cell not in corner.pnp:
+            raise ModelError(f"phototransistor {sizes.pnp_cell} is not characterised")
+        self.corner = corner
+        self.sizes = sizes
+        self.pnp = corner.pnp[sizes.pnp_cell]
+        self.link = corner.link(sizes.link_l)
+        self.count = sizes.pnp_count
+        self.replica_veb = self.pnp.veb_for_base_current(sizes.reference_current / self.count)
+        self.vbi = corner.vdd - self.replica_veb - sizes.offset
+        self._cache = {}
+        self._solutions = {}
+
+    # operating point
+
+    def _channel(self, vg):
+        key = round(vg, 9)
+        if key not in self._cache:
+            self._cache[key] = self.link.at_gate(vg - self.vbi)
+        return self._cache[key]
+
+    def residual(self, veb, vg, photo):
+        """current into each base, zero at the operating point, and its jacobian in veb."""
+        channel = self._channel(vg)
+        vsb = self.corner.vdd - veb - self.vbi
+        width = self.sizes.link_w
+        source, drain = vsb[:-1], vsb[1:]
+        # link k carries current from base k + 1 into base k
+        flow = width * channel(source, drain)
+        step = 1e-6
+        by_source = width * (channel(source + step, drain) - channel(source - step, drain)) / (2 * step)
+        by_drain = width * (channel(source, drain + step) - channel(source, drain - step)) / (2 * step)
+
+        residual = self.count * self.pnp.ib(veb) - photo
+        residual[:-1] += flow
+        residual[1:] -= flow
+        jacobian = np.diag(self.count * self.pnp.dib(veb))
+        # vsb falls as veb rises
+        for index in range(len(veb) - 1):
+            jacobian[index, index] -= by_source[index]
+            jacobian[index, index + 1] -= by_drain[index]
+            jacobian[index + 1, index] += by_source[index]
+            jacobian[index + 1, index + 1] += by_drain[index]
+        return residual, jacobian
+
+    def newton(self, vg, photo, start, iterations=100):
+        veb = np.array(start, dtype=float)
+        # far dark bases float on femtoamperes of link residue, so the
+        # tolerance is a fixed share of the stimulus, not of each base
+        tolerance = 1e-5 * max(float(photo.max()), 1e-12)
+        # each base has its own step limit, halved whenever its step turns
+        # round, which breaks the two-step cycles seen at the edge of the lit region
+        limit = np.full(veb.size, 0.03)
+        previous = np.zeros(veb.size)
+        for _ in range(iterations):
+            residual, jacobian = self.residual(veb, vg, photo)
+            step = np.linalg.solve(jacobian, -residual)
+            # a dark base floats up towards its emitter, never past it, and a
+            # base held there or moved by less than a microvolt has converged
+            held = (veb <= 0.0) & (step < 0)
+            if np.all((np.abs(residual) < tolerance) | held | (np.abs(step) < 1e-6)):
+                return veb
+            turned = step * previous < 0
+            limit = np.where(turned, 0.5 * limit, np.minimum(0.03, 1.2 * limit))
+            step = np.clip(step, -limit, limit)
+            previous = step
+            veb = np.clip(veb + step, 0.0, 1.0)
+        return None
+
+    def solve(self, vg, photo):
+        """emitter-base voltages, reached by stepping the gate bias from the nearest solved point."""
+        photo = np.asarray(photo, dtype=float)
+        known = self._solutions.setdefault(tuple(np.round(photo, 15)), {})
+        if round(vg, 9) in known:
+            return known[round(vg, 9)]
+        if not known:
+            # the links are on at the top of the range, so the line is well conditioned there
+            uniform = np.full(photo.size, self.pnp.veb_for_base_current(max(photo.sum(), 1e-15) / photo.size / self.count))
+            top = self.newton(GATE_MAX, photo, uniform)
+            if top is None:
+                raise ModelError(f"{self.corner.name}: the line did not converge at VG = {GATE_MAX} V")
+            known[round(GATE_MAX, 9)] = top
+        anchor = min(known, key=lambda other: abs(other - vg))
+        steps = max(1, int(math.ceil(abs(vg - anchor) / 0.02)))
+        veb = known[anchor]
+        for point in np.linspace(anchor, vg, steps + 1)[1:]:
+            veb = self.newton(point, photo, veb)
+            if veb is None:
+                raise ModelError(f"{self.corner.name}: the line did not converge at VG = {point:.4f} V")
+            known[round(float(point), 9)] = veb
+        return veb
+
+    def emitter_currents(self, vg, photo):
+        veb = self.solve(vg, photo)
+        return self.count * self.pnp.ie(veb), veb
+
+    # figures
+
+    def stimulus(self, current=STIMULUS, lit=LIT):
+        photo = np.zeros(PIXELS)
+        photo[lit] = current
+        return photo
+
+    def ratio(self, vg, current=STIMULUS, lit=LIT):
+        currents, _ = self.emitter_currents(vg, self.stimulus(current, lit))
+        neighbours = [currents[index] for index in (lit - 1, lit + 1) if 0 <= index < PIXELS]
+        return float(np.mean(neighbours) / currents[lit])
+
+    def gate_for_ratio(self, target, current=STIMULUS, high=GATE_MAX, step=0.02):
+        """gate bias at which the ratio reaches target, or None if it is not reached at high."""
+        high = min(high, self.vbi + self.link.vgb[-1])
+        if self.ratio(high, current) < target:
+            return None
+        # walk down until the ratio falls below target, so the dark bases are
+        # never asked for far below the set-point
+        upper = high
+        while True:
+            lower = upper - step
+            if lower < self.vbi + self.link.vgb[0]:
+                raise ModelError(f"{self.corner.name}: ratio stays above {target} down to VG = {upper:.3f} V")
+            if self.ratio(lower, current) < target:
+                break
+            upper = lower
+        return brentq(lambda vg: self.ratio(vg, current) - target, lower, upper, xtol=1e-5)
+
+    def decade_shift(self, vg, target, low_current=STIMULUS / 10):
+        return 100.0 * (self.ratio(vg, low_current) / target - 1.0)
+
+    def isolated_veb(self, current=STIMULUS):
+        return self.pnp.veb_for_base_current(current / self.count)
+
+    def edge_response(self, vg, current=STIMULUS, lit=LIT):
+        currents, _ = self.emitter_currents(vg, self.stimulus(current, lit))
+        return float(self.count * self.pnp.ie(self.isolated_veb(current)) - currents[lit])
+
+    def fixed_pattern(self, vg, beta_sigma, current=STIMULUS, lit=LIT):
+        """3 sigma of the uniform-illumination difference output at lit, in % of the edge response."""
+        photo = np.full(PIXELS, current)
+        veb = self.solve(vg, photo)
+        _, jacobian = self.residual(veb, vg, photo)
+        base = self.count * self.pnp.ib(veb)
+        beta = self.pnp.beta_plus_one(veb) - 1
+        # a relative change e of (beta + 1) divides the base current by (1 + e)
+        spread = beta_sigma / math.sqrt(self.count) * beta / (beta + 1)
+        sensitivity = np.linalg.solve(jacobian, np.diag(base))
+        smoothing = self.count * self.pnp.ie(veb[lit]) * self.pnp.log_ie(veb[lit], 1) * sensitivity[lit]
+        isolated_veb = self.isolated_veb(current)
+        isolated = (self.count * self.pnp.ie(isolated_veb) * self.pnp.log_ie(isolated_veb, 1)
+                    / self.pnp.log_ib(isolated_veb, 1))
+        sigma = math.sqrt(float(isolated ** 2 * spread[lit] ** 2 + np.sum((smoothing * spread) ** 2)))
+        return 300.0 * sigma / self.edge_response(vg, current, lit)
+
+    # wake-up
+
+    def base_capacitance(self, veb, vg):
+        vsb = self.corner.vdd - veb - self.vbi
+        vgb = vg - self.vbi
+        link_area = self.sizes.link_w * self.sizes.link_l
+        caps = self.count * self.pnp.capacitance(veb)
+        for index in range(len(veb)):
+            links = (index > 0) + (index < len(veb) - 1)
+            caps[index] += 0.5 * links * link_area * float(self.link.capacitance("csd", vgb, vsb[index]))
+        return caps
+
+    def wakeup(self, vg, current=STIMULUS, lit=LIT, band=0.01, start_veb=0.95, horizon=2e-3):
+        """time after the emitter rail steps up at which the difference output stays within band."""
+        photo = self.stimulus(current, lit)
+        final = self.solve(vg, photo)
+        isolated_final = self.isolated_veb(current)
+        target = self.count * (self.pnp.ie(isolated_final) - self.pnp.ie(final[lit]))
+
+        def slope(_, state):
+            veb, isolated = state[:-1], state[-1]
+            residual, _ = self.residual(veb, vg, photo)
+            # current into a base raises it and lowers its emitter-base voltage
+            dveb = -residual / self.base_capacitance(veb, vg)
+            disolated = -(self.count * self.pnp.ib(isolated) - current) / (self.count * self.pnp.capacitance(isolated))
+            return np.append(dveb, disolated)
+
+        def jacobian(_, state):
+            veb = state[:-1]
+            _, matrix = self.residual(veb, vg, photo)
+            full = np.zeros((len(state), len(state)))
+            full[:-1, :-1] = -matrix / self.base_capacitance(veb, vg)[:, None]
+            isolated = state[-1]
+            full[-1, -1] = -self.count * self.pnp.dib(isolated) / (self.count * self.pnp.capacitance(isolated))
+            return full
+
+        times = np.concatenate([[0.0], np.geomspace(1e-9, horizon, 4000)])
+        start = np.full(PIXELS + 1, start_veb)
+        run = solve_ivp(slope, (0.0, horizon), start, method="BDF", jac=jacobian, t_eval=times,
+                        rtol=1e-6, atol=1e-7)
+        if not run.success:
+            raise ModelError(f"{self.corner.name}: the wake-up integration failed ({run.message})")
+        difference = self.count * (self.pnp.ie(run.y[-1]) - self.pnp.ie(run.y[lit]))
+        return settle_time(run.t, difference, target, band)
+
+
+def settle_time(times, values, final, band):
+    """last time at which values lie outside band (relative) of final, None if still outside at the end."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size == 0 or times.size != values.size or not np.all(np.isfinite(values)):
+        raise ModelError("settle time needs equal, finite, non-empty arrays")
+    if final == 0 or not math.isfinite(final):
+        raise ModelError("settle time needs a finite, non-zero final value")
+    outside = np.abs(values - final) > band * abs(final)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(times[0])
+    return float(times[np.nonzero(outside)[0][-1] + 1])

@@ -1,0 +1,24 @@
+# four fingers of 2 um, whose drain riser comes near the ring tap
+
+[kit]
+name = "sky130A"
+
+[phototransistor]
+cell = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+count = 15
+
+[link]
+device = "sky130_fd_pr__nfet_g5v0d10v5"
+w_um = 100.0
+l_um = 2.0
+fingers = 4
+
+[switch]
+device = "sky130_fd_pr__pfet_g5v0d10v5"
+w_um = 2.0
+l_um = 0.5
+
+[discharge]
+device = "sky130_fd_pr__nfet_g5v0d10v5"
+w_um = 0.42
+l_um = 2.0
