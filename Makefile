@@ -8,7 +8,7 @@ TOOLPY := $(VENV)/bin/python
 HDL21PY := $(HDL21_VENV)/bin/python
 DESIGN ?= design/pixel.toml
 
-.PHONY: all venv netlist layout test signoff clean distclean
+.PHONY: all venv netlist layout test signoff characterise window clean distclean
 
 all: netlist layout
 
@@ -36,6 +36,15 @@ netlist: $(HDL21_VENV)/.stamp
 layout: $(VENV)/.stamp
 	mkdir -p build/layout && rm -f build/layout/retina_pixel.gds && $(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
 	@test -f build/layout/retina_pixel.gds || (echo "layout: build/layout/retina_pixel.gds was not written"; tail -30 build/layout/retina_pixel.out; exit 1)
+
+# sizing
+
+characterise: $(VENV)/.stamp
+	$(TOOLPY) -m donor_lattice.sizing characterise --workers 4
+
+window: $(VENV)/.stamp
+	$(TOOLPY) -m donor_lattice.sizing solve --workers 7
+	$(TOOLPY) -m donor_lattice.sizing study --workers 7
 
 # checks
 

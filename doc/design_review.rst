@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of the retina line was read against the requirement before design work 
      - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
      - high
      - The link sits in an isolated p-well whose body line VBI follows a replica base, with an offset that the sizing tool solves. The starting link is 1200/8, and the tool must hold the 0.6 point at or below 3.25 V at ss, -40 C.
-     - Open. The window table of the sizing tool at nine corners (``unbuilt:tool:sizing``), and ratio_high on the extracted line.
+     - The window table (``design/window.csv``) puts 0.6 at or below 3.25 V at all nine corners, with VBI 50 mV below a replica base at 20 nA and a link of 424.83/1 um. Open for ratio_high on the extracted line.
    * - R3
      - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
      - high
      - The tool models m and beta(I) and takes the shift at every corner as an objective. After three recorded attempts that leave the corner spread above 30 points, the row is carried as out of reach with its best figure.
-     - Open. The photo bench at nine corners beside the tool's prediction (``retina_line:spec:decade_shift*``).
+     - Three recorded attempts in ``doc/sizing.rst`` (link length, a body line that follows the stimulus, body and gate lines that follow). The least shift found is 17.5%, and the committed sizes carry 23.7%. Open for the photo bench at nine corners (``retina_line:spec:decade_shift*``).
    * - R4
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
@@ -36,12 +36,12 @@ The plan of the retina line was read against the requirement before design work 
      - ngspice's default gmin of 1e-12 S puts about 44 pA on a base of fifteen W3p40L3p40 at 2.9 V, against 0.07 pA of real dark current, and moves the 0.3 ratio at 2 nA by about 9%.
      - medium
      - ``gmin=1e-15`` in the ``[spice]`` options of ``signoff/retina_line.toml``, and the same setting in every project simulation.
-     - ``tests/test_simulation.py``: a dark smoothing base of the pixel netlist carries 0.22 pA at 27 C, under the 1 pA bound. The photo bench is still open.
+     - ``tests/test_simulation.py``: a dark smoothing base of the pixel netlist carries 0.22 pA at 27 C, under the 1 pA bound. The sizing tool characterises the kit at the same gmin and adds it to each base (``tests/test_sizing.py``). The photo bench is still open.
    * - R6
      - At the 0.3 set-point the fixed pattern is 3.2% to 4.4% of the edge response at 3 sigma against a limit of 5%, and the standard error of sigma from 30 samples is about 13%, so a fixed seed can read above 5% about one time in five.
      - medium
      - The tool sizes for a design target of 4% at 3 sigma, and the fpn bench prints the upper confidence bound beside its figure. The limit is unchanged.
-     - Open. The fpn bench with 30 samples in CI and 300 through ``make mc`` (``unbuilt:bench:fpn``).
+     - The tool predicts 3.51% to 3.91% at the 0.3 point (``design/window.csv``), and the prediction agrees with 200 sampled runs of its own model within 1% at tt (``tests/test_sizing.py``). Open for the fpn bench with 30 samples in CI and 300 through ``make mc`` (``unbuilt:bench:fpn``).
    * - R7
      - A profile bench that reads 16 columns at 5 mV steps needs about 10,600 DC solves a corner, and with the fault reruns about two hours.
      - medium
@@ -51,7 +51,7 @@ The plan of the retina line was read against the requirement before design work 
      - At the set-point biases the inverted link channel loads every base. A 250/8 link shows 4.6 pF of common-mode capacitance at VG = 3.2 V, and a base loaded by a 1000/8 link settled to 1% in 141 to 144 us against 3.2 us unloaded.
      - high
      - Gate area is a settling constraint of the sizing solve, with the capacitance taken from the kit model at the set point.
-     - Open. The tool's settling prediction against the wake-up bench at nine corners (``unbuilt:tool:sizing``).
+     - The solve keeps the predicted settling of a bare line at or below 75 us, which led to a link of L = 1 um. The prediction is 45 to 64 us, and bare lines in ngspice agree within 2.5% at three corners (``doc/sizing.rst``). Open for the wake-up bench on the extracted line (``retina_line:spec:model_settle*``).
    * - R9
      - The read pixel draws from ISO and SMO held at 3.3 V while the rest of the line is fed through the power-down switch. In the fpn bench 0.66 mV of switch drop shifts its difference output by -2.6% (27 C) to -3.0% (85 C) of the edge response.
      - medium
@@ -72,3 +72,13 @@ The plan of the retina line was read against the requirement before design work 
      - medium
      - The wake-up bench must run at the published 0.3 and 0.6 gate biases and report the slower settling, and the tool must publish a prediction for each, with the larger error taken for model_settle.
      - Open. The rule is in the pending rows ``retina_line:spec:settle*`` and ``retina_line:spec:model_settle*``.
+   * - T1
+     - A DC sweep of the bare line at tt fails gmin and source stepping below about 3.22 V of gate bias with ngspice's default Sparse 1.3 solver. The transient operating point that ngspice falls back on reports success, and the sweep goes on with emitter currents of several microamperes and of either sign.
+     - high
+     - Every project simulation uses KLU, and ``donor_lattice/ngspice.py`` fails any run whose log shows a transient operating point. The bare line also refuses emitter currents that are not positive.
+     - ``tests/test_simulation.py`` and ``tests/test_bareline.py``. The line benches must set the same solver in signoff's ``[spice]`` options.
+   * - T2
+     - A link of 1200/8 um holds 17 to 27 pF of source and drain capacitance at the 0.3 point, and the tool predicts that a bare line of that size settles in 500 to 730 us. The plan's link cannot meet the 100 us row.
+     - high
+     - The solve takes settling as a constraint, and the link became 424.83/1 um in 21 fingers (``design/pixel.toml``). The decade shift rises to 23.7% at its worst as a result.
+     - ``doc/sizing.rst`` (decade study, attempt 1 against attempt 2b).

@@ -1,7 +1,7 @@
 Retina pixel
 ============
 
-The pixel ``retina_pixel`` holds an isolated and a smoothing phototransistor, the link that joins its smoothing base to the next pixel, six pMOS switches that carry both emitters to the readout, and a discharge switch on the smoothing base. Every size comes from ``design/pixel.toml``, which both the netlist generator and the Magic script read. The circuit follows "An Improved BJT-Based Silicon Retina with Tunable Image Smoothing Capability" (Sections II and III), with the departures listed below.
+The pixel ``retina_pixel`` holds an isolated and a smoothing phototransistor, the link that joins its smoothing base to the next pixel, six pMOS switches that carry both emitters to the readout, and a discharge switch on the smoothing base. Every size comes from ``design/pixel.toml``, which the sizing tool writes (``doc/sizing.rst``) and both the netlist generator and the Magic script read. The circuit follows "An Improved BJT-Based Silicon Retina with Tunable Image Smoothing Capability" (Sections II and III), with the departures listed below.
 
 Devices
 -------
@@ -26,8 +26,8 @@ Devices
      - c = VSS, b = PS, e = ES
    * - link finger
      - sky130_fd_pr__nfet_g5v0d10v5
-     - 3
-     - W = 400 um, L = 8 um
+     - 21
+     - W = 20.23 um, L = 1 um
      - d = PS_NEXT, g = VG, s = PS, b = VBI
    * - row switch
      - sky130_fd_pr__pfet_g5v0d10v5
@@ -101,14 +101,14 @@ Ports
 Layout
 ------
 
-The cell is 39.5 um wide and 471.0 um tall. Both come from ``signoff run signoff/retina_line.toml`` in ``.ci/run`` on a clean clone, which reported ``spec.pitch`` = 39.5 and ``retina_pixel.area_um2`` = 18604. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
+The cell is 39.5 um wide and 91.21 um tall. The area of 3602.8 um2 comes from ``signoff run signoff/retina_line.toml`` on the sizes in ``design/pixel.toml``, and the height from ``donor_lattice/sizing/geometry.py``, which ``tests/test_geometry.py`` holds equal to the drawn cell. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
 
-The link is folded into three fingers that run across the line. It sits in a closed deep n-well with an n-well ring, tapped on all four sides and tied to VDD33. Its guard ring is the p-well tap and goes to VBI. Source and drain stripes are joined in metal and wired to the smoothing base, because LVS treats a source that is reached only through a well as open. The sizing tool will replace the starting sizes, and the Magic script draws any finger count and width from ``design/pixel.toml``.
+The link is folded into fingers that run across the line, as many as keep the deep n-well 6.3 um from the next pixel's at the 39.5 um pitch (21 at L = 1 um). It sits in a closed deep n-well with an n-well ring, tapped on all four sides and tied to VDD33. Its guard ring is the p-well tap and goes to VBI. Source and drain stripes are joined in metal and wired to the smoothing base, because LVS treats a source that is reached only through a well as open. The gate riser is placed on the first gate that stands at least 0.8 um from the source and drain risers, to keep metal3 spacing at short lengths. The Magic script draws every length from 1 to 8 um at its largest finger count and refuses fingers shorter than 2.5 um and fewer than 10 phototransistors a side.
 
 Departures from the plan
 ------------------------
 
-The link has three fingers of 400 um instead of four of 300 um. Four fingers need a deep n-well of about 38 um, and two such wells in neighbouring pixels would be far closer than the 6.3 um that deep n-wells must keep apart. Three fingers leave 9 um between neighbouring wells.
+The link is 424.83/1 um in 21 fingers instead of the plan's 1200/8 um. The plan's link holds 17 to 27 pF of channel capacitance at the set-point and cannot settle within the 100 us row (design review T2).
 
 The deep n-well and the switch n-well are tied to VDD33, not to VE. VBI is generated from VDD33, so the p-well to deep n-well junction can never be forward-biased, whatever the order of wake-up (design review S1).
 
@@ -117,4 +117,4 @@ The discharge switch on PS clears the charge that a dark burst leaves on the smo
 Sign-off
 --------
 
-The pixel passes signoff's drc check, which runs the kit's KLayout deck and Magic's full rules, and matches its netlist in LVS with 40 devices and 14 ports. Parasitics are extracted as capacitance only. With ``parasitics = "rc"`` Magic's resistance extraction left the collector of one phototransistor on a node that no resistor reaches, so the extracted netlist no longer matched, and the item stands on ``signoff/pending`` as a tool row.
+The pixel passes signoff's drc check, which runs the kit's KLayout deck and Magic's full rules, and matches its netlist in LVS with 58 devices and 14 ports. Parasitics are extracted as capacitance only. With ``parasitics = "rc"`` Magic's resistance extraction left the collector of one phototransistor on a node that no resistor reaches, so the extracted netlist no longer matched, and the item stands on ``signoff/pending`` as a tool row.

@@ -20,6 +20,7 @@ set pnp_pitch 6.44
 set pnp_size 6.7
 set columns 5
 set least_finger_w 2.5
+set riser_space 0.8
 
 load retina_pixel -force
 select top cell
@@ -120,7 +121,19 @@ riser $x_source $source_y $rail(PS)
 v2 $x_drain $drain_y
 riser $x_drain $drain_y $rail(PS_NEXT)
 
-set x_gate [expr {[lindex $stripes 0] + $finger_pitch / 2.0}]
+# a link shorter than 1.31 um puts its first gate too close to the source
+# riser, so the gate riser takes the first gate that clears both outer risers
+set x_gate {}
+for {set i 0} {$i < $link_fingers} {incr i} {
+    set x [expr {[lindex $stripes $i] + $finger_pitch / 2.0}]
+    if {[clearance $x [list $x_source $x_drain]] > $riser_space - 1e-4} {
+        set x_gate $x
+        break
+    }
+}
+if {$x_gate eq {}} {
+    error "layout: no gate of the $link_fingers-finger link clears the source and drain risers by $riser_space um"
+}
 set gate_via_y [expr {$gate_y1 + 0.19}]
 r m1 [expr {$x_gate - 0.19}] $gate_y1 [expr {$x_gate + 0.19}] [expr {$gate_y1 + 0.38}]
 v1 $x_gate $gate_via_y
@@ -140,7 +153,7 @@ riser $x_body $body_y $rail(VBI)
 # the tap riser moves along the strip when a link riser comes closer than 0.8 um
 set link_risers [list $x_source $x_drain $x_gate $x_body]
 set x_tap [expr {$center + 2.0}]
-if {[clearance $x_tap $link_risers] < 0.8} {
+if {[clearance $x_tap $link_risers] < $riser_space} {
     set best 0.0
     for {set step 0} {$step <= 42} {incr step} {
         set x [expr {$center + 0.2 + 0.05 * $step}]

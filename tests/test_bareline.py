@@ -1,15 +1,19 @@
+import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import CASES, REPOSITORY
 
+from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.sizing import bareline, corners
 from donor_lattice.sizing.bareline import BarelineError
 
 START = 1e-6
+READ = ngspice.read
 TIME = np.linspace(0, 500e-6, 5001)
 
 
@@ -218,19 +222,25 @@ def test_gate_range_counts_points():
 
 # simulation at tt
 
+# the expected figures belong to these sizes, not to the current design file
 @pytest.fixture(scope="module")
-def typical_sweep(pixel_design, tmp_path_factory):
+def first_sizes():
+    return design_file.load(CASES / "pixel_bareline.toml")
+
+
+@pytest.fixture(scope="module")
+def typical_sweep(first_sizes, tmp_path_factory):
     corner = corners.by_name("tt")
     folder = tmp_path_factory.mktemp("bareline")
-    base = bareline.replica_base(pixel_design, corner, 20e-9, folder / "replica")
-    gates, currents = bareline.profile(pixel_design, corner, base - 0.1, [3.3, 3.25, 3.2, 3.15], 20e-9, 7,
+    base = bareline.replica_base(first_sizes, corner, 20e-9, folder / "replica")
+    gates, currents = bareline.profile(first_sizes, corner, base - 0.1, [3.3, 3.25, 3.2, 3.15], 20e-9, 7,
                                        folder, base=base)
     return base, gates, currents
 
 
-def test_replica_base_falls_with_current(pixel_design, typical_sweep, tmp_path):
+def test_replica_base_falls_with_current(first_sizes, typical_sweep, tmp_path):
     base, _, _ = typical_sweep
-    brighter = bareline.replica_base(pixel_design, corners.by_name("tt"), 200e-9, tmp_path)
+    brighter = bareline.replica_base(first_sizes, corners.by_name("tt"), 200e-9, tmp_path)
     assert 2.5 < base < 3.0
     assert 0.03 < base - brighter < 0.1
 
@@ -245,7 +255,141 @@ def test_ratio_rises_with_gate_bias(typical_sweep):
     assert np.all(np.argmax(currents, axis=1) == 7)
 
 
-def test_short_wakeup_run_is_refused(pixel_design, typical_sweep, tmp_path):
+def test_short_wakeup_run_is_refused(first_sizes, typical_sweep, tmp_path):
     base, _, _ = typical_sweep
     with pytest.raises(BarelineError, match="too short"):
-        bareline.wakeup(pixel_design, corners.by_name("tt"), base - 0.1, 3.2, 20e-9, 7, tmp_path, stop=50e-6)
+        bareline.wakeup(first_sizes, corners.by_name("tt"), base - 0.1, 3.2, 20e-9, 7, tmp_path, stop=50e-6)
+
+
+# decade shift
+
+SWEEP = re.compile(r"^dc (\S+) (\S+) (\S+) (\S+)$", re.MULTILINE)
+
+
+class FakeLine:
+    """stands in for ngspice: the lit pixel carries 10 units, its neighbours 3 at 20 nA and 2 at 2 nA."""
+
+    def __init__(self, failing=(), points_lost=0):
+        self.failing = [Path(folder) for folder in failing]
+        self.points_lost = points_lost
+        self.runs = []
+        self.decks = {}
+
+    def run(self, deck, folder, name="bench"):
+        folder = Path(folder)
+        self.runs.append(folder)
+        if folder in self.failing:
+            raise ngspice.NgspiceError("ngspice reported 'a DC step needed the transient operating point'")
+        folder.mkdir(parents=True, exist_ok=True)
+        self.decks[folder] = deck
+        return folder
+
+    def read(self, path, names):
+        _, start, stop, step = SWEEP.search(self.decks[Path(path).parent]).groups()
+        start, stop, step = float(start), float(stop), float(step)
+        scale = np.arange(start, stop + step / 2, step)
+        scale = scale[:scale.size - self.points_lost]
+        waves = {}
+        for pixel in range(bareline.PIXELS):
+            waves[f"emitter{pixel}"] = np.full(scale.size, 1.0)
+        waves["emitter7"] = np.full(scale.size, 10.0)
+        neighbour = np.where(scale < 3e-9, 2.0, 3.0) if path.name == "decade.raw" else np.full(scale.size, 3.0)
+        waves["emitter6"] = waves["emitter8"] = neighbour
+        waves["gate"] = waves["i-sweep"] = scale
+        for pixel in range(bareline.PIXELS):
+            waves[f"base{pixel}"] = np.full(scale.size, 2.7)
+        return {name: waves[name] for name in names}
+
+
+@pytest.fixture
+def fake_line(monkeypatch):
+    def install(**options):
+        line = FakeLine(**options)
+        monkeypatch.setattr(ngspice, "run", line.run)
+        monkeypatch.setattr(ngspice, "read", line.read)
+        return line
+    return install
+
+
+def test_decade_shift_reads_the_last_stimulus_point(pixel_design, fake_line, tmp_path):
+    line = fake_line()
+    result = bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+    assert result.vg == pytest.approx(3.2, abs=1e-6)
+    assert (result.bright, result.dim, result.step) == pytest.approx((0.3, 0.2, 18e-9))
+    assert bareline.decade_shift(pixel_design, corners.by_name("tt"), 2.6, 3.2, 0.25, tmp_path, base=2.7) \
+        == pytest.approx(-20.0)
+    assert line.runs[:2] == [tmp_path / "walk", tmp_path / "decade_18na"]
+
+
+def test_failed_point_is_taken_beside_it(pixel_design, fake_line, tmp_path):
+    sweeps = [tmp_path / "nudge+50uv" / f"decade_{step * 1e9:g}na" for step in bareline.DECADE_STEPS]
+    line = fake_line(failing=[tmp_path / "walk"] + sweeps)
+    result = bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+    assert result.vg == pytest.approx(3.2 - 50e-6, abs=1e-6)
+    assert line.runs[-1] == tmp_path / "nudge-50uv" / "decade_18na"
+
+
+def test_failed_single_step_is_split(pixel_design, fake_line, tmp_path):
+    fake_line(failing=[tmp_path / "decade_18na", tmp_path / "decade_6na"])
+    result = bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+    assert result.step == pytest.approx(1e-9)
+    assert result.dim == pytest.approx(0.2)
+
+
+def test_decade_fails_when_every_point_fails(pixel_design, fake_line, tmp_path):
+    walks = [bareline.nudged(tmp_path, nudge) / "walk" for nudge in bareline.NUDGES]
+    line = fake_line(failing=walks)
+    with pytest.raises(BarelineError, match="failed at every point"):
+        bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+    assert line.runs == walks
+
+
+def test_short_stimulus_sweep_fails(pixel_design, fake_line, tmp_path):
+    fake_line(points_lost=1)
+    with pytest.raises(BarelineError, match="were asked for"):
+        bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+
+
+def test_garbled_decade_raw_fails_without_a_retry(pixel_design, fake_line, monkeypatch, tmp_path):
+    line = fake_line()
+    fake_read = line.read
+
+    def read(path, names):
+        if Path(path).name == "decade.raw":
+            shutil.copy(CASES / "bareline_garbled.raw", path)
+            return READ(path, names)
+        return fake_read(path, names)
+    monkeypatch.setattr(ngspice, "read", read)
+    with pytest.raises(ngspice.NgspiceError, match="cannot read"):
+        bareline.decade(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+    assert line.runs == [tmp_path / "walk", tmp_path / "decade_18na"]
+
+
+def test_missing_walk_raw_fails(pixel_design, no_ngspice, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="wrote no"):
+        bareline.walk(pixel_design, corners.by_name("tt"), 2.6, 3.2, tmp_path, base=2.7)
+
+
+@pytest.mark.parametrize("vg", [3.3, 3.35, 2.4, float("nan"), True])
+def test_gate_outside_the_walk_fails(pixel_design, vg, tmp_path):
+    with pytest.raises(BarelineError, match="gate bias"):
+        bareline.decade(pixel_design, corners.by_name("tt"), 2.6, vg, tmp_path, base=2.7)
+
+
+@pytest.mark.parametrize("target", [0.0, -0.3, float("nan")])
+def test_bad_target_fails(pixel_design, target, tmp_path):
+    with pytest.raises(BarelineError, match="target"):
+        bareline.decade_shift(pixel_design, corners.by_name("tt"), 2.6, 3.2, target, tmp_path, base=2.7)
+
+
+def test_decade_command_needs_a_target_with_a_gate():
+    with pytest.raises(SystemExit):
+        bareline.main(["decade", "design/pixel.toml", "--offset", "0.1", "--gate", "3.2"])
+
+
+def test_decade_shift_at_tt(first_sizes, typical_sweep, tmp_path):
+    base, gates, currents = typical_sweep
+    result = bareline.decade(first_sizes, corners.by_name("tt"), base - 0.1, 3.2, tmp_path, base=base)
+    assert result.bright == pytest.approx(bareline.ratio(currents, 7)[np.argmin(np.abs(gates - 3.2))], rel=1e-3)
+    assert result.dim < result.bright
+    assert -40.0 < result.shift(0.4) < -15.0

@@ -43,6 +43,12 @@ def test_constants_agree_with_layout():
     assert found["rail_names"] == geometry.RAILS
 
 
+def test_riser_space_agrees_with_layout():
+    values = [float(match.group(2)) for line in geometry.LAYOUT.read_text().splitlines()
+              if (match := geometry.SET_LINE.match(line)) and match.group(1) == "riser_space"]
+    assert values == [geometry.RISER_SPACE] == [0.8]
+
+
 def test_deep_nwell_spacing_agrees_with_kit():
     tech = (design.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tech").read_text()
     deck = (design.pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc").read_text()
@@ -82,6 +88,19 @@ def test_longest_link_has_no_finger():
         geometry.check_fingers(0.0, 3)
 
 
+def test_gate_riser_clears_source_and_drain():
+    assert geometry.gate_riser_index(1.31, 21) == 0
+    assert geometry.gate_riser_index(1.3, 21) == 1
+    assert geometry.gate_riser_index(1.0, 21) == 1
+    assert geometry.gate_riser_index(1.5, 15) == 0
+    assert geometry.gate_riser_index(2.0, 2) == 0
+    assert geometry.gate_riser_index(1.0, 3) == 1
+    geometry.check_fingers(1.0, 3)
+    for fingers in (1, 2):
+        with pytest.raises(geometry.GeometryError, match=rf"no gate of {fingers} fingers of L = 1 um clears"):
+            geometry.check_fingers(1.0, fingers)
+
+
 def test_short_finger_and_small_array_are_refused():
     assert geometry.check_finger_width(15.0, 6) == pytest.approx(2.5)
     with pytest.raises(geometry.GeometryError, match=r"fingers of 2\.49 um"):
@@ -93,27 +112,34 @@ def test_short_finger_and_small_array_are_refused():
 
 # sizes
 
-def test_todays_pixel():
-    pixel = design.load(PIXEL)
+@pytest.mark.parametrize("case, height, area", [
+    ("pixel_link_l1.toml", 91.21, 3602.795),
+    ("pixel_link_l8.toml", 470.98, 18603.71),
+])
+def test_pixel_size(case, height, area):
+    pixel = design.load(CASES / case)
     assert geometry.pixel_width(pixel) == 39.5
-    assert geometry.pixel_height(pixel) == pytest.approx(470.98, abs=1e-6)
-    assert round(geometry.pixel_height(pixel), 1) == 471.0
-    assert geometry.pixel_width(pixel) * geometry.pixel_height(pixel) == pytest.approx(18603.71, abs=0.01)
+    assert geometry.pixel_height(pixel) == pytest.approx(height, abs=1e-6)
+    assert geometry.pixel_width(pixel) * geometry.pixel_height(pixel) == pytest.approx(area, abs=0.01)
 
 
 def test_finger_width_rounds_like_the_layout():
     assert geometry.finger_width(300.0, 11) == pytest.approx(27.27)
     assert geometry.finger_width(200.0, 3) == pytest.approx(66.67)
-    taller = replace(design.load(PIXEL), link_w=1500.0)
-    assert geometry.pixel_height(taller) - geometry.pixel_height(design.load(PIXEL)) == pytest.approx(100.0)
+    eight = design.load(CASES / "pixel_link_l8.toml")
+    taller = replace(eight, link_w=1500.0)
+    assert geometry.pixel_height(taller) - geometry.pixel_height(eight) == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("case", [
     PIXEL,
+    CASES / "pixel_link_l1.toml",
+    CASES / "pixel_link_l1p5.toml",
     CASES / "pixel_link_l2.toml",
     CASES / "pixel_link_l2_four.toml",
     CASES / "pixel_link_l4.toml",
     CASES / "pixel_link_l6.toml",
+    CASES / "pixel_link_l8.toml",
     CASES / "pixel_count10.toml",
     CASES / "pixel_count20.toml",
 ], ids=lambda path: path.stem)
@@ -136,6 +162,7 @@ def test_drawn_pixel_matches_geometry(tmp_path, case):
 @pytest.mark.parametrize("case, message", [
     ("pixel_count9.toml", r"9 phototransistors a side leave a column of the array with one row"),
     ("pixel_short_finger.toml", r"link fingers of 2\.0 um are shorter than 2\.5 um"),
+    ("pixel_link_l1_two.toml", r"no gate of the 2-finger link clears the source and drain risers by 0\.8 um"),
 ])
 def test_layout_and_geometry_refuse_alike(tmp_path, case, message):
     boxes, output = draw(CASES / case, tmp_path)

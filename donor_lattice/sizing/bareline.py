@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,8 @@ SETTLE_BAND = 0.01
 FLAT_BAND = 0.001
 FLAT_SHARE = 0.1
 TARGETS = (0.15, 0.3, 0.45, 0.6)
+DECADE_CURRENT = REFERENCE_CURRENT / 10
+LIT = 7
 GATE_FLOOR = 2.5
 RUN_NAME = "line"
 DEFAULT_FOLDER = REPOSITORY / "build" / "bareline"
@@ -85,6 +88,11 @@ def line_devices(design, photocurrent, lit, isolated):
     return "\n".join(lines)
 
 
+def base_nodeset(bases):
+    bases = np.broadcast_to(np.asarray(bases, dtype=float), (PIXELS,))
+    return ".nodeset " + " ".join(f"v(b{pixel})={number(voltage)}" for pixel, voltage in enumerate(bases))
+
+
 def emitter_names():
     return [f"emitter{pixel}" for pixel in range(PIXELS)]
 
@@ -129,14 +137,13 @@ def profile(design, corner, vbi, gates, photocurrent, lit, folder, base=None):
         base = replica_base(design, corner, photocurrent, folder / "replica")
 
     # the dark bases float once the links turn off, so the sweep must start with them on
-    nodeset = " ".join(f"v(b{pixel})={number(base)}" for pixel in range(PIXELS))
     sweep = f"dc vgate {number(values[0])} {number(values[-1])} {number(-step if step else 1.0)}"
     deck = f"""* bare smoothing line, pixel {lit} lit at {number(photocurrent)} A
 {ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, photocurrent, lit, False)}
 vemitter ve 0 {number(corner.vdd)}
 vgate vg 0 {number(values[0])}
 vbody vbi 0 {number(vbi)}
-.nodeset {nodeset}
+{base_nodeset(base)}
 .control
 {sweep}
 let gate = v(vg)
@@ -146,6 +153,7 @@ quit
 .endc
 .end
 """
+    (folder / "profile" / "profile.raw").unlink(missing_ok=True)
     ngspice.run(deck, folder / "profile", RUN_NAME)
     waves = ngspice.read(folder / "profile" / "profile.raw", ["gate"] + emitter_names())
 
@@ -209,6 +217,187 @@ def gate_for_ratio(design, corner, vbi, target, photocurrent, lit, folder,
         raise BarelineError(f"ratio {target} was crossed in the coarse sweep near {rough:.3f} V "
                             "but not in the fine one")
     return found
+
+
+# decade shift
+
+# a first operating point at 2 nA fails gmin and source stepping, so the line
+# is walked down in gate bias from the rail at 20 nA, as in a profile, and its
+# base voltages there seed a second run that sweeps the stimulus to 2 nA.
+# Some single points, such as 3.17433 V at tt, lose convergence from every
+# start on the femtoampere currents of the dark bases, while points 0.1 mV away
+# converge. A point that fails is therefore taken again 50 uV and then 100 uV
+# to either side, which moves the ratio by 0.13% of itself at most (tt, 0.3).
+NUDGES = (0.0, 50e-6, -50e-6, 100e-6, -100e-6)
+WALK_STEP = 0.01
+# one stimulus step needs the fewest solutions, so it is tried first. The
+# 2 nA point at ss_cold and 0.45 converges only when it is approached in 1 nA steps
+DECADE_STEPS = (18e-9, 6e-9, 1e-9)
+
+
+@dataclass(frozen=True)
+class Walk:
+    vg: float
+    ratio: float
+    bases: tuple
+
+
+@dataclass(frozen=True)
+class Decade:
+    vg: float
+    bright: float
+    dim: float
+    step: float
+
+    def shift(self, target):
+        return 100.0 * (self.dim / target - 1.0)
+
+
+def base_names():
+    return [f"base{pixel}" for pixel in range(PIXELS)]
+
+
+def check_gate(corner, vg):
+    if isinstance(vg, bool) or not (isinstance(vg, (int, float, np.floating)) and math.isfinite(vg)
+                                    and GATE_FLOOR <= vg < corner.vdd):
+        raise BarelineError(f"gate bias must lie from {GATE_FLOOR} V up to the {corner.vdd:g} V rail, got {vg!r}")
+
+
+def walk_count(corner, vg):
+    return max(1, int(math.ceil((corner.vdd - vg) / WALK_STEP - 1e-9)))
+
+
+def walk_deck(design, corner, vbi, vg, lit, base):
+    # ngspice drops the last point of a sweep that overshoots its end by a
+    # rounding error, so the step is made short by 1e-7 of itself
+    step = (corner.vdd - vg) / walk_count(corner, vg) * (1 - 1e-7)
+    return f"""* bare smoothing line, pixel {lit} lit at {number(REFERENCE_CURRENT)} A, gate walked down to {number(vg)} V
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, REFERENCE_CURRENT, lit, False)}
+vemitter ve 0 {number(corner.vdd)}
+vgate vg 0 {number(corner.vdd)}
+vbody vbi 0 {number(vbi)}
+{base_nodeset(base)}
+.control
+dc vgate {number(corner.vdd)} {number(vg)} {number(-step)}
+let gate = v(vg)
+{chr(10).join(emitter_lets())}
+{chr(10).join(f"let base{pixel} = v(b{pixel})" for pixel in range(PIXELS))}
+write walk.raw gate {' '.join(emitter_names())} {' '.join(base_names())}
+quit
+.endc
+.end
+"""
+
+
+def read_walk(path, corner, vg, lit):
+    waves = ngspice.read(path, ["gate"] + emitter_names() + base_names())
+    gates = np.real(waves["gate"]).astype(float)
+    count = walk_count(corner, vg)
+    if gates.size != count + 1 or abs(gates[-1] - vg) > 1e-6:
+        raise BarelineError(f"the gate sweep in {path.parent} gave {gates.size} points ending at {gates[-1]:.6f} V, "
+                            f"{count + 1} ending at {vg:.6f} V were asked for")
+    currents = check_currents([float(np.real(waves[name][-1])) for name in emitter_names()])
+    bases = tuple(float(np.real(waves[name][-1])) for name in base_names())
+    return Walk(vg=float(gates[-1]), ratio=float(ratio(currents, lit)), bases=bases)
+
+
+def decade_deck(design, corner, vbi, vg, lit, bases, step):
+    return f"""* bare smoothing line, pixel {lit} lit, stimulus swept from {number(REFERENCE_CURRENT)} A down to {number(DECADE_CURRENT)} A
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, REFERENCE_CURRENT, lit, False)}
+vemitter ve 0 {number(corner.vdd)}
+vgate vg 0 {number(vg)}
+vbody vbi 0 {number(vbi)}
+{base_nodeset(bases)}
+.control
+dc iphoto {number(REFERENCE_CURRENT)} {number(DECADE_CURRENT)} {number(-step)}
+{chr(10).join(emitter_lets())}
+write decade.raw {' '.join(emitter_names())}
+quit
+.endc
+.end
+"""
+
+
+def stimulus_steps(step):
+    count = int(round((REFERENCE_CURRENT - DECADE_CURRENT) / step))
+    return REFERENCE_CURRENT - step * np.arange(count + 1)
+
+
+def read_decade(path, step, lit):
+    # ngspice names the scale of a current-source sweep i-sweep
+    waves = ngspice.read(path, ["i-sweep"] + emitter_names())
+    stimulus = np.real(waves["i-sweep"]).astype(float)
+    expected = stimulus_steps(step)
+    if stimulus.size != expected.size or np.max(np.abs(stimulus - expected)) > 1e-3 * step:
+        raise BarelineError(f"the stimulus sweep in {path.parent} gave {stimulus.size} points, "
+                            f"{expected.size} from {number(REFERENCE_CURRENT)} A to {number(DECADE_CURRENT)} A "
+                            "were asked for")
+    currents = np.column_stack([np.real(waves[name]).astype(float) for name in emitter_names()])
+    return float(ratio(check_currents(currents), lit)[-1])
+
+
+def converged(deck, folder, raw, failures, label):
+    # only a run that ngspice itself fails is tried again, never a raw file that cannot be read
+    (folder / raw).unlink(missing_ok=True)
+    try:
+        ngspice.run(deck, folder, RUN_NAME)
+    except ngspice.NgspiceError as error:
+        failures.append(f"{label}: {error}")
+        return False
+    return True
+
+
+def nudged(folder, nudge):
+    return folder if nudge == 0 else folder / f"nudge{1e6 * nudge:+.0f}uv"
+
+
+def walk(design, corner, vbi, vg, folder, lit=LIT, base=None):
+    """ratio and base voltages at 20 nA, reached from the rail."""
+    check_lit(lit)
+    check_gate(corner, vg)
+    folder = Path(folder)
+    if base is None:
+        base = replica_base(design, corner, REFERENCE_CURRENT, folder / "replica")
+
+    failures = []
+    for nudge in NUDGES:
+        point = vg + nudge
+        run_folder = nudged(folder, nudge) / "walk"
+        if converged(walk_deck(design, corner, vbi, point, lit, base), run_folder, "walk.raw", failures,
+                     f"{point:.5f} V"):
+            return read_walk(run_folder / "walk.raw", corner, point, lit)
+    raise BarelineError(f"the gate sweep down to {vg:.4f} V failed at every point tried ({'; '.join(failures)})")
+
+
+def decade(design, corner, vbi, vg, folder, lit=LIT, base=None):
+    check_lit(lit)
+    check_gate(corner, vg)
+    folder = Path(folder)
+    if base is None:
+        base = replica_base(design, corner, REFERENCE_CURRENT, folder / "replica")
+
+    failures = []
+    for nudge in NUDGES:
+        point = vg + nudge
+        run_folder = nudged(folder, nudge)
+        if not converged(walk_deck(design, corner, vbi, point, lit, base), run_folder / "walk", "walk.raw",
+                         failures, f"{point:.5f} V at 20 nA"):
+            continue
+        start = read_walk(run_folder / "walk" / "walk.raw", corner, point, lit)
+        for step in DECADE_STEPS:
+            sweep_folder = run_folder / f"decade_{step * 1e9:g}na"
+            if converged(decade_deck(design, corner, vbi, start.vg, lit, start.bases, step), sweep_folder,
+                         "decade.raw", failures, f"{point:.5f} V in {step * 1e9:g} nA steps"):
+                dim = read_decade(sweep_folder / "decade.raw", step, lit)
+                return Decade(vg=start.vg, bright=start.ratio, dim=dim, step=step)
+    raise BarelineError(f"the decade at {vg:.4f} V failed at every point tried ({'; '.join(failures)})")
+
+
+def decade_shift(design, corner, vbi, vg, target, folder, lit=LIT, base=None):
+    """percent change of the ratio, against target, when the stimulus falls from 20 nA to 2 nA at vg."""
+    if isinstance(target, bool) or not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise BarelineError(f"target ratio must be a positive number, got {target!r}")
+    return decade(design, corner, vbi, vg, folder, lit, base).shift(target)
 
 
 # wake-up
@@ -301,13 +490,14 @@ def parser():
     top = argparse.ArgumentParser(prog="python -m donor_lattice.sizing.bareline")
     commands = top.add_subparsers(dest="command", required=True)
 
-    def common(command):
+    def common(command, photocurrent=True):
         command.add_argument("design", help="design file, for example design/pixel.toml")
         command.add_argument("--corner", default="tt", help="corner name of the limits file")
         command.add_argument("--offset", type=float, required=True,
                              help="VBI below the replica base at 20 nA, in volts")
-        command.add_argument("--photocurrent", type=float, default=20e-9, help="amperes")
-        command.add_argument("--lit", type=int, default=7, help="lit pixel, 0 to 15")
+        if photocurrent:
+            command.add_argument("--photocurrent", type=float, default=REFERENCE_CURRENT, help="amperes")
+        command.add_argument("--lit", type=int, default=LIT, help="lit pixel, 0 to 15")
         command.add_argument("--folder", type=Path, default=None, help="run folder")
 
     sweep = commands.add_parser("profile", help="ratio over a gate sweep")
@@ -320,11 +510,21 @@ def parser():
     bias.add_argument("--gate", type=float, help="gate bias in volts")
     bias.add_argument("--ratio", type=float, help="find the gate bias for this ratio first")
     settle.add_argument("--stop", type=float, default=STOP_TIME, help="run length in seconds")
+
+    decade = commands.add_parser("decade", help="ratio change when the stimulus falls from 20 nA to 2 nA")
+    common(decade, photocurrent=False)
+    bias = decade.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--gate", type=float, help="gate bias in volts, needs --target")
+    bias.add_argument("--ratio", type=float, help="find the gate bias for this ratio at 20 nA first")
+    decade.add_argument("--target", type=float, help="ratio the shift is taken against, --ratio by default")
     return top
 
 
 def main(arguments):
-    options = parser().parse_args(arguments)
+    top = parser()
+    options = top.parse_args(arguments)
+    if options.command == "decade" and options.gate is not None and options.target is None:
+        top.error("decade: --gate needs --target")
     design = design_file.load(options.design)
     corner = corners.by_name(options.corner)
     folder = options.folder or DEFAULT_FOLDER / f"{options.command}_{corner.name}"
@@ -334,6 +534,24 @@ def main(arguments):
     print(f"corner = {corner.name}")
     print(f"replica_base_v = {reference:.4f}")
     print(f"vbi_v = {vbi:.4f}")
+
+    if options.command == "decade":
+        vg = options.gate
+        if vg is None:
+            vg = gate_for_ratio(design, corner, vbi, options.ratio, REFERENCE_CURRENT, options.lit,
+                                folder / "gate", base=reference)
+            if vg is None:
+                raise BarelineError(f"ratio {options.ratio} is not reached between {GATE_FLOOR} V and {corner.vdd} V")
+        target = options.ratio if options.target is None else options.target
+        result = decade(design, corner, vbi, vg, folder, options.lit, base=reference)
+        print(f"vg_v = {vg:.5f}")
+        print(f"vg_taken_v = {result.vg:.5f}")
+        print(f"stimulus_step_na = {1e9 * result.step:g}")
+        print(f"ratio_20na = {result.bright:.4f}")
+        print(f"ratio_2na = {result.dim:.4f}")
+        print(f"target = {target:g}")
+        print(f"decade_shift_pct = {result.shift(target):.2f}")
+        return 0
 
     base = reference if options.photocurrent == REFERENCE_CURRENT else None
     if options.command == "profile":

@@ -50,6 +50,11 @@ TCL_NAMES = {
 # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
 DEEP_NWELL_SPACING = 6.3
 
+# centre spacing the layout keeps between m3 risers (riser_space). It is left
+# out of TCL_NAMES because the layout_*.tcl cases have no such line, and a test
+# of its own keeps the two in step.
+RISER_SPACE = 0.8
+
 # every column needs a second row, which carries the base bar of its half
 LEAST_PNP_COUNT = 2 * COLUMNS
 
@@ -84,6 +89,17 @@ def check_length(length):
         raise GeometryError(f"the link length must be a positive number, got {length!r}")
 
 
+def gate_riser_index(length, fingers):
+    pitch = finger_pitch(length)
+    drain = (fingers if fingers % 2 else fingers - 1) * pitch
+    for index in range(fingers):
+        gate = (index + 0.5) * pitch
+        if min(gate, abs(drain - gate)) > RISER_SPACE - TOLERANCE:
+            return index
+    raise GeometryError(f"no gate of {fingers} fingers of L = {length:g} um clears the source and drain risers "
+                        f"by {RISER_SPACE:g} um")
+
+
 def largest_fingers(length):
     check_length(length)
     room = PITCH - DEEP_NWELL_SPACING - deep_nwell_width(length, 0)
@@ -103,6 +119,7 @@ def check_fingers(length, fingers):
             f"{fingers} fingers of L = {length:g} um make a deep n-well {deep_nwell_width(length, fingers):.3f} um wide, "
             f"which leaves {gap:.3f} um to the next pixel's at the {PITCH:g} um pitch, "
             f"less than the kit's {DEEP_NWELL_SPACING:g} um (at most {largest_fingers(length)} fingers fit)")
+    gate_riser_index(length, fingers)
 
 
 # pixel

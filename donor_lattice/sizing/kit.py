@@ -1,6 +1,5 @@
 import json
 import math
-import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -19,7 +18,7 @@ GMIN = 1e-15
 
 PNP_CELLS = ("sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__pnp_05v5_W0p68L0p68")
 LINK_DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
-LINK_LENGTHS = (2.0, 4.0, 8.0, 16.0)
+LINK_LENGTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 8.0)
 LINK_REFERENCE_W = 100.0
 
 # emitter-base voltage of one phototransistor
@@ -171,27 +170,26 @@ def characterise_link(corner, length, folder):
     # the inner sweep is the mean channel voltage
     small, large = small.reshape(VGB.size, VMID.size), large.reshape(VGB.size, VMID.size)
 
-    # deep in weak inversion the current sinks into a residue of about 10 fA
-    # that may carry either sign. where it stands within a factor of ten of
-    # that, the conductance is continued along the channel voltage at the
-    # weak-inversion slope of the last good points, and the shape is the
-    # weak-inversion sinh(m vds / 2 Vt)
-    residue = 1e-13
-    if np.any(small < -residue) or np.any(large < -residue):
+    # deep in weak inversion the current sinks into a residue of about 0.1 fA.
+    # below a hundred times that, the conductance is continued along the
+    # channel voltage at the slope of the last good points, and below a
+    # thousand times that the shape is the weak-inversion sinh(m vds / 2 Vt)
+    residue = 1e-16
+    if np.any(small < -1e-13) or np.any(large < -1e-13):
         raise CharacterisationError(f"{folder}: the link conducts backwards")
     thermal = 8.617333262e-5 * (corner.temp + 273.15)
     conductance = np.log(np.maximum(small, 1e-30) / VDS_SMALL)
     shape = np.empty_like(conductance)
     step = VMID[1] - VMID[0]
     for row in range(VGB.size):
-        good = small[row] > residue
+        good = small[row] > 100 * residue
         last = VMID.size if good.all() else int(np.argmin(good))
         if last < 2:
             raise CharacterisationError(f"{folder}: no measurable link current at VGB = {VGB[row]} V")
         slope = min((conductance[row, last - 1] - conductance[row, last - 2]) / step, -0.3 / thermal)
         conductance[row, last:] = conductance[row, last - 1] + slope * (VMID[last:] - VMID[last - 1])
         for column in range(VMID.size):
-            if column < last and small[row, column] > 100 * residue:
+            if column < last and small[row, column] > 1000 * residue:
                 spread = large[row, column] / (small[row, column] / VDS_SMALL * VDS_LARGE)
                 shape[row, column] = shape_of(spread) / VDS_LARGE
             else:
@@ -269,8 +267,3 @@ def load(path=CHARACTERISATION):
     if not isinstance(data, dict) or data.get("format") != FORMAT or not isinstance(data.get("corners"), dict):
         raise CharacterisationError(f"{path}: not a characterisation file of format {FORMAT}")
     return data
-
-
-if __name__ == "__main__":
-    output = characterise(Path(sys.argv[1]), only=sys.argv[2:] or None)
-    write(output, Path(sys.argv[1]) / "kit.json")

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import sympy as sp
@@ -12,6 +12,7 @@ PIXELS = 16
 LIT = 7
 STIMULUS = 20e-9
 GATE_MAX = 3.3
+FOLLOW_NONE, FOLLOW_BODY, FOLLOW_BOTH = "none", "body", "body+gate"
 
 
 class ModelError(Exception):
@@ -95,7 +96,11 @@ def spline_with_lines(grid, values):
 
 
 class Phototransistor:
-    def __init__(self, table):
+    """one kit phototransistor. ngspice's gmin across its two junctions is
+    added back to the base current, because it sets where a dark base rests"""
+
+    def __init__(self, table, vdd, gmin):
+        self.vdd, self.gmin = vdd, gmin
         self.cell = table["cell"]
         veb = np.array(table["veb"])
         self.log_ie = spline_with_lines(veb, np.log(np.array(table["ie"])))
@@ -107,27 +112,27 @@ class Phototransistor:
         return np.exp(self.log_ie(veb))
 
     def ib(self, veb):
-        return np.exp(self.log_ib(veb))
+        return np.exp(self.log_ib(veb)) + self.gmin * (2.0 * np.asarray(veb) - self.vdd)
 
     def dib(self, veb):
-        return self.ib(veb) * self.log_ib(veb, 1)
+        return np.exp(self.log_ib(veb)) * self.log_ib(veb, 1) + 2.0 * self.gmin
 
     def capacitance(self, veb):
         return np.exp(self.log_cap(veb))
 
     def veb_for_base_current(self, current):
         low, high = self.veb_range
-        return brentq(lambda veb: float(self.log_ib(veb)) - math.log(current), low - 0.5, high)
+        return brentq(lambda veb: float(self.ib(veb)) - current, low - 0.5, high)
 
     def beta_plus_one(self, veb):
         return self.ie(veb) / self.ib(veb)
 
 
-def channel_shape(z):
-    """sinh(z)/z, or tanh(|z|)/|z| for negative z."""
-    z = np.asarray(z, dtype=float)
-    magnitude = np.maximum(np.abs(z), 1e-12)
-    return np.where(z >= 0, np.sinh(np.minimum(magnitude, 50.0)) / magnitude, np.tanh(magnitude) / magnitude)
+def channel_shape(shape, vds):
+    """sinh(a |vds|) / (a |vds|), or tanh of the same for a negative shape a."""
+    shape, vds = np.asarray(shape, dtype=float), np.asarray(vds, dtype=float)
+    z = np.maximum(np.abs(shape * vds), 1e-12)
+    return np.where(shape >= 0, np.sinh(np.minimum(z, 50.0)) / z, np.tanh(z) / z)
 
 
 class LinkTable:
@@ -153,7 +158,7 @@ class LinkTable:
         def current(source, drain):
             vds = drain - source
             middle = 0.5 * (source + drain)
-            return np.exp(log_conductance(middle)) * vds * channel_shape(shape(middle) * vds)
+            return np.exp(log_conductance(middle)) * vds * channel_shape(shape(middle), vds)
 
         return current
 
@@ -190,7 +195,7 @@ class CornerModel:
         self.temp = float(corner["temp"])
         self.vdd = float(corner["vdd"])
         self.vt = thermal_voltage(self.temp)
-        self.pnp = {cell: Phototransistor(table) for cell, table in corner["pnp"].items()}
+        self.pnp = {cell: Phototransistor(table, self.vdd, float(data["gmin"])) for cell, table in corner["pnp"].items()}
         grids = data["grids"]
         self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"])
                       for key, table in corner["link"].items()}
@@ -330,8 +335,19 @@ class Line:
             upper = lower
         return brentq(lambda vg: self.ratio(vg, current) - target, lower, upper, xtol=1e-5)
 
-    def decade_shift(self, vg, target, low_current=STIMULUS / 10):
-        return 100.0 * (self.ratio(vg, low_current) / target - 1.0)
+    def decade_shift(self, vg, target, low_current=STIMULUS / 10, follow=FOLLOW_NONE):
+        """percent change of the ratio when the stimulus falls to low_current at the same gate bias.
+
+        follow = "body" feeds the replica with the stimulus, so the body line moves with the
+        lit base, and "body+gate" moves the gate line by the same step."""
+        if follow == FOLLOW_NONE:
+            return 100.0 * (self.ratio(vg, low_current) / target - 1.0)
+        if follow not in (FOLLOW_BODY, FOLLOW_BOTH):
+            raise ModelError(f"unknown follow mode {follow!r}")
+        scale = low_current / STIMULUS
+        dim = Line(self.corner, replace(self.sizes, reference_current=self.sizes.reference_current * scale))
+        gate = vg + (dim.vbi - self.vbi) if follow == FOLLOW_BOTH else vg
+        return 100.0 * (dim.ratio(gate, low_current) / target - 1.0)
 
     def isolated_veb(self, current=STIMULUS):
         return self.pnp.veb_for_base_current(current / self.count)

@@ -1,0 +1,209 @@
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+from scipy.optimize import brentq
+
+from donor_lattice.sizing import geometry
+from donor_lattice.sizing.model import CornerModel, ModelError, Sizes
+
+TARGETS = (0.15, 0.3, 0.45, 0.6)
+BINDING = (0.3, 0.45, 0.6)
+GATE_LIMIT = 3.25
+DECADE_LIMIT = 15.0
+SETTLE_LIMIT = 100e-6
+FPN_TARGET = 4.0
+
+# the bare line leaves out the switches, the wiring and the body line, so the
+# predicted settling must stay a quarter below the specification's limit
+SETTLE_TARGET = 75e-6
+
+# beta sigma of one device, from the kit's mismatch coefficients
+BETA_SIGMA = {"sky130_fd_pr__pnp_05v5_W0p68L0p68": 0.055, "sky130_fd_pr__pnp_05v5_W3p40L3p40": 0.45 * 0.055}
+
+# a pixel seven times brighter than the replica's reference sits about 50 mV
+# below it, so the body line never comes closer to the replica base than this
+LEAST_OFFSET = 0.05
+OFFSETS = (0.05, 0.075, 0.1, 0.15, 0.2)
+COUNTS = (10, 15, 20)
+DRAWN_PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+class SolveError(Exception):
+    pass
+
+
+@dataclass
+class CornerResult:
+    name: str
+    vbi: float
+    gates: dict
+    shifts: dict = field(default_factory=dict)
+    fpn: float = None
+    settle: dict = field(default_factory=dict)
+    source_coefficient: float = None
+    gate_coefficient: float = None
+    beta: float = None
+
+
+@dataclass
+class Candidate:
+    sizes: Sizes
+    fingers: int
+    corners: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+
+    @property
+    def gate_high(self):
+        return worst([(corner.gates.get(0.6), corner.name) for corner in self.corners], missing=math.inf)
+
+    @property
+    def shift(self):
+        return worst([(abs(corner.shifts.get(target, math.inf)), f"{corner.name} at {target}")
+                      for corner in self.corners for target in BINDING], missing=math.inf)
+
+    @property
+    def settle(self):
+        return worst([(corner.settle.get(target), f"{corner.name} at {target}")
+                      for corner in self.corners for target in (0.3, 0.6)], missing=math.inf)
+
+    @property
+    def fpn(self):
+        return worst([(corner.fpn, corner.name) for corner in self.corners], missing=math.inf)
+
+    @property
+    def feasible(self):
+        return bool(self.corners) and not self.misses and self.gate_high[0] <= GATE_LIMIT and self.fpn[0] <= FPN_TARGET
+
+
+def worst(pairs, missing=None):
+    """largest value with its label. a missing value counts as `missing`, or fails without one."""
+    if not pairs:
+        raise SolveError("no values to take the worst of")
+    best = None
+    for value, label in pairs:
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            if missing is None:
+                raise SolveError(f"no value for {label}")
+            value = missing
+        if best is None or value > best[0]:
+            best = (value, label)
+    return best
+
+
+# link width
+
+def fingers_for(length, width):
+    fingers = geometry.largest_fingers(length)
+    while fingers > 1 and width / fingers < geometry.LEAST_FINGER_WIDTH:
+        fingers -= 1
+    return fingers
+
+
+def drawable_width(length, width):
+    """width rounded up so that every finger lands on the layout grid."""
+    fingers = fingers_for(length, width)
+    unit = fingers * geometry.FINGER_GRID
+    width = round(math.ceil(width / unit - 1e-9) * unit, 6)
+    geometry.check_fingers(length, fingers)
+    geometry.check_finger_width(width, fingers)
+    return width, fingers
+
+
+def gate_of_high_ratio(data, sizes, corner_names):
+    gates = []
+    for name in corner_names:
+        gate = CornerModel(data, name).line(sizes).gate_for_ratio(0.6)
+        gates.append((gate, name))
+    return worst(gates, missing=math.inf)[0]
+
+
+def width_for_window(data, pnp_cell, count, length, offset, corner_names, low=None, high=None):
+    """least link width that puts the 0.6 point at or below GATE_LIMIT at every corner, or None."""
+    low = low if low is not None else 10.0 * length
+    high = high if high is not None else 1000.0 * length
+
+    def excess(log_width):
+        sizes = Sizes(pnp_cell, count, math.exp(log_width), length, offset)
+        return gate_of_high_ratio(data, sizes, corner_names) - GATE_LIMIT
+
+    if excess(math.log(high)) > 0:
+        return None
+    if excess(math.log(low)) <= 0:
+        return low
+    return math.exp(brentq(lambda value: min(excess(value), 1.0), math.log(low), math.log(high), xtol=1e-3))
+
+
+# one candidate
+
+def evaluate_corner(data, name, sizes, wakeup=True):
+    line = CornerModel(data, name).line(sizes)
+    result = CornerResult(name, line.vbi, {target: line.gate_for_ratio(target) for target in TARGETS})
+    for target, gate in result.gates.items():
+        if gate is not None:
+            result.shifts[target] = line.decade_shift(gate, target)
+    low = result.gates.get(0.3)
+    if low is not None:
+        result.fpn = line.fixed_pattern(low, BETA_SIGMA[sizes.pnp_cell])
+        middle = line.solve(low, line.stimulus())
+        veb = middle[7:9].mean()
+        vsb = line.corner.vdd - veb - line.vbi
+        result.source_coefficient = line.link.source_coefficient(low - line.vbi, vsb, line.corner.temp)
+        result.gate_coefficient = line.link.gate_coefficient(low - line.vbi, vsb, line.corner.temp)
+        result.beta = float(line.pnp.beta_plus_one(line.isolated_veb()) - 1)
+    if wakeup:
+        for target in (0.3, 0.6):
+            if result.gates.get(target) is not None:
+                result.settle[target] = line.wakeup(result.gates[target])
+    return result
+
+
+def evaluate(data, sizes, fingers, corner_names, wakeup=True):
+    candidate = Candidate(sizes, fingers)
+    for name in corner_names:
+        try:
+            corner = evaluate_corner(data, name, sizes, wakeup)
+        except ModelError as error:
+            candidate.misses.append(f"{name}: {error}")
+            continue
+        candidate.corners.append(corner)
+        for target in TARGETS:
+            if corner.gates[target] is None:
+                candidate.misses.append(f"{name}: ratio {target} is not reached at 3.3 V")
+    return candidate
+
+
+def size_and_evaluate(arguments):
+    data, pnp_cell, count, length, offset, corner_names = arguments
+    try:
+        width = width_for_window(data, pnp_cell, count, length, offset, corner_names)
+        if width is None:
+            candidate = Candidate(Sizes(pnp_cell, count, math.nan, length, offset), 0)
+            candidate.misses.append(f"no width up to {1000 * length:g} um puts 0.6 at {GATE_LIMIT} V")
+            return candidate
+        width, fingers = drawable_width(length, width)
+        return evaluate(data, Sizes(pnp_cell, count, width, length, offset), fingers, corner_names)
+    except (ModelError, SolveError, geometry.GeometryError) as error:
+        candidate = Candidate(Sizes(pnp_cell, count, math.nan, length, offset), 0)
+        candidate.misses.append(str(error))
+        return candidate
+
+
+def search(data, corner_names, lengths=None, offsets=OFFSETS, counts=COUNTS, workers=4):
+    lengths = lengths or [float(key) for key in next(iter(data["corners"].values()))["link"]]
+    jobs = [(data, DRAWN_PNP, count, length, offset, corner_names)
+            for count in counts for length in sorted(lengths) for offset in offsets if offset >= LEAST_OFFSET]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        candidates = list(pool.map(size_and_evaluate, jobs))
+    return candidates
+
+
+def choose(candidates):
+    """the candidate with the least decade shift among those that settle by SETTLE_TARGET."""
+    feasible = [candidate for candidate in candidates if candidate.feasible]
+    if not feasible:
+        raise SolveError("no candidate meets the gate window and the fixed pattern target")
+    settled = [candidate for candidate in feasible if candidate.settle[0] <= SETTLE_TARGET]
+    if not settled:
+        return min(feasible, key=lambda candidate: candidate.settle[0])
+    return min(settled, key=lambda candidate: (candidate.shift[0], candidate.sizes.link_w * candidate.sizes.link_l))

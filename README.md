@@ -1,6 +1,6 @@
 # donor-lattice
 
-donor-lattice is a 16-pixel line of a silicon retina built from bipolar phototransistors on the sky130A kit. Each pixel reads its light through two groups of vertical PNP transistors. The isolated group gives the pixel's own photocurrent, amplified by the transistor gain. The smoothing group has its bases joined to the neighbouring pixels through wide n-channel links, so its emitter current is a spatially smoothed copy of the image. The gate bias of the links sets how far the smoothing reaches. A Python sizing tool picks the device sizes, and every size the netlist and the layout use is kept in `design/pixel.toml`.
+donor-lattice is a 16-pixel line of a silicon retina built from bipolar phototransistors on the sky130A kit. Each pixel reads its light through two groups of vertical PNP transistors. The isolated group gives the pixel's own photocurrent, amplified by the transistor gain. The smoothing group has its bases joined to the neighbouring pixels through wide n-channel links, so its emitter current is a spatially smoothed copy of the image. The gate bias of the links sets how far the smoothing reaches. A Python sizing tool picks the device sizes from the kit's own models, and every size the netlist and the layout use is kept in `design/pixel.toml`, which the tool writes.
 
 ## Set-up
 
@@ -25,9 +25,21 @@ The kit is looked up under `$PDK_ROOT`, which defaults to `/opt/pdk` when the en
 | OpenVAF | compiling the Verilog-A model of the line (later) |
 | xschem | schematic symbols (later) |
 | signoff | the sign-off command installed on the machine |
-| Python 3.11 | the generators and the tests, and later the sizing tool |
+| Python 3.11 | the generators, the sizing tool and the tests |
+| spicelib | runs ngspice and reads its raw files for the sizing tool and the tests |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason.
+
+## Sizing
+
+The sizing tool characterises the kit at every corner of the limits file, solves the smoothing model for the pixel's sizes and publishes the gate-bias window. Its method, the decade study and the comparison with a bare line in ngspice are in `doc/sizing.rst`.
+
+```
+make characterise
+make window
+```
+
+`make characterise` rewrites `design/kit_characterisation.json` in about 80 s. `make window` rewrites `design/pixel.toml`, `design/window.csv`, `doc/sizing_candidates.csv` and `doc/sizing_study.csv` in about 4 minutes on 7 workers. All of them are generated files and are committed.
 
 ## Netlists
 
@@ -47,13 +59,13 @@ The pixel's devices, ports and layout are described in `doc/pixel.rst`, and the 
 
 | folder | contents |
 |---|---|
-| `donor_lattice/` | the Python package with the design loader and the netlist generators, and later the sizing tool |
+| `donor_lattice/` | the Python package with the design loader, the netlist generators and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
-| `design/` | the sizes of the pixel and the line |
+| `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool |
 | `benches/` | the simulation benches (later) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
-| `doc/` | the pixel description (`pixel.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | the pixel description (`pixel.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | the tests, with `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
 All build products go to `build/`, which is not committed.
