@@ -185,7 +185,7 @@ def test_garbled_profile_raw_fails(pixel_design, monkeypatch, tmp_path):
     def run(deck, folder, name="bench"):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.log").write_text("ngspice-45 done\n")
-        shutil.copy(CASES / "bareline_garbled.raw", folder / "profile.raw")
+        shutil.copy(CASES / "bareline_garbled_raw.txt", folder / "profile.raw")
         return folder
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.NgspiceError, match="cannot read"):
@@ -356,7 +356,7 @@ def test_garbled_decade_raw_fails_without_a_retry(pixel_design, fake_line, monke
 
     def read(path, names):
         if Path(path).name == "decade.raw":
-            shutil.copy(CASES / "bareline_garbled.raw", path)
+            shutil.copy(CASES / "bareline_garbled_raw.txt", path)
             return READ(path, names)
         return fake_read(path, names)
     monkeypatch.setattr(ngspice, "read", read)
