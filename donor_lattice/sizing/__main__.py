@@ -214,16 +214,16 @@ def study(arguments):
     names = [corner.name for corner in corners.load()]
     chosen = design_file.load(arguments.design)
     offset = body_offset(arguments.design)
-    pnp = solve.DRAWN_PNP
+    plan = Sizes(solve.DRAWN_PNP, 15, 1200.0, 8.0, 0.1)
     attempts = [
-        ("1 plan sizes", Sizes(pnp, 15, 1200.0, 8.0, 0.1), FOLLOW_NONE),
+        ("1 plan sizes", plan, FOLLOW_NONE),
         ("2 link length alone, least shift", least_shift(arguments.candidates), FOLLOW_NONE),
         ("2 link length alone, chosen", Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, offset),
          FOLLOW_NONE),
-        ("3 body line follows the stimulus", Sizes(pnp, 15, 1200.0, 8.0, 0.1), FOLLOW_BODY),
+        ("3 body line follows the stimulus", plan, FOLLOW_BODY),
         ("3 body line follows the stimulus", Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l,
                                                    offset), FOLLOW_BODY),
-        ("3 body and gate lines follow", Sizes(pnp, 15, 1200.0, 8.0, 0.1), FOLLOW_BOTH),
+        ("3 body and gate lines follow", plan, FOLLOW_BOTH),
     ]
     jobs = [(data, attempt, sizes, follow, name) for attempt, sizes, follow in attempts for name in names]
     with ProcessPoolExecutor(max_workers=arguments.workers) as pool:

@@ -12,7 +12,7 @@ from pathlib import Path
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.design import REPOSITORY, DesignError
-from donor_lattice.sizing import bareline, corners, kit, model
+from donor_lattice.sizing import bareline, corners, kit, model, solve
 from donor_lattice.sizing.bareline import BarelineError
 from donor_lattice.sizing.corners import CornerError
 from donor_lattice.sizing.kit import CharacterisationError
@@ -23,9 +23,9 @@ DEFAULT_DESIGN = REPOSITORY / "design" / "pixel.toml"
 DEFAULT_WINDOW = REPOSITORY / "design" / "window.csv"
 DEFAULT_FOLDER = REPOSITORY / "build" / "compare"
 
-TARGETS = (0.15, 0.3, 0.45, 0.6)
+TARGETS = solve.TARGETS
 RATIO_POINTS = (0.3, 0.6)
-SHIFT_POINTS = (0.3, 0.45, 0.6)
+SHIFT_POINTS = solve.BINDING
 
 # agreement rule, percent of the target ratio and points of decade shift
 RATIO_LIMIT = 10.0

@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from donor_lattice import ngspice
 from donor_lattice.design import REPOSITORY, kit_library
 from donor_lattice.sizing import corners as corner_file
+from donor_lattice.sizing.model import thermal_voltage
 
 KIT = "sky130A"
 CHARACTERISATION = REPOSITORY / "design" / "kit_characterisation.json"
@@ -177,7 +178,7 @@ def characterise_link(corner, length, folder):
     residue = 1e-16
     if np.any(small < -1e-13) or np.any(large < -1e-13):
         raise CharacterisationError(f"{folder}: the link conducts backwards")
-    thermal = 8.617333262e-5 * (corner.temp + 273.15)
+    thermal = thermal_voltage(corner.temp)
     conductance = np.log(np.maximum(small, 1e-30) / VDS_SMALL)
     shape = np.empty_like(conductance)
     step = VMID[1] - VMID[0]

@@ -194,7 +194,6 @@ class CornerModel:
         self.name = corner_name
         self.temp = float(corner["temp"])
         self.vdd = float(corner["vdd"])
-        self.vt = thermal_voltage(self.temp)
         self.pnp = {cell: Phototransistor(table, self.vdd, float(data["gmin"])) for cell, table in corner["pnp"].items()}
         grids = data["grids"]
         self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"])
