@@ -7,8 +7,9 @@ HDL21_VENV := build/hdl21-venv
 TOOLPY := $(VENV)/bin/python
 HDL21PY := $(HDL21_VENV)/bin/python
 DESIGN ?= design/pixel.toml
+LINE ?= design/line.toml
 
-.PHONY: all venv netlist layout test signoff characterise window clean distclean
+.PHONY: all venv netlist layout test handcheck signoff characterise window clean distclean
 
 all: netlist layout
 
@@ -31,11 +32,20 @@ $(HDL21_VENV)/.stamp:
 # views
 
 netlist: $(HDL21_VENV)/.stamp
-	PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators build/netlist --design $(DESIGN)
+	PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators build/netlist --design $(DESIGN) --line $(LINE)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(VENV)/.stamp
-	mkdir -p build/layout && rm -f build/layout/retina_pixel.gds && $(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
+	mkdir -p build/layout
+	rm -f build/layout/retina_pixel.gds build/layout/retina_line.gds
+	$(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl
+	$(TOOLPY) -m donor_lattice.line tcl $(LINE) build/layout/line_params.tcl
+	$(MAGIC) layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
 	@test -f build/layout/retina_pixel.gds || (echo "layout: build/layout/retina_pixel.gds was not written"; tail -30 build/layout/retina_pixel.out; exit 1)
+	$(MAGIC) layout/retina_line.tcl > build/layout/retina_line.out 2>&1 < /dev/null || (tail -30 build/layout/retina_line.out; exit 1)
+	@test -f build/layout/retina_line.gds || (echo "layout: build/layout/retina_line.gds was not written"; tail -30 build/layout/retina_line.out; exit 1)
+	@grep "^layout: retina_line is" build/layout/retina_line.out
 
 # sizing
 
@@ -50,6 +60,10 @@ window: $(VENV)/.stamp
 
 test: $(VENV)/.stamp $(HDL21_VENV)/.stamp
 	$(TOOLPY) -m pytest -q tests
+
+handcheck: all
+	signoff extract signoff/retina_line.toml retina_line
+	$(TOOLPY) -m donor_lattice.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
 
 signoff: all
 	signoff run signoff/retina_line.toml

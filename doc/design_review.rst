@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, and a later reading of the line's mode changes added L1 to L5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the retina line was read against the requirement before design work 
      - With PD high but ROW_B and one SEL_B asserted, the selected pixel keeps its emitters at 3.3 V through the switches and the readout buses. Its lit isolated phototransistor alone draws 154 nA (tt, -40 C) to 426 nA (ss, 85 C), and with every select asserted the line draws 5 to 14 uA.
      - high
      - The line gates the row switches with ROW_B or PD in thick-oxide logic from VDD33, so every emitter floats in power-down.
-     - Open. The power-down bench with every select asserted, and the wake-up bench with column 7 selected throughout, both part of the line (``retina_line:spec:powerdown*``, ``retina_line:spec:settle*``).
+     - The power-down bench (``benches/powerdown.sp``) on the extracted line, with PD high and ROW_B and every select asserted, gives 0.018 to 3.13 nA at the nine corners against the 100 nA row, and ISO and SMO together carry 36 pA at tt, 85 C, so every emitter floats (``doc/line.rst``). The wake-up bench with column 7 selected throughout is still open (``retina_line:spec:settle*``).
    * - R2
      - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
      - high
@@ -61,7 +61,7 @@ The plan of the retina line was read against the requirement before design work 
      - The plan ties the deep n-well of the link to the switched rail VE. After a long power-down VE is at 0 V, and raising VBI to about 2.7 V ahead of the rail forward-biases the p-well into the deep n-well. VBI is then clamped about 0.6 V above VE, and the parasitic p-well, deep n-well and substrate PNP passes the generator's current into the substrate. The kit's nMOS model has no deep n-well junction, so a bench on a schematic netlist would not show it.
      - high
      - Fixed in the pixel. It has a VDD33 port, and the deep n-well ring and the n-well of the six switches are tied to it. Since VBI is generated from VDD33 it can never exceed it, so the junction stays reversed in every order of wake-up. No simulation of the clamp was run. A DC run with the kit's pw2dn diode model did not converge and was stopped.
-     - The pixel layout (``layout/retina_pixel.tcl``) places the ring taps on VDD33, and LVS checks the switch bodies on VDD33. The deep n-well leakage in power-down falls in the power-down row, which is open.
+     - The pixel layout (``layout/retina_pixel.tcl``) places the ring taps on VDD33, and LVS checks the switch bodies on VDD33. The deep n-well leakage in power-down is in the power-down bench, from the kit's pw2dn and ps2dn models at the drawn areas, and the row is met at every corner (``doc/line.rst``).
    * - S2
      - A pixel that was dark in the last burst has its smoothing base about 0.25 V above the lit level. After a 20 us power-down and with the pixel newly lit at 20 nA, only the photocurrent can lower the base, and removing about 3.3 pC takes about 160 us against the 100 us limit. A bench that starts from the fully discharged power-down state passes anyway.
      - high
@@ -76,9 +76,34 @@ The plan of the retina line was read against the requirement before design work 
      - A DC sweep of the bare line at tt fails gmin and source stepping below about 3.22 V of gate bias with ngspice's default Sparse 1.3 solver. The transient operating point that ngspice falls back on reports success, and the sweep goes on with emitter currents of several microamperes and of either sign.
      - high
      - Every project simulation uses KLU, and ``donor_lattice/ngspice.py`` fails any run whose log shows a transient operating point. The bare line also refuses emitter currents that are not positive.
-     - ``tests/test_simulation.py`` and ``tests/test_bareline.py``. The line benches must set the same solver in signoff's ``[spice]`` options.
+     - ``tests/test_simulation.py`` and ``tests/test_bareline.py``. signoff's ``[spice]`` options carry ``klu`` as well. With Sparse 1.3 the first power-down runs on the extracted line converged at tt and at the three cold corners with 0.5 mA flowing out of VG into the link gates, a current that the kit's nMOS model does not have, and with KLU the same decks gave 18 to 25 pA.
    * - T2
      - A link of 1200/8 um holds 17 to 27 pF of source and drain capacitance at the 0.3 point, and the tool predicts that a bare line of that size settles in 500 to 730 us. The plan's link cannot meet the 100 us row.
      - high
      - The solve takes settling as a constraint, and the link became 424.83/1 um in 21 fingers (``design/pixel.toml``). The decade shift rises to 23.7% at its worst as a result.
      - ``doc/sizing.rst`` (decade study, attempt 1 against attempt 2b).
+   * - L1
+     - A bare replica base charges about 1000 times faster than a pixel base, which carries its link's inverted channel and takes its emitter current through two switches. A VBI that follows the bare replica stands 0.70 V (ss, -40 C) to 0.90 V (ff, 85 C) above the lowest base at wake-up, above 0.3 V for 1.3 to 5.7 us, and pushes about 220 pC into five bases through the link junctions.
+     - high
+     - The replica base is loaded exactly like a pixel base, and VBI is clamped so that it can never exceed the replica base.
+     - Open. The body-bias generator and the bodybias bench (``vbi_excess_v`` at most 0.3 V at every corner, at VG = 0 and 3.3 V) belong to the next part of the line.
+   * - L2
+     - At power-down entry the 0.42/2 discharge switches pull the bases from 2.77 V to 0.3 V in 1.5 us. A VBI that has not fallen yet stands 0.58 V above them at 0.67 us and feeds about 0.9 mA into fifteen links.
+     - medium
+     - VBI is pulled to VSS first, with at least 0.2 mA, and the discharge switches close only once VBI is below 0.3 V, by a gate on VBI or a delay sized at ss, -40 C.
+     - Open. The power-down entry case of the bodybias bench, with the generator.
+   * - L3
+     - The base discharge holds every link in strong inversion through power-down, so the gate line takes 0.86 to 1.1 nC at every wake-up of the plan's link and still sinks about 70 nA at 100 us. Through a 100 kOhm bias source VG sits about 7 mV high, which moves the 0.3 ratio by about 9%.
+     - medium
+     - The datasheet states VG's source impedance from that tail current, and the wake-up bench drives VG through exactly that impedance at every corner.
+     - Open. The wake-up bench and model_settle (``unbuilt:bench:wakeup``).
+   * - L4
+     - With ROW_B high and PD low every emitter floats while VBI stays driven. At ff, 85 C the lit base falls under its photocurrent, and VBI ends 0.38 V above it, with the whole 20 nA flowing through the link junctions. In a tile this is the normal state of every row but one.
+     - medium
+     - The row gate of the line is ROW_B or PD, and it drives the base discharge of every pixel as well as its row switches, so a deselected line is exactly a powered-down line. The generator's shutdown must follow the same gate.
+     - The line netlist ties PD and ROW_B of every pixel to ROW_GATE, LVS of the line checks it, and ``tests/test_line_netlist.py`` runs the gate at tt with PD high and with both inputs low. The deselect case of the bodybias bench waits for the generator.
+   * - L5
+     - The 0.8 um metal4 VE rail has about 2.3 Ohm a pixel, 37 Ohm across the line. With the switch at one end, pixel 7's deselected neighbours sit 0.1 to 0.2 mV below VE_SENSE, a mean shift of 0.4 to 0.65% of the edge response. In power-down VE falls to about 0.43 V.
+     - low
+     - The switch feeds VE at the middle of the line, and a 3 um metal5 strap over the rail brings the drop to the end pixels down to about 9 uV, under 0.03 mV. VE_SENSE is sensed at the switch, and ``doc/line.rst`` says that it is valid only while PD is low.
+     - The drop is a hand figure in ``doc/line.rst``, because the line is extracted without resistance (tool row ``retina_line:pex:retina_line``). The fpn bench (mean) and the wake-up bench are still open.

@@ -96,12 +96,12 @@ Ports
      - smoothing base
    * - PS_NEXT
      - metal4, right edge
-     - smoothing base of the next pixel, at the height of PS so that pixels abut
+     - smoothing base of the next pixel, at the height of PS and 0.4 um short of the right edge, so that the line draws the joint
 
 Layout
 ------
 
-The cell is 39.5 um wide and 91.21 um tall. The area of 3602.8 um2 comes from ``signoff run signoff/retina_line.toml`` on the sizes in ``design/pixel.toml``, and the height from ``donor_lattice/sizing/geometry.py``, which ``tests/test_geometry.py`` holds equal to the drawn cell. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
+The cell is 39.5 um wide and 91.21 um tall. The area of 3602.8 um2 comes from ``signoff run signoff/retina_line.toml`` on the sizes in ``design/pixel.toml``, and the height from ``donor_lattice/sizing/geometry.py``, which ``tests/test_geometry.py`` holds equal to the drawn cell. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The collector rings of neighbouring columns merge into a band of local interconnect, and a metal1 strap in each of the four bands takes a contact at every row and runs down to a bus under the array, which rises to the VSS rail. A line at full light returns about 8 uA of collector current, which therefore reaches VSS in metal rather than through the substrate. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
 
 The link is folded into fingers that run across the line, as many as keep the deep n-well 6.3 um from the next pixel's at the 39.5 um pitch (21 at L = 1 um). It sits in a closed deep n-well with an n-well ring, tapped on all four sides and tied to VDD33. Its guard ring is the p-well tap and goes to VBI. Source and drain stripes are joined in metal and wired to the smoothing base, because LVS treats a source that is reached only through a well as open. The gate riser is placed on the first gate that stands at least 0.8 um from the source and drain risers, to keep metal3 spacing at short lengths. The Magic script draws every length from 1 to 8 um at its largest finger count and refuses fingers shorter than 2.5 um and fewer than 10 phototransistors a side.
 
@@ -117,4 +117,4 @@ The discharge switch on PS clears the charge that a dark burst leaves on the smo
 Sign-off
 --------
 
-The pixel passes signoff's drc check, which runs the kit's KLayout deck and Magic's full rules, and matches its netlist in LVS with 58 devices and 14 ports. Parasitics are extracted as capacitance only. With ``parasitics = "rc"`` Magic's resistance extraction left the collector of one phototransistor on a node that no resistor reaches, so the extracted netlist no longer matched, and the item stands on ``signoff/pending`` as a tool row.
+The pixel passes signoff's drc check, which runs the kit's KLayout deck and Magic's full rules, and matches its netlist in LVS with 58 devices and 14 ports. Parasitics are extracted as capacitance only. With ``parasitics = "rc"`` Magic's resistance extraction leaves the collector of one phototransistor on a node that no resistor reaches, so the extracted netlist no longer matches. The collector straps did not change that (a rerun on the strapped pixel still left one collector of 30 apart), and the item stands on ``signoff/pending`` as a tool row.

@@ -21,6 +21,9 @@ set pnp_size 6.7
 set columns 5
 set least_finger_w 2.5
 set riser_space 0.8
+# the link's end stops short of the right edge, and the line draws the metal
+# that joins it to the base of the next pixel
+set next_gap 0.4
 
 load retina_pixel -force
 select top cell
@@ -109,7 +112,7 @@ set ps_next_start [expr {min(29.0, $x_drain - 0.25)}]
 foreach name $rail_names {
     if {$name eq "PS"} {
         hw m4 $rail(PS) 0 $ps_end 0.8
-        hw m4 $rail(PS) $ps_next_start $pitch 0.8
+        hw m4 $rail(PS) $ps_next_start [expr {$pitch - $next_gap}] 0.8
     } else {
         hw m4 $rail($name) 0 $pitch 0.8
     }
@@ -308,6 +311,29 @@ v2 $x_ps $base_bar(PS)
 riser $x_ps $base_bar(PS) $rail(PS)
 v2 $x_ps $switch_y
 
+
+# collector straps: the rings of neighbouring columns merge into a band of
+# plain local interconnect 0.335 um wide, which takes a contact at every row,
+# and an m1 strip in each band runs down to a bus under the array that rises
+# to VSS beside the switch row
+set strap_bus_y [expr {$array_y - 0.8}]
+set strap_first [expr {$array_x + 6.5725}]
+set strap_last [expr {$array_x + ($columns - 2) * $pnp_pitch + 6.5725}]
+set x_strap_riser [expr {$pitch - 2.0}]
+for {set column 0} {$column < $columns - 1} {incr column} {
+    set x [expr {$array_x + $column * $pnp_pitch + 6.5725}]
+    vw m1 $x [expr {$strap_bus_y - 0.15}] [expr {$array_y + ($rows - 1) * $pnp_pitch + 3.5}] 0.3
+    for {set row 0} {$row < $rows} {incr row} {
+        set slot [expr {($row % ($rows / 2)) * $columns + $column + 1}]
+        if {$slot >= $pnp_count} continue
+        square mcon $x [expr {$array_y + $row * $pnp_pitch + 3.35}] 0.17
+    }
+}
+hw m1 $strap_bus_y $strap_first $x_strap_riser 0.3
+v1 $x_strap_riser $strap_bus_y
+v2 $x_strap_riser $strap_bus_y
+riser $x_strap_riser $strap_bus_y $rail(VSS)
+
 set cell_top [expr {$array_y + ($rows - 1) * $pnp_pitch + $pnp_size}]
 vw m3 $xs(si) $bar(SEL_B) $cell_top 0.4
 vw m3 $xs(di) $bar(DSEL_B) $cell_top 0.4
@@ -318,7 +344,7 @@ set where(SEL_B) [list m3 $xs(si) [expr {$cell_top - 0.3}]]
 set where(DSEL_B) [list m3 $xs(di) [expr {$cell_top - 0.3}]]
 set where(PI) [list m2 [expr {$array_x + 1.125}] $base_bar(PI)]
 set where(PS) [list m4 0.3 $rail(PS)]
-set where(PS_NEXT) [list m4 [expr {$pitch - 0.3}] $rail(PS_NEXT)]
+set where(PS_NEXT) [list m4 [expr {$pitch - $next_gap - 0.3}] $rail(PS_NEXT)]
 foreach name {VDD33 VE VSS VG VBI PD ROW_B ISO SMO} {
     set where($name) [list m4 0.3 $rail($name)]
 }
@@ -328,5 +354,21 @@ foreach name $order {
     pin $name $layer $x $y $index
     incr index
 }
+
+# the frame that the line generator reads: rails, port places and the
+# stretch of the smoothing-base rail that the link leaves open
+set frame [open build/layout/retina_pixel_frame.tcl w]
+puts $frame "# written by layout/retina_pixel.tcl for layout/retina_line.tcl"
+foreach name [array names rail] {
+    puts $frame "set pixel_rail($name) $rail($name)"
+}
+foreach {key value} [list pitch $pitch next_gap $next_gap ps_end $ps_end ps_next_start $ps_next_start \
+        x_sel $xs(si) x_dsel $xs(di) cell_top $cell_top x_pi [expr {$array_x + 1.125}] y_pi $base_bar(PI) \
+        x_vss_riser $x_strap_riser] {
+    puts $frame "set pixel_$key $value"
+}
+select top cell
+puts $frame "set pixel_bbox {[box values]}"
+close $frame
 
 write_views retina_pixel

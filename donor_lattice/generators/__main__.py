@@ -3,18 +3,21 @@ import sys
 from pathlib import Path
 
 from donor_lattice import design as design_file
-from donor_lattice.generators import pixel
+from donor_lattice import line as line_file
+from donor_lattice.generators import line, pixel
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m donor_lattice.generators")
     parser.add_argument("folder", type=Path, help="folder that receives the netlists")
     parser.add_argument("--design", type=Path, default=design_file.REPOSITORY / "design" / "pixel.toml")
+    parser.add_argument("--line", type=Path, default=design_file.REPOSITORY / "design" / "line.toml")
     arguments = parser.parse_args()
 
     try:
         design = design_file.load(arguments.design)
-        pixel.build(design, arguments.folder)
+        line_design = line_file.load(arguments.line)
+        line.build(design, line_design, arguments.folder)
     except (design_file.DesignError, pixel.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

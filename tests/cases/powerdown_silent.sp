@@ -1,0 +1,8 @@
+power-down deck that prints nothing
+.param vdd=3.3
+vvdd33 VDD33 0 {vdd}
+.op
+.control
+run
+.endc
+.end

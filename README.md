@@ -49,23 +49,31 @@ The pixel netlist is generated with hdl21 and the sky130-hdl21 primitives, which
 make netlist
 ```
 
-This writes `build/netlist/retina_pixel.spice`. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts.
+This writes `build/netlist/retina_pixel.spice` and `build/netlist/retina_line.spice`, which holds the pixel as well as the line, so it runs in ngspice on its own. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts. The sizes of the line's own devices, the power-down switch and the row gate, are in `design/line.toml`.
 
-## Pixel
+## Pixel and line
 
-The pixel's devices, ports and layout are described in `doc/pixel.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`.
+The pixel's devices, ports and layout are described in `doc/pixel.rst`, the line's in `doc/line.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`. `make layout` draws both cells with Magic into `build/layout/`.
+
+The power-down bench `benches/powerdown.sp` runs under `signoff run`. Its figure is compared with a sum of separate operating points at tt and 85 C by
+
+```
+make handcheck
+```
+
+which extracts the line with `signoff extract` and fails when the two differ by more than 20%.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
-| `donor_lattice/` | the Python package with the design loader, the netlist generators and the sizing tool (`donor_lattice/sizing/`) |
+| `donor_lattice/` | the Python package with the design loaders, the netlist generators, the power-down check and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
-| `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool |
-| `benches/` | the simulation benches (later) |
+| `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which are set by hand |
+| `benches/` | the ngspice benches that signoff runs (the power-down bench so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
-| `doc/` | the pixel description (`pixel.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | the pixel and line descriptions (`pixel.rst`, `line.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | the tests, with `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
 All build products go to `build/`, which is not committed.
