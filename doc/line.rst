@@ -131,7 +131,7 @@ Extraction writes no well diodes, so the deck adds the deep n-well junctions of 
      - 887.1 um2
      - 119.8 um
 
-The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the operating point at 27 C and below depend on gmin stepping, and on some solver settings it fell back to a transient operating point with a wrong result. The shunts add about 18 pA, which is most of the figure at the cold and 27 C corners. The n-well junctions of the switch wells are not in the deck. By hand from the kit's ps2nw card they add about 50 pA at 85 C.
+The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the operating point at 27 C and below depend on gmin stepping, and on some solver settings it fell back to a transient operating point with a wrong result. The shunts add about 18 pA, which is most of the figure at the cold and 27 C corners. The n-well junctions of the switch wells are not in the deck. A hand calculation from the kit's ps2nw card puts them at about 50 pA at 85 C.
 
 ``ipd_na`` from ``signoff sim signoff/retina_line.toml powerdown`` on the extracted line (limit 100 nA):
 

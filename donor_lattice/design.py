@@ -96,18 +96,22 @@ def read_count(table, section, key, source):
     return value
 
 
-def load(path, check_installed=True):
-    source = Path(path)
+def read_table(source, kind="design"):
     try:
-        text = source.read_text()
+        text = Path(source).read_text()
     except FileNotFoundError:
-        raise DesignError(f"{source}: design file not found") from None
+        raise DesignError(f"{source}: {kind} file not found") from None
     except OSError as error:
-        raise DesignError(f"{source}: cannot read design file ({error.strerror})") from None
+        raise DesignError(f"{source}: cannot read {kind} file ({error.strerror})") from None
     try:
-        table = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{source}: not valid TOML ({error})") from None
+
+
+def load(path, check_installed=True):
+    source = Path(path)
+    table = read_table(source)
 
     design = Design(
         kit_name=read_name(table, "kit", "name", source),

@@ -1,9 +1,8 @@
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from donor_lattice.design import REPOSITORY, DesignError, read_count, read_key, read_length, read_name
+from donor_lattice.design import REPOSITORY, DesignError, read_count, read_key, read_length, read_name, read_table
 
 PIXELS = 16
 
@@ -38,16 +37,7 @@ def read_pixels(table, source):
 
 def load(path):
     source = Path(path)
-    try:
-        text = source.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{source}: line file not found") from None
-    except OSError as error:
-        raise DesignError(f"{source}: cannot read line file ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{source}: not valid TOML ({error})") from None
+    table = read_table(source, "line")
 
     return Line(
         pixels=read_pixels(table, source),

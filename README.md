@@ -69,7 +69,7 @@ which extracts the line with `signoff extract` and fails when the two differ by 
 |---|---|
 | `donor_lattice/` | the Python package with the design loaders, the netlist generators, the power-down check and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
-| `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which are set by hand |
+| `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which the sizing tool does not write |
 | `benches/` | the ngspice benches that signoff runs (the power-down bench so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
