@@ -54,9 +54,10 @@ def run(deck, folder, name="bench"):
     for path in (folder / f"{name}.log", folder / f"{name}.exe.log"):
         if path.is_file():
             log += path.read_text(errors="replace")
-    if code != 0:
-        raise NgspiceError(f"ngspice exited with {code}, see {folder / (name + '.log')}")
     problems = [match.group(0) for match in ERROR_LINE.finditer(log)]
+    if code != 0:
+        said = f" after '{problems[0].strip()}'" if problems else ""
+        raise NgspiceError(f"ngspice exited with {code}{said}, see {folder / (name + '.log')}")
     # the transient operating point reports success on the line while
     # leaving emitter currents of the wrong sign, so it counts as a failure
     if "Transient op started" in log:

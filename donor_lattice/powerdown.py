@@ -62,28 +62,30 @@ def solve(deck, measures, folder, what):
 
 # power-down switch
 
-def switch_devices(line, drain):
-    return "\n".join(f"xpower{index} {drain} PD VDD33 VDD33 {line.power_device} "
-                     f"w={number(line.power_w)} l={number(line.power_l)}" for index in range(line.power_fingers))
+def switch_devices(line):
+    switch = [device for device in line_generator.devices(line) if device.name.startswith("power")]
+    if not switch:
+        raise PowerdownError("the line generator has no power-down switch")
+    return "\n".join(instance_line(device) for device in switch)
 
 
 def switch_on(pixel, line, corner, folder):
     deck = f"""* power-down switch on, {number(LINE_CURRENT)} A drawn from VE
-{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{switch_devices(line, "VE")}
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{switch_devices(line)}
 vvdd33 VDD33 0 {number(corner.vdd)}
 vpd PD 0 0
-iload VE 0 {number(LINE_CURRENT)}
+iload VE_SENSE 0 {number(LINE_CURRENT)}
 """
-    drop = solve(deck, {"drop": "v(vdd33) - v(ve)"}, folder, f"switch on at {corner.name}")["drop"]
+    drop = solve(deck, {"drop": "v(vdd33) - v(ve_sense)"}, folder, f"switch on at {corner.name}")["drop"]
     return drop, drop / LINE_CURRENT
 
 
 def switch_off(pixel, line, corner, folder, drain=0.0):
     deck = f"""* power-down switch off, VE held at {number(drain)} V
-{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{switch_devices(line, "VE")}
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{switch_devices(line)}
 vvdd33 VDD33 0 {number(corner.vdd)}
 vpd PD 0 {number(corner.vdd)}
-vdrain VE 0 {number(drain)}
+vdrain VE_SENSE 0 {number(drain)}
 """
     return solve(deck, {"off": "-i(vvdd33)"}, folder, f"switch off at {corner.name}")["off"]
 
@@ -240,10 +242,7 @@ def run_line(netlist, corner, folder, pixel, pixels, shunt=None, bench=BENCH):
     try:
         ngspice.run(deck, folder, "powerdown")
     except ngspice.NgspiceError as error:
-        log = folder / "powerdown.log"
-        said = ngspice.ERROR_LINE.search(log.read_text(errors="replace")) if log.is_file() else None
-        cause = f" ({said.group(0).strip()})" if said else ""
-        raise PowerdownError(f"the bench failed on {netlist} at {corner.name}{cause}: {error}") from None
+        raise PowerdownError(f"the bench failed on {netlist} at {corner.name}: {error}") from None
     ipd = printed_ipd((folder / "powerdown.log").read_text(errors="replace"))
 
     raw = folder / "line.raw"
@@ -398,12 +397,13 @@ def switch_command(arguments):
     pixel, line = load_designs()
     rows = characterise_switch(pixel, line, corners.load(arguments.limits), arguments.folder / "switch")
     arguments.csv.parent.mkdir(parents=True, exist_ok=True)
-    arguments.csv.write_text(switch_table(rows))
-    print(switch_table(rows), end="")
+    table = switch_table(rows)
+    arguments.csv.write_text(table)
+    print(table, end="")
     worst = largest_drop(rows)
     print(f"largest drop {worst.drop * 1e3:.4f} mV ({worst.resistance:.2f} Ohm) at {worst.corner}")
-    failed = [f"{row.corner}: {'; '.join(switch_problems(row.drop, row.resistance))}"
-              for row in rows if switch_problems(row.drop, row.resistance)]
+    problems = {row.corner: switch_problems(row.drop, row.resistance) for row in rows}
+    failed = [f"{name}: {'; '.join(found)}" for name, found in problems.items() if found]
     if failed:
         raise PowerdownError(f"the power-down switch misses its limits at {', '.join(failed)}")
     return 0

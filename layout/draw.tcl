@@ -66,6 +66,19 @@ proc v3 {x y} {
     square via3 $x $y 0.32
 }
 
+proc v4 {x y} {
+    square m4 $x $y 1.18
+    square m5 $x $y 1.6
+    square via4 $x $y 1.18
+}
+
+# m2 up to m5 on one spot
+proc stack {x y} {
+    v2 $x $y
+    v3 $x $y
+    v4 $x $y
+}
+
 proc riser {x y_from y_to} {
     vw m3 $x $y_from $y_to 0.4
     v3 $x $y_to
@@ -91,6 +104,17 @@ proc place_device {device instance x y parameters} {
     magic::gencell sky130::$device $instance {*}$parameters
     select cell $instance
     move to [format %.3fum $x] [format %.3fum $y]
+    select clear
+}
+
+# box values come in internal units of 0.005 um
+proc place_centred {device instance x y parameters} {
+    place_device $device $instance 0 0 $parameters
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    set half_w [expr {($x2 - $x1) / 400.0}]
+    set half_h [expr {($y2 - $y1) / 400.0}]
+    move to [format %.3fum [expr {$x - $half_w}]] [format %.3fum [expr {$y - $half_h}]]
     select clear
 }
 

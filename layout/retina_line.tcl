@@ -8,29 +8,6 @@ set ve_strap_w 3.0
 set width [expr {$line_pixels * $pitch}]
 set middle [expr {$width / 2.0}]
 
-proc v4 {x y} {
-    square m4 $x $y 1.18
-    square m5 $x $y 1.6
-    square via4 $x $y 1.18
-}
-
-# m2 up to m5 on one spot
-proc stack {x y} {
-    v2 $x $y
-    v3 $x $y
-    v4 $x $y
-}
-
-proc place_centred {device instance x y parameters} {
-    place_device $device $instance 0 0 $parameters
-    select cell $instance
-    lassign [box values] x1 y1 x2 y2
-    set half_w [expr {($x2 - $x1) / 400.0}]
-    set half_h [expr {($y2 - $y1) / 400.0}]
-    move to [format %.3fum [expr {$x - $half_w}]] [format %.3fum [expr {$y - $half_h}]]
-    select clear
-}
-
 proc pixel_x {index} {
     global pitch
     return [expr {$index * $pitch}]
