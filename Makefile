@@ -64,6 +64,7 @@ test: $(VENV)/.stamp $(HDL21_VENV)/.stamp
 handcheck: all
 	signoff extract signoff/retina_line.toml retina_line
 	$(TOOLPY) -m donor_lattice.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
+	$(TOOLPY) -m donor_lattice.bodybias check --netlist build/extracted/retina_line.spice --corner tt
 
 signoff: all
 	signoff run signoff/retina_line.toml

@@ -8,8 +8,10 @@ vvss VSS 0 0
 vpd PD 0 {vdd}
 vrow ROW_B 0 0
 vvg VG 0 {vdd}
-* the body-bias generator holds VBI at VSS in power-down
-vvbi VBI 0 0
+
+* the replica's reference current stays at its active level, read by an ammeter
+viref IREF iref_sink 0
+iiref iref_sink VSS 20n
 
 * readout
 * ISO and SMO sit at the readout's fixed reference, because VE_SENSE is valid only while PD is low
@@ -89,26 +91,28 @@ ipi15 PI15 VSS 20n
 ips15 PS15 VSS 20n
 
 * deep n-well junctions
-* extraction writes no well diodes, so each pixel's are added at their drawn size, area in um2 and perim in um:
-* the p-well hole, 30.89 x 24.61 um, to the deep n-well, and the deep n-well, 33.09 x 26.81 um, to the substrate.
-* the kit puts about 1e-12 Ohm in series with their anodes, and a source that holds such an anode away from
-* 0 V reads none of its current, so both anodes stay on nets at 0 V
-xpw0 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw1 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw2 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw3 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw4 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw5 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw6 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw7 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw8 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw9 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw10 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw11 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw12 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw13 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw14 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
-xpw15 VBI VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+* extraction writes no well diodes, so those of the 16 pixels and the replica are added at their drawn size,
+* area in um2 and perim in um: the p-well hole, 30.89 x 24.61 um, to the deep n-well, and the deep n-well,
+* 33.09 x 26.81 um, to the substrate. the kit puts about 1e-12 Ohm in series with their anodes, which leaves a
+* node that only transistors hold without a well-defined operating point, so every anode sits on VSS. the
+* generator pulls VBI to VSS in power-down, so the p-well junctions see the same bias
+xpw0 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw1 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw2 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw3 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw4 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw5 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw6 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw7 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw8 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw9 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw10 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw11 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw12 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw13 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw14 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw15 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
+xpw16 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=760.2029 perim=111
 xps0 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
 xps1 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
 xps2 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
@@ -125,8 +129,9 @@ xps12 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=
 xps13 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
 xps14 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
 xps15 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
+xps16 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=887.1429 perim=119.8
 
-xdut VDD33 VSS VG VBI PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_B4 SEL_B5 SEL_B6 SEL_B7 SEL_B8 SEL_B9 SEL_B10 SEL_B11 SEL_B12 SEL_B13 SEL_B14 SEL_B15 DSEL_B0 DSEL_B1 DSEL_B2 DSEL_B3 DSEL_B4 DSEL_B5 DSEL_B6 DSEL_B7 DSEL_B8 DSEL_B9 DSEL_B10 DSEL_B11 DSEL_B12 DSEL_B13 DSEL_B14 DSEL_B15 PI0 PI1 PI2 PI3 PI4 PI5 PI6 PI7 PI8 PI9 PI10 PI11 PI12 PI13 PI14 PI15 PS0 PS1 PS2 PS3 PS4 PS5 PS6 PS7 PS8 PS9 PS10 PS11 PS12 PS13 PS14 PS15 retina_line
+xdut VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_B4 SEL_B5 SEL_B6 SEL_B7 SEL_B8 SEL_B9 SEL_B10 SEL_B11 SEL_B12 SEL_B13 SEL_B14 SEL_B15 DSEL_B0 DSEL_B1 DSEL_B2 DSEL_B3 DSEL_B4 DSEL_B5 DSEL_B6 DSEL_B7 DSEL_B8 DSEL_B9 DSEL_B10 DSEL_B11 DSEL_B12 DSEL_B13 DSEL_B14 DSEL_B15 PI0 PI1 PI2 PI3 PI4 PI5 PI6 PI7 PI8 PI9 PI10 PI11 PI12 PI13 PI14 PI15 PS0 PS1 PS2 PS3 PS4 PS5 PS6 PS7 PS8 PS9 PS10 PS11 PS12 PS13 PS14 PS15 retina_line
 
 * the emitters float in power-down. without a shunt, runs at 27 C and below needed gmin stepping, or fell
 * back to a transient operating point that gave a wrong 0.46 mA, depending on the solver and tolerances.
@@ -137,7 +142,7 @@ xdut VDD33 VSS VG VBI PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_
 .control
 run
 * magnitudes, so that a current that leaves through one pin and returns through another counts on both
-let ipd = abs(i(vvdd33)) + abs(i(vsense)) + abs(i(vvg)) + abs(i(vvbi))
+let ipd = abs(i(vvdd33)) + abs(i(vsense)) + abs(i(vvg)) + abs(i(viref))
 let ipd = ipd + abs(i(viso)) + abs(i(vsmo)) + abs(i(vpd)) + abs(i(vrow))
 let ipd = ipd + abs(i(vsel0)) + abs(i(vsel1)) + abs(i(vsel2)) + abs(i(vsel3)) + abs(i(vsel4)) + abs(i(vsel5)) + abs(i(vsel6)) + abs(i(vsel7))
 let ipd = ipd + abs(i(vsel8)) + abs(i(vsel9)) + abs(i(vsel10)) + abs(i(vsel11)) + abs(i(vsel12)) + abs(i(vsel13)) + abs(i(vsel14)) + abs(i(vsel15))

@@ -35,7 +35,10 @@ RSHUNT = re.compile(r"^(\.option\s+.*\brshunt\s*=\s*)(\S+)", re.IGNORECASE | re.
 SUBCIRCUIT = re.compile(rf"^\s*\.subckt\s+{CELL}\s", re.IGNORECASE | re.MULTILINE)
 
 # pin currents of the full run, by the deck's source names
-PIN_SOURCES = {"VDD33": "vvdd33", "VBI": "vvbi", "ISO": "viso", "SMO": "vsmo"}
+PIN_SOURCES = {"VDD33": "vvdd33", "IREF": "viref", "ISO": "viso", "SMO": "vsmo"}
+
+# the replica's reference current, held at its active level in the bench
+REFERENCE = 20e-9
 
 
 class PowerdownError(Exception):
@@ -210,15 +213,17 @@ class LineRun:
     pins: dict
     ve: float
     emitters: tuple
+    replica_emitter: float
 
 
 def emitter_names(pixels, side, style):
-    return [style.format(index=index, side=side) for index in range(pixels)]
+    names = [style.format(instance=f"xpixel{index}", side=side) for index in range(pixels)]
+    return names + [style.format(instance=f"x{line_generator.REPLICA}", side=side)]
 
 
 def read_emitters(raw, pixels):
     # schematic names first, then the flat names of an extracted line
-    for style in ("xdut.xpixel{index}.e{side}", "xdut.xpixel{index}_e{side}"):
+    for style in ("xdut.{instance}.e{side}", "xdut.{instance}_e{side}"):
         names = emitter_names(pixels, "i", style) + emitter_names(pixels, "s", style)
         try:
             waves = ngspice.read(raw, names)
@@ -227,8 +232,8 @@ def read_emitters(raw, pixels):
                 continue
             raise PowerdownError(str(error)) from None
         return tuple(float(waves[name].ravel()[0]) for name in names)
-    raise PowerdownError(f"{raw} has no emitter nodes xdut.xpixelK.ei and .es (nor xdut.xpixelK_ei), "
-                         "so the row-switch term has no bias")
+    raise PowerdownError(f"{raw} has no emitter nodes xdut.xpixelK.ei and .es and those of xdut.xreplica "
+                         "(nor xdut.xpixelK_ei), so the row-switch term has no bias")
 
 
 def run_line(netlist, corner, folder, pixel, pixels, shunt=None, bench=BENCH):
@@ -252,28 +257,66 @@ def run_line(netlist, corner, folder, pixel, pixels, shunt=None, bench=BENCH):
     except ngspice.NgspiceError as error:
         raise PowerdownError(str(error)) from None
     pins = {pin: abs(float(waves[source].ravel()[0])) * 1e9 for pin, source in PIN_SOURCES.items()}
-    return LineRun(ipd, pins, float(waves["ve_sense"].ravel()[0]), read_emitters(raw, pixels))
+    return LineRun(ipd, pins, float(waves["ve_sense"].ravel()[0]), read_emitters(raw, pixels), read_replica(raw))
+
+
+def read_replica(raw):
+    for style in ("xdut.x{0}.ei", "xdut.x{0}_ei"):
+        name = style.format(line_generator.REPLICA)
+        try:
+            return float(ngspice.read(raw, [name])[name].ravel()[0])
+        except ngspice.NgspiceError as error:
+            if "has no trace" in str(error):
+                continue
+            raise PowerdownError(str(error)) from None
+    raise PowerdownError(f"{raw} has no isolated emitter of the replica")
 
 
 # hand terms
 
-def junction_lines(pixel, pixels):
+def junction_lines(pixel, wells_count):
+    # VBI sits at VSS in power-down, so the p-well junctions see VSS too
     hole = wells.pwell_hole(pixel)
     deep = wells.deep_nwell(pixel)
-    lines = [f"xpw{index} VBI VDD33 {PW2DN} area={hole.area:.4f} perim={hole.perimeter:.4f}" for index in range(pixels)]
-    lines += [f"xps{index} VSS VDD33 {PS2DN} area={deep.area:.4f} perim={deep.perimeter:.4f}" for index in range(pixels)]
+    lines = [f"xpw{index} VSS VDD33 {PW2DN} area={hole.area:.4f} perim={hole.perimeter:.4f}"
+             for index in range(wells_count)]
+    lines += [f"xps{index} VSS VDD33 {PS2DN} area={deep.area:.4f} perim={deep.perimeter:.4f}"
+              for index in range(wells_count)]
     return "\n".join(lines)
 
 
-def junctions(pixel, pixels, corner, folder):
-    deck = f"""* deep n-well junctions of {pixels} pixels
-{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{junction_lines(pixel, pixels)}
+def junctions(pixel, wells_count, corner, folder):
+    deck = f"""* deep n-well junctions of {wells_count} wells
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{junction_lines(pixel, wells_count)}
 vvdd33 VDD33 0 {number(corner.vdd)}
-vvbi VBI 0 0
 vvss VSS 0 0
 """
-    found = solve(deck, {"vdd33": "-i(vvdd33)", "vbi": "i(vvbi)"}, folder, f"deep n-well junctions at {corner.name}")
-    return found["vdd33"], found["vbi"]
+    return solve(deck, {"vdd33": "-i(vvdd33)"}, folder, f"deep n-well junctions at {corner.name}")["vdd33"]
+
+
+def generator(pixel, line, corner, folder, reference):
+    devices = [device for device in line_generator.generator_devices(line) if device.cell != line_generator.pixel.CELL]
+    if not devices:
+        raise PowerdownError("the line generator has no body-bias generator devices")
+    deck = f"""* body-bias generator alone, row gate off
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{chr(10).join(instance_line(device) for device in devices)}
+vvdd33 VDD33 0 {number(corner.vdd)}
+vvss VSS 0 0
+vgate ROW_GATE 0 {number(corner.vdd)}
+viref IREF 0 {number(reference)}
+"""
+    return solve(deck, {"generator": "-i(vvdd33)"}, folder, f"body-bias generator at {corner.name}")["generator"]
+
+
+def replica_isolated(pixel, corner, folder, emitter):
+    lines = [f"xphoto{index} VSS VDD33 EMITTER {pixel.pnp_cell}" for index in range(pixel.pnp_count)]
+    deck = f"""* the replica's isolated phototransistors, base on VDD33
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{chr(10).join(lines)}
+vvdd33 VDD33 0 {number(corner.vdd)}
+vvss VSS 0 0
+vemitter EMITTER 0 {number(emitter)}
+"""
+    return solve(deck, {"isolated": "-i(vvdd33)"}, folder, f"replica isolated half at {corner.name}")["isolated"]
 
 
 def row_gate(pixel, line, corner, folder):
@@ -308,15 +351,17 @@ vcolumn COLUMN 0 {number(corner.vdd)}
 @dataclass(frozen=True)
 class Terms:
     switch: float
-    junction_vdd33: float
-    junction_vbi: float
+    junctions: float
     gate: float
+    generator: float
+    isolated: float
     rows: float
+    reference: float
     shunt: float
 
     @property
     def vdd33(self):
-        return self.switch + self.junction_vdd33 + self.gate
+        return self.switch + self.junctions + self.gate + self.generator + self.isolated
 
     @property
     def readout(self):
@@ -325,7 +370,7 @@ class Terms:
 
     @property
     def total(self):
-        return self.vdd33 + self.junction_vbi + self.readout + self.shunt
+        return self.vdd33 + self.reference + self.readout + self.shunt
 
 
 def compare(measured, expected, tolerance=AGREEMENT):
@@ -354,27 +399,30 @@ def hand_check(netlist, corner, folder, pixel, line):
         doubled = run_line(netlist, corner, folder / "line_shunt", pixel, pixels, shunt=2 * resistance)
         shunt = 2 * (full.ipd - doubled.ipd)
 
-    vdd33, vbi = junctions(pixel, pixels, corner, folder / "junctions")
     terms = Terms(
         switch=switch_off(pixel, line, corner, folder / "switch", drain=full.ve) * 1e9,
-        junction_vdd33=vdd33 * 1e9,
-        junction_vbi=vbi * 1e9,
+        junctions=junctions(pixel, pixels + 1, corner, folder / "junctions") * 1e9,
         gate=row_gate(pixel, line, corner, folder / "gate") * 1e9,
+        generator=generator(pixel, line, corner, folder / "generator", 0.0) * 1e9,
+        isolated=replica_isolated(pixel, corner, folder / "isolated", full.replica_emitter) * 1e9,
         rows=row_switches(pixel, corner, full.emitters, folder / "rows") * 1e9,
+        reference=REFERENCE * 1e9,
         shunt=shunt,
     )
     return full, terms
 
 
 def check_table(netlist, corner, full, terms, resistance):
-    pixels = len(full.emitters) // 2
+    wells_count = len(full.emitters) // 2
     rows = [
         (f"(a) power-down switch off, VE at {full.ve:.4f} V", terms.switch, "VDD33, back into ISO and SMO"),
-        (f"(b) deep n-well junctions, {pixels} pixels", terms.junction_vdd33 + terms.junction_vbi,
-         f"VDD33 {terms.junction_vdd33:.4f}, VBI {terms.junction_vbi:.4f}"),
+        (f"(b) deep n-well junctions, {wells_count} wells", terms.junctions, "VDD33"),
         ("(c) row gate, PD high and ROW_B low", terms.gate, "VDD33"),
-        (f"(d) {2 * pixels} row switches into the emitters", terms.rows, "ISO and SMO"),
-        (f"(e) node shunts of {resistance:g} Ohm" if resistance else "(e) node shunts, none in the bench",
+        ("(d) body-bias generator, row gate off", terms.generator, "VDD33"),
+        ("(e) replica's isolated half, base on VDD33", terms.isolated, "VDD33"),
+        (f"(f) {2 * wells_count} row switches into the emitters", terms.rows, "ISO and SMO"),
+        ("(g) replica reference", terms.reference, "IREF"),
+        (f"(h) node shunts of {resistance:g} Ohm" if resistance else "(h) node shunts, none in the bench",
          terms.shunt, "every pin"),
     ]
     width = max(len(label) for label, _, _ in rows) + 2
@@ -386,7 +434,7 @@ def check_table(netlist, corner, full, terms, resistance):
     out.append("")
     out.append(f"{'pin':<{width}}{'full run':>10}{'hand':>10}")
     out.append(f"{'VDD33':<{width}}{full.pins['VDD33']:>10.4f}{terms.vdd33:>10.4f}")
-    out.append(f"{'VBI':<{width}}{full.pins['VBI']:>10.4f}{terms.junction_vbi:>10.4f}")
+    out.append(f"{'IREF':<{width}}{full.pins['IREF']:>10.4f}{terms.reference:>10.4f}")
     out.append(f"{'ISO and SMO':<{width}}{full.pins['ISO'] + full.pins['SMO']:>10.4f}{terms.readout:>10.4f}")
     return "\n".join(out)
 

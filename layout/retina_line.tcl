@@ -16,12 +16,12 @@ proc pixel_x {index} {
 gds read build/layout/retina_pixel.gds
 load retina_line
 
-# pixels
-for {set index 0} {$index < $line_pixels} {incr index} {
+# pixels, and the replica of the body-bias generator beside the last
+for {set index 0} {$index <= $line_pixels} {incr index} {
     set x [format %.3fum [pixel_x $index]]
     box values $x 0um $x 0um
     select cell [getcell retina_pixel]
-    identify xpixel$index
+    if {$index < $line_pixels} { identify xpixel$index } else { identify xreplica }
     select clear
 }
 
@@ -31,9 +31,11 @@ for {set index 0} {$index < $line_pixels - 1} {incr index} {
     hw m4 $y_ps [expr {[pixel_x [expr {$index + 1}]] - $pixel_next_gap - 0.1}] [expr {[pixel_x [expr {$index + 1}]] + 0.1}] 0.8
 }
 
-# the last link has both ends on its own base
-set last [pixel_x [expr {$line_pixels - 1}]]
-hw m4 $y_ps [expr {$last + $pixel_ps_end - 0.1}] [expr {$last + $pixel_ps_next_start + 0.1}] 0.8
+# the last link and the replica's dummy link have both ends on their own base
+foreach index [list [expr {$line_pixels - 1}] $line_pixels] {
+    set x [pixel_x $index]
+    hw m4 $y_ps [expr {$x + $pixel_ps_end - 0.1}] [expr {$x + $pixel_ps_next_start + 0.1}] 0.8
+}
 
 # emitter rail strap on m5, fed from the switch at the middle
 set y_ve $pixel_rail(VE)
@@ -157,7 +159,7 @@ foreach name {row pd out} {
     vw m3 $x $gate_top $gate_bottom 0.4
 }
 
-# row gate output up to the row and discharge rails of every pixel
+# row gate output up to the row rail of every pixel, and along it to the generator
 set x_row_gate [expr {$middle - 14.0}]
 v1 [left out] $low_p
 hw m2 $low_p [left out] $x_row_gate 0.38
@@ -166,7 +168,6 @@ hw m2 $low_n [right out] $x_row_gate 0.38
 v2 $x_row_gate $low_p
 v2 $x_row_gate $low_n
 vw m3 $x_row_gate $low_n $pixel_rail(ROW_B) 0.4
-v3 $x_row_gate $pixel_rail(PD)
 v3 $x_row_gate $pixel_rail(ROW_B)
 
 # inputs from the bottom edge
@@ -178,6 +179,8 @@ hw m2 $pd_bus_y $column(pd) $x_switch_gate 0.38
 vw m2 $x_switch_gate $switch_gate_y $pd_bus_y 0.38
 vw m3 $column(row) $gate_bottom $bottom_y 0.4
 
+source layout/body_bias.tcl
+
 # ports
 proc port_at {name layer x y size index} {
     square $layer $x $y $size
@@ -188,10 +191,12 @@ proc port_at {name layer x y size index} {
 set index 1
 port_at VDD33 m5 $x_vdd [expr {$source_y + 3.0}] 1.6 $index
 incr index
-foreach {name rail} {VSS VSS VG VG VBI VBI} {
+foreach {name rail} {VSS VSS VG VG} {
     port_at $name m4 0.6 $pixel_rail($rail) 0.6 $index
     incr index
 }
+port_at IREF m4 [expr {[pixel_x $line_pixels] + 1.0}] $y_ps 0.6 $index
+incr index
 port_at PD m2 [expr {$column(pd) + 2.0}] $pd_bus_y 0.3 $index
 incr index
 port_at ROW_B m3 $column(row) [expr {$bottom_y + 0.3}] 0.4 $index
@@ -215,6 +220,12 @@ for {set k 0} {$k < $line_pixels} {incr k} {
 for {set k 0} {$k < $line_pixels} {incr k} {
     port_at PS$k m4 [expr {[pixel_x $k] + 1.0}] $y_ps 0.6 $index
     incr index
+}
+
+# inner nets that a bench probes
+foreach {name rail} {VBI VBI DISCHARGE PD} {
+    um_box [expr {$bias_right - 0.1}] [expr {$pixel_rail($rail) - 0.1}] [expr {$bias_right + 0.1}] [expr {$pixel_rail($rail) + 0.1}]
+    label $name c m4
 }
 
 select top cell

@@ -16,7 +16,7 @@ from donor_lattice.ngspice import header, operating_point
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 PIXELS = 16
-PORTS = ("VDD33 VSS VG VBI PD ROW_B VE_SENSE ISO SMO".split()
+PORTS = ("VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO".split()
          + [f"SEL_B{index}" for index in range(PIXELS)]
          + [f"DSEL_B{index}" for index in range(PIXELS)]
          + [f"PI{index}" for index in range(PIXELS)]
@@ -86,7 +86,7 @@ def test_ports(line_cell):
 
 def test_pixel_chain(line_cell):
     _, instances = line_cell
-    pixels = [instance for instance in instances if instance[1] == "retina_pixel"]
+    pixels = [instance for instance in instances if instance[0].startswith("xpixel")]
 
     assert [instance[0] for instance in pixels] == [f"xpixel{index}" for index in range(PIXELS)]
     for index, (_, _, nets, parameters) in enumerate(pixels):
@@ -98,8 +98,40 @@ def test_pixel_chain(line_cell):
         assert connection["PS_NEXT"] == following
         assert connection["PI"] == f"PI{index}"
         assert connection["SEL_B"] == f"SEL_B{index}" and connection["DSEL_B"] == f"DSEL_B{index}"
-        assert connection["PD"] == connection["ROW_B"] == "ROW_GATE"
+        assert connection["ROW_B"] == "ROW_GATE"
+        assert connection["PD"] == "DISCHARGE"
+        assert connection["VBI"] == "VBI"
         assert connection["VE"] == "VE_SENSE"
+
+
+def test_replica(line_cell):
+    _, instances = line_cell
+    cells = [instance for instance in instances if instance[1] == "retina_pixel"]
+    replica = [instance for instance in cells if instance[0] == "xreplica"]
+
+    assert len(cells) == PIXELS + 1 and len(replica) == 1
+    connection = dict(zip(pixel.PORTS, replica[0][2]))
+    assert connection == {
+        "VDD33": "VDD33", "VE": "VE_SENSE", "VSS": "VSS", "VG": "VG", "VBI": "VBI", "PD": "DISCHARGE",
+        "ROW_B": "ROW_GATE", "SEL_B": "VDD33", "DSEL_B": "VSS", "ISO": "ISO", "SMO": "SMO", "PI": "VDD33",
+        "PS": "IREF", "PS_NEXT": "IREF",
+    }
+
+
+def test_generator_devices(line_cell, line_design):
+    _, instances = line_cell
+    found = {instance[0][1:]: instance[1:] for instance in instances
+             if not instance[0].startswith(("xpixel", "xreplica", "xpower", "xgate"))}
+    kinds = {"pfet": PFET, "nfet": NFET}
+    bodies = {"pfet": "VDD33", "nfet": "VSS"}
+    expected = {}
+    for role, kind, drain, gate, source in line_file.GENERATOR_WIRING:
+        size = line_design.generator[role]
+        for _ in range(size.count):
+            name = f"{role}{sum(key.rstrip('0123456789') == role for key in expected)}"
+            expected[name] = (kinds[kind], (drain, gate, source, bodies[kind]), {"w": f"{size.w:g}", "l": f"{size.l:g}"})
+    assert found == expected
+    assert len(found) == 35
 
 
 def test_power_switch(line_cell):
@@ -125,7 +157,7 @@ def test_row_gate(line_cell):
         "xgate_p3": (PFET, ("ROW_GATE", "NOR_OUT", "VDD33", "VDD33"), size),
         "xgate_n3": (NFET, ("ROW_GATE", "NOR_OUT", "VSS", "VSS"), size),
     }
-    assert len(instances) == 8 + 6 + PIXELS
+    assert len(instances) == 8 + 6 + PIXELS + 35 + 1
 
 
 def test_no_multipliers(line_netlist):
@@ -190,6 +222,8 @@ def test_line_file_loads(line_design):
     assert (line_design.gate_pfet, line_design.gate_nfet, line_design.gate_w, line_design.gate_l) == \
         (PFET, NFET, 2.0, 0.5)
     assert line_design.source_name == "design/line.toml"
+    assert set(line_design.generator) == set(line_file.GENERATOR_ROLES)
+    assert line_design.generator["input_body"] == line_file.Size(10.0, 1.0, 3)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -201,6 +235,9 @@ def test_line_file_loads(line_design):
     ("line_zero_fingers.toml", r"power_switch\.fingers must be an integer of at least 1, got 0"),
     ("line_bad_name.toml", r"row_gate\.nfet must be a cell or kit name"),
     ("line_absent.toml", "line file not found"),
+    ("line_generator_missing.toml", r"missing key generator\.clamp"),
+    ("line_generator_flat.toml", r"generator\.tail must be a table"),
+    ("line_generator_zero_count.toml", r"generator\.mirror\.count must be an integer of at least 1, got 0"),
 ])
 def test_bad_line_file(case, message):
     with pytest.raises(DesignError, match=message):
@@ -225,12 +262,14 @@ def row_gate_bench(line_path, pd):
     sources += [f"ipi{index} PI{index} 0 1n" for index in indices]
     sources += [f"ips{index} PS{index} 0 1n" for index in indices]
     pins = " ".join("0" if port == "VSS" else port for port in PORTS)
+    # the shunt lets the powered-down operating point converge without the transient fallback, as in the benches
     return f"""* retina_line row gate, PD at {pd} V
-{header(design_file.kit_library("sky130A"), "tt", 27)}.include {line_path}
+{header(design_file.kit_library("sky130A"), "tt", 27)}.option rshunt=1e14
+.include {line_path}
 xdut {pins} retina_line
 vsupply VDD33 0 3.3
 vgate VG 0 3.3
-vbody VBI 0 0
+iref IREF 0 20n
 vpd PD 0 {pd}
 vrow ROW_B 0 0
 viso ISO 0 3.3
@@ -242,13 +281,18 @@ vsmo SMO 0 3.3
 def test_row_gate_operating_point(line_netlist, tmp_path, pd):
     _, line_path, _ = line_netlist
     result = operating_point(row_gate_bench(line_path, pd),
-                             {"row_gate": "v(xdut.row_gate)", "ve_sense": "v(ve_sense)"}, tmp_path)
+                             {"row_gate": "v(xdut.row_gate)", "ve_sense": "v(ve_sense)", "discharge": "v(xdut.discharge)",
+                              "body": "v(xdut.vbi)", "replica": "v(iref)"}, tmp_path)
 
     if pd:
         assert result["row_gate"] > 3.2
+        assert result["discharge"] > 3.2
+        assert abs(result["body"]) < 0.01 and abs(result["replica"]) < 0.01
     else:
         assert result["row_gate"] < 0.1
+        assert result["discharge"] < 0.1
         assert result["ve_sense"] > 3.29
+        assert result["body"] == pytest.approx(result["replica"] - 0.05, abs=0.01)
 
 
 # ports as documented
@@ -285,6 +329,8 @@ def test_tcl_export(tmp_path, line_design):
     assert "set line_pixels 16" in lines
     assert "set switch_fingers 8" in lines
     assert "set switch_w 20.0" in lines and "set gate_l 0.5" in lines
+    assert "    {input_body2 nfet 10.0 1.0 VBI VBI TAIL VSS}" in lines
+    assert lines[-1] == "}"
 
 
 def test_tcl_export_refuses_a_bad_file(tmp_path):

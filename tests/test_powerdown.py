@@ -95,11 +95,12 @@ def test_bench_diodes_are_the_drawn_wells(designs):
     assert (hole.width, hole.height) == pytest.approx((30.89, 24.61))
     assert (deep.width, deep.height) == pytest.approx((33.09, 26.81))
 
+    # the replica has the wells of a pixel, and VBI sits at VSS in power-down
     found = DIODE.findall(powerdown.BENCH.read_text())
-    expected = {powerdown.PW2DN: ("VBI", hole), powerdown.PS2DN: ("VSS", deep)}
+    expected = {powerdown.PW2DN: ("VSS", hole), powerdown.PS2DN: ("VSS", deep)}
     for model, (anode, well) in expected.items():
         rows = [row for row in found if row[2] == model]
-        assert len(rows) == line.pixels
+        assert len(rows) == line.pixels + 1
         for row in rows:
             assert row[:2] == (anode, "VDD33")
             assert float(row[3]) == pytest.approx(well.area, abs=1e-3)
@@ -145,7 +146,8 @@ def test_schematic_line_agrees_with_its_hand_terms(designs, pixel_netlist, tmp_p
     full, terms = powerdown.hand_check(netlist, corners.by_name("tt_hot"), tmp_path, pixel, line)
     assert 0 < full.ipd < 100
     assert abs(powerdown.compare(full.ipd, terms.total)) < 0.05
-    assert terms.junction_vbi == pytest.approx(full.pins["VBI"], rel=0.01)
+    assert terms.reference == pytest.approx(full.pins["IREF"], rel=1e-3)
+    assert len(full.emitters) == 2 * (line.pixels + 1)
 
 
 def test_check_command_fails_on_a_missing_netlist(tmp_path, capsys):

@@ -2,17 +2,20 @@ import io
 from pathlib import Path
 
 from donor_lattice.design import DesignError
+from donor_lattice import line as line_file
 from donor_lattice.generators import pixel
 from donor_lattice.generators.pixel import Device, NetlistError
 
 CELL = "retina_line"
-INTERNAL = ("NOR_MID", "NOR_OUT", "ROW_GATE")
+INTERNAL = ("NOR_MID", "NOR_OUT", "ROW_GATE", "VBI", "ENABLE", "SLOW", "DISCHARGE_MID", "DISCHARGE",
+            "NB", "TAIL", "MIRROR", "CLAMP_TAIL", "CLAMP_MIRROR", "CLAMP_OUT", "CLAMP_GATE")
+REPLICA = "replica"
 FILE_NAME = f"{CELL}.spice"
 
 
 def ports(line):
     indices = range(line.pixels)
-    return ("VDD33", "VSS", "VG", "VBI", "PD", "ROW_B", "VE_SENSE", "ISO", "SMO",
+    return ("VDD33", "VSS", "VG", "IREF", "PD", "ROW_B", "VE_SENSE", "ISO", "SMO",
             *(f"SEL_B{index}" for index in indices),
             *(f"DSEL_B{index}" for index in indices),
             *(f"PI{index}" for index in indices),
@@ -40,15 +43,30 @@ def devices(line):
         result.append(Device(name, cell, nets, line.gate_w, line.gate_l))
 
     # pixels
-    # PD and ROW_B of every pixel both take the row gate, so a powered-down
-    # line opens the row switches and discharges the smoothing bases. the
-    # last link ends on its own base and carries no current, which keeps the
-    # DC profile mirror-symmetric about the centre.
+    # the row switches follow the row gate and the base discharge follows it
+    # after the body line has fallen, so a deselected line is a powered-down
+    # line. the last link ends on its own base and carries no current, which
+    # keeps the DC profile mirror-symmetric about the centre.
     for index in range(line.pixels):
         following = f"PS{index + 1}" if index + 1 < line.pixels else f"PS{index}"
-        nets = ("VDD33", "VE_SENSE", "VSS", "VG", "VBI", "ROW_GATE", "ROW_GATE", f"SEL_B{index}",
+        nets = ("VDD33", "VE_SENSE", "VSS", "VG", "VBI", "DISCHARGE", "ROW_GATE", f"SEL_B{index}",
                 f"DSEL_B{index}", "ISO", "SMO", f"PI{index}", f"PS{index}", following)
         result.append(Device(f"pixel{index}", pixel.CELL, nets))
+
+    result += generator_devices(line)
+    return result
+
+
+def generator_devices(line):
+    kinds = {"pfet": line.gate_pfet, "nfet": line.gate_nfet}
+    result = [Device(name, kinds[kind], nets, w, l) for name, kind, w, l, nets in line_file.generator_devices(line)]
+
+    # replica base, a pixel of its own whose smoothing base is IREF. its column
+    # is always on VE, and its isolated base sits on VDD33, which holds that
+    # phototransistor off
+    nets = ("VDD33", "VE_SENSE", "VSS", "VG", "VBI", "DISCHARGE", "ROW_GATE", "VDD33", "VSS",
+            "ISO", "SMO", "VDD33", "IREF", "IREF")
+    result.append(Device(REPLICA, pixel.CELL, nets))
     return result
 
 

@@ -49,28 +49,28 @@ The pixel netlist is generated with hdl21 and the sky130-hdl21 primitives, which
 make netlist
 ```
 
-This writes `build/netlist/retina_pixel.spice` and `build/netlist/retina_line.spice`, which holds the pixel as well as the line, so it runs in ngspice on its own. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts. The sizes of the line's own devices, the power-down switch and the row gate, are in `design/line.toml`.
+This writes `build/netlist/retina_pixel.spice` and `build/netlist/retina_line.spice`, which holds the pixel as well as the line, so it runs in ngspice on its own. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts. The sizes of the line's own devices, the power-down switch, the row gate and the body-bias generator, are in `design/line.toml`.
 
 ## Pixel and line
 
 The pixel's devices, ports and layout are described in `doc/pixel.rst`, the line's in `doc/line.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`. `make layout` draws both cells with Magic into `build/layout/`.
 
-The power-down bench `benches/powerdown.sp` runs under `signoff run`. Its figure is compared with a sum of separate operating points at tt and 85 C by
+The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` run under `signoff run`, the second with the post script `python -m donor_lattice.bodybias post`. Two hand checks run on the extracted line with
 
 ```
 make handcheck
 ```
 
-which extracts the line with `signoff extract` and fails when the two differ by more than 20%.
+which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, and it compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV. `python -m donor_lattice.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
-| `donor_lattice/` | the Python package with the design loaders, the netlist generators, the power-down check and the sizing tool (`donor_lattice/sizing/`) |
+| `donor_lattice/` | the Python package with the design loaders, the netlist generators, the power-down and body-bias checks and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
 | `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which the sizing tool does not write |
-| `benches/` | the ngspice benches that signoff runs (the power-down bench so far) |
+| `benches/` | the ngspice benches that signoff runs (power-down and body bias so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
 | `doc/` | the pixel and line descriptions (`pixel.rst`, `line.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
