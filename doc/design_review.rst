@@ -116,7 +116,7 @@ The plan of the retina line was read against the requirement before design work 
      - Magic's extraction gives the replica's dummy link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against the 129.1 um2 that its stripes hold and that PS7 gets. The replica is pushed further than the pixels at VG = 0 (G1), so the extracted line overstates the excess. The last link, with both ends on PS15, is treated the same way.
      - low
      - None in the design, because the drawn replica is right. The excess on the extracted line is kept as the figure of record.
-     - A rerun of the wake-up at VG = 0 on the extracted line at ss, -40 C with the replica's junction area set by hand to 129.1 um2 gave an excess of 0.026 V instead of 0.182 V (``doc/line.rst``). The run was made for this row and is not committed.
+     - A rerun of the wake-up at VG = 0 on the extracted line at ss, -40 C with the replica link's junction area edited in the extracted netlist to 129.1 um2 gave an excess of 0.026 V instead of 0.182 V (``doc/line.rst``). The run was made for this row and is not committed.
    * - G3
      - The generator's offset comes from the ratio of its input pair, in weak to moderate inversion, so it grows with temperature: 40.0 mV (ss, -40 C) to 60.1 mV (ff, 85 C), against the 50 mV at every corner that the sizing tool solved with. By the link's body coefficient this moves the link conductance by roughly 10% at the cold and hot corners, in opposite senses.
      - medium

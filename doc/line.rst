@@ -326,7 +326,7 @@ Bench. ``benches/bodybias.sp`` runs on the extracted line at every corner, in si
      - 24.1
      - 306
 
-Every excess comes from the wake-up at VG = 0. With the links off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the 16 uA of the follower's tail into about 25 pF (the slope of VBI in these runs), reaches them only after 3 to 5 us. The rising body then pushes the bases up through the links' source and drain junctions, and the lit ones come back down only by their photocurrent. In the extracted line the replica rises further than pixel 7, because Magic's extraction gives the replica's link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against 129.1 um2 on PS7. The replica's stripes are the same as a pixel base's, so the replica is 50% too heavy in the extracted netlist. The same run at ss and -40 C with the replica's junction area set by hand to the drawn 129.1 um2 gave an excess of 0.026 V instead of 0.182 V. At VG = 3.3 V the inverted channels shield the bodies, VBI follows the replica up from below, and the wake-up excess stays at or below 0.3 mV at every corner (read from the same runs' waveforms).
+Every excess comes from the wake-up at VG = 0. With the links off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the 16 uA of the follower's tail into about 25 pF (the slope of VBI in these runs), reaches them only after 3 to 5 us. The rising body then pushes the bases up through the links' source and drain junctions, and the lit ones come back down only by their photocurrent. In the extracted line the replica rises further than pixel 7, because Magic's extraction gives the replica's link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against 129.1 um2 on PS7. The replica's stripes are the same as a pixel base's, so the replica is 50% too heavy in the extracted netlist. The same run at ss and -40 C with the replica link's junction area edited in the extracted netlist to the drawn 129.1 um2 gave an excess of 0.026 V instead of 0.182 V. At VG = 3.3 V the inverted channels shield the bodies, VBI follows the replica up from below, and the wake-up excess stays at or below 0.3 mV at every corner (read from the same runs' waveforms).
 
 Hand check. ``python -m donor_lattice.bodybias check --netlist build/extracted/retina_line.spice --corner tt`` compares VBI of the extracted line (active, pixel 7 lit) with the replica alone, a lone ``retina_pixel`` wired as the line wires the replica, from an operating point of its own, less the offset. It fails beyond 10 mV. At tt it gave:
 

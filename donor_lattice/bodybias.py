@@ -237,10 +237,10 @@ PULL_DOWN_AGREEMENT = 0.1
 
 
 def pull_down_lines(line):
-    devices = [device for device in line_generator.generator_devices(line) if device.name.startswith("pull_down")]
+    devices = line_generator.device_lines(line, "pull_down")
     if not devices:
         raise BodyBiasError("the line generator has no pull-down devices")
-    return "\n".join(instance_line(device) for device in devices)
+    return devices
 
 
 def pull_down(pixel, line, corner, folder):
@@ -288,10 +288,14 @@ quit
         raise BodyBiasError(f"pull-down slope at {corner.name}: '{found[0]}' is not a number") from None
 
 
-def check_pull_down(current, slope, tolerance=PULL_DOWN_AGREEMENT):
-    for name, value in (("the pull-down current", current), ("the current from the slope", slope)):
+def require_positive(**values):
+    for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise BodyBiasError(f"{name} must be a positive finite number, got {value!r}")
+            raise BodyBiasError(f"the {name.replace('_', ' ')} must be a positive finite number, got {value!r}")
+
+
+def check_pull_down(current, slope, tolerance=PULL_DOWN_AGREEMENT):
+    require_positive(pull_down_current=current, current_from_the_slope=slope)
     difference = (slope - current) / current
     if abs(difference) > tolerance:
         raise BodyBiasError(f"the pull-down draws {1e3 * current:.3f} mA at {PULL_DOWN_AT} V, but the slope of its "
@@ -307,9 +311,7 @@ def mirror_count(line):
 
 
 def check_mirror(supply, bias, count, tolerance=MIRROR_AGREEMENT):
-    for name, value in (("the supply current", supply), ("the bias current", bias)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise BodyBiasError(f"{name} must be a positive finite number, got {value!r}")
+    require_positive(supply_current=supply, bias_current=bias)
     expected = count * abs(bias)
     difference = (supply - expected) / expected
     if abs(difference) > tolerance:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
-from donor_lattice import ngspice, wells
+from donor_lattice import bodybias, ngspice, wells
 from donor_lattice.design import REPOSITORY, DesignError
 from donor_lattice.generators import line as line_generator
 from donor_lattice.generators.pixel import instance_line
@@ -66,10 +66,10 @@ def solve(deck, measures, folder, what):
 # power-down switch
 
 def switch_devices(line):
-    switch = [device for device in line_generator.devices(line) if device.name.startswith("power")]
+    switch = line_generator.device_lines(line, "power")
     if not switch:
         raise PowerdownError("the line generator has no power-down switch")
-    return "\n".join(instance_line(device) for device in switch)
+    return switch
 
 
 def switch_on(pixel, line, corner, folder):
@@ -295,16 +295,7 @@ vvss VSS 0 0
 
 
 def generator(pixel, line, corner, folder, reference):
-    devices = [device for device in line_generator.generator_devices(line) if device.cell != line_generator.pixel.CELL]
-    if not devices:
-        raise PowerdownError("the line generator has no body-bias generator devices")
-    deck = f"""* body-bias generator alone, row gate off
-{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{chr(10).join(instance_line(device) for device in devices)}
-vvdd33 VDD33 0 {number(corner.vdd)}
-vvss VSS 0 0
-vgate ROW_GATE 0 {number(corner.vdd)}
-viref IREF 0 {number(reference)}
-"""
+    deck = bodybias.generator_deck(pixel, line, corner, reference, active=False)
     return solve(deck, {"generator": "-i(vvdd33)"}, folder, f"body-bias generator at {corner.name}")["generator"]
 
 

@@ -1,8 +1,4 @@
-# body-bias generator of retina_line, sourced by layout/retina_line.tcl after
-# the pixels and the replica are placed. every device has its own guard ring.
-# sources and drains run on m3 to m4 tracks in the rail band, where the pixel
-# rails continue, and gates run away from the band to m4 tracks of their own.
-# a column of m3 links joins those tracks to the band for each gate net
+# body-bias generator, right of the replica
 
 set bias_right [expr {($line_pixels + 1) * $pitch}]
 set bias_x0 [expr {$bias_right + 12.0}]
@@ -11,7 +7,7 @@ set bias_gap 2.5
 set kit_cell(pfet) $gate_pfet
 set kit_cell(nfet) $gate_nfet
 
-# band tracks, the pixel rails first
+# m4 tracks in the rail band, the pixel rails continued first
 set band(VBI) $pixel_rail(VBI)
 set band(IREF) $pixel_rail(PS)
 set band(VSS) $pixel_rail(VSS)
@@ -47,7 +43,7 @@ proc reach {kind net x} {
     set reach_max($key) [expr {max($reach_max($key), $x)}]
 }
 
-# a source or drain stripe down to its band track
+# a source or drain stripe to its band track
 proc drop {x y net} {
     v1 $x $y
     v2 $x $y
@@ -57,8 +53,10 @@ proc drop {x y net} {
     reach band $net $x
 }
 
-# two rows of devices: the enable, delay, discharge and bias devices above the
-# band with their gates up, the buffer and clamp below it with their gates down
+# two rows of devices, each in its own guard ring: the enable, delay,
+# discharge and bias devices above the band, the buffer and clamp below it.
+# sources and drains run on m3 into the band, and gates away from it to m4
+# tracks of their own, which a column of m3 links joins to the band
 set split [lsearch -index 0 $generator_devices tail0]
 if {$split < 1} {
     error "layout: the generator has no tail0 to start its lower row"
