@@ -31,7 +31,7 @@ The plan of the retina line was read against the requirement before design work 
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
      - A body-bias generator inside the line drives VBI from a loaded replica base (L1 replaced the plan to raise VBI ahead of the emitter rail), settling counts from the first enable edge, and the wake-up bench drives VG through its stated source impedance.
-     - The bodybias bench on the extracted line: at VG = 3.3 V VBI follows the bases as they charge, and at VG = 0 it reaches them 3 to 5 us after the bases have charged, so the push remains there (G1). VBI settles to 1% in 16.6 to 25.0 us and pixel 7's base in 14.1 to 24.8 us (``doc/line.rst``). Open for the wake-up bench and model_settle (``unbuilt:bench:wakeup``).
+     - The bodybias bench on the extracted line: at VG = 3.3 V VBI follows the bases as they charge, and at VG = 0 it reaches them 2 to 3 us after the bases have charged, so a smaller push remains there (G1). VBI settles to 1% in 9.0 to 16.0 us and pixel 7's base in 13.0 to 24.9 us (``doc/line.rst``). Open for the wake-up bench and model_settle (``unbuilt:bench:wakeup``).
    * - R5
      - ngspice's default gmin of 1e-12 S puts about 44 pA on a base of fifteen W3p40L3p40 at 2.9 V, against 0.07 pA of real dark current, and moves the 0.3 ratio at 2 nA by about 9%.
      - medium
@@ -86,12 +86,12 @@ The plan of the retina line was read against the requirement before design work 
      - A bare replica base charges about 1000 times faster than a pixel base, which carries its link's inverted channel and takes its emitter current through two switches. A VBI that follows the bare replica stands 0.70 V (ss, -40 C) to 0.90 V (ff, 85 C) above the lowest base at wake-up, above 0.3 V for 1.3 to 5.7 us, and pushes about 220 pC into five bases through the link junctions.
      - high
      - The replica base is loaded exactly like a pixel base, and VBI is clamped so that it can never exceed the replica base.
-     - Closed. The bodybias bench on the extracted line gives ``vbi_excess_v`` of 0.115 to 0.182 V at the nine corners against the project's 0.3 V row, every one from the wake-up at VG = 0 (G1). The wake-up at VG = 3.3 V gives at most 0.3 mV, read from the same runs' waveforms.
+     - Closed. The bodybias bench on the extracted line gives ``vbi_excess_v`` of 0.034 to 0.109 V at the nine corners against the project's 0.3 V row, every one from the wake-up at VG = 0 (G1). The wake-up at VG = 3.3 V gives at most 0.4 mV, read from the same runs' waveforms.
    * - L2
      - At power-down entry the 0.42/2 discharge switches pull the bases from 2.77 V to 0.3 V in 1.5 us. A VBI that has not fallen yet stands 0.58 V above them at 0.67 us and feeds about 0.9 mA into fifteen links.
      - medium
      - VBI is pulled to VSS first, with at least 0.2 mA, and the discharge switches close only once VBI is below 0.3 V, by a gate on VBI or a delay sized at ss, -40 C.
-     - Closed. Two 10/0.5 um nfets sink 2.0 to 3.2 mA at 0.3 V (``doc/line_generator.csv``), and a delay of a 0.42/20 um nfet into 2 x 10/10 um of gate holds DISCHARGE back. In the entry and deselect runs of the bodybias bench DISCHARGE passes 0.5 V 182 ns (ff, -40 C) to 405 ns after VBI has fallen below 0.3 V, 248 ns at ss, -40 C, and VBI never stands more than 2.4 mV above the lowest base during entry.
+     - Closed. Two 10/0.5 um nfets sink 2.0 to 3.2 mA at 0.3 V (``doc/line_generator.csv``), and a delay of a 0.42/20 um nfet into 2 x 10/10 um of gate holds DISCHARGE back. In the entry and deselect runs of the bodybias bench VBI falls below 0.3 V within 17 ns of the edge, DISCHARGE passes 0.5 V 184 ns (ff, -40 C) to 417 ns later, 251 ns at ss, -40 C, and VBI never stands more than 2.9 mV above the lowest base during entry.
    * - L3
      - The base discharge holds every link in strong inversion through power-down, so the gate line takes 0.86 to 1.1 nC at every wake-up of the plan's link and still sinks about 70 nA at 100 us. Through a 100 kOhm bias source VG sits about 7 mV high, which moves the 0.3 ratio by about 9%.
      - medium
@@ -101,22 +101,22 @@ The plan of the retina line was read against the requirement before design work 
      - With ROW_B high and PD low every emitter floats while VBI stays driven. At ff, 85 C the lit base falls under its photocurrent, and VBI ends 0.38 V above it, with the whole 20 nA flowing through the link junctions. In a tile this is the normal state of every row but one.
      - medium
      - The row gate of the line is ROW_B or PD, and it drives the base discharge of every pixel as well as its row switches, so a deselected line is exactly a powered-down line. The generator's shutdown must follow the same gate.
-     - Closed. The line netlist ties ROW_B of every pixel to ROW_GATE and PD to the generator's DISCHARGE, LVS of the line checks it, and ``tests/test_line_netlist.py`` runs the line at tt with PD high and with both inputs low. The deselect case of the bodybias bench (ROW_B high, PD low, 5 ms) gives at most 2.9 mV of excess at any corner, 1.0 mV at ff and 85 C.
+     - Closed. The line netlist ties ROW_B of every pixel to ROW_GATE and PD to the generator's DISCHARGE, LVS of the line checks it, and ``tests/test_line_netlist.py`` runs the line at tt with PD high and with both inputs low. The deselect case of the bodybias bench (ROW_B high, PD low, 5 ms) gives at most 3.0 mV of excess at any corner, 1.0 mV at ff and 85 C.
    * - L5
      - The 0.8 um metal4 VE rail has about 2.3 Ohm a pixel, 37 Ohm across the line. With the switch at one end, pixel 7's deselected neighbours sit 0.1 to 0.2 mV below VE_SENSE, a mean shift of 0.4 to 0.65% of the edge response. In power-down VE falls to about 0.43 V.
      - low
      - The switch feeds VE at the middle of the line, and a 3 um metal5 strap over the rail brings the drop to the end pixels down to about 9 uV, under 0.03 mV. VE_SENSE is sensed at the switch, and ``doc/line.rst`` says that it is valid only while PD is low.
      - The drop is a hand figure in ``doc/line.rst``, because the line is extracted without resistance (tool row ``retina_line:pex:retina_line``). The fpn bench (mean) and the wake-up bench are still open.
    * - G1
-     - At wake-up with VG = 0 the links are off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the follower's 16 uA into about 25 pF, reaches its level 3 to 5 us later. The rising body then pushes the bases up through the links' junctions, by about 0.3 V for pixel 7, and the lit bases come back only with their photocurrent. VBI follows its replica down and settles in 16.6 to 25.0 us.
+     - At wake-up with VG = 0 the links are off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the follower's 16 uA into about 25 pF, reached its level 3 to 5 us later. The rising body then pushed the bases up through the links' junctions, by about 0.3 V for pixel 7, and the lit bases came back only with their photocurrent. VBI followed its replica down and settled in 16.6 to 25.0 us, with an excess of 0.115 to 0.182 V.
      - medium
-     - None yet. A follower with three times the tail current cut the excess at ss, -40 C from 0.180 to 0.115 V in one trial, at 40 uA more supply current, and was not kept. A follower that slews with the bases needs about 150 uA of pull-up while they charge, and a class-AB output stage for it was not designed.
-     - The bodybias bench at every corner, and the wake-up bench (open, ``unbuilt:bench:wakeup``), which must show whether this push costs the settle row.
+     - A boost, a 4/0.5 um nfet follower of the replica base switched by ROW_GATE, lifts VBI to about 1.3 V while the bases charge and stops a threshold below them. The follower does the last 1.3 V in 2 to 3 us, VBI settles in 9.0 to 16.0 us, and the excess fell to 0.034 to 0.109 V. A smaller push remains. A follower with three times the tail current cut the excess at ss, -40 C from 0.180 to 0.115 V in one trial without the boost, at 40 uA more supply current, and was not kept. A follower that slews with the bases needs about 150 uA of pull-up while they charge, and a class-AB output stage for it was not designed.
+     - The bodybias bench at every corner, and the wake-up bench (open, ``unbuilt:bench:wakeup``), which must show whether the remaining push costs the settle row.
    * - G2
      - Magic's extraction gives the replica's dummy link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against the 129.1 um2 that its stripes hold and that PS7 gets. The replica is pushed further than the pixels at VG = 0 (G1), so the extracted line overstates the excess. The last link, with both ends on PS15, is treated the same way.
      - low
      - None in the design, because the drawn replica is right. The excess on the extracted line is kept as the figure of record.
-     - A rerun of the wake-up at VG = 0 on the extracted line at ss, -40 C with the replica link's junction area edited in the extracted netlist to 129.1 um2 gave an excess of 0.026 V instead of 0.182 V (``doc/line.rst``). The run was made for this row and is not committed.
+     - A rerun of the wake-up at VG = 0 on the extracted line at ss, -40 C with the replica link's junction area edited in the extracted netlist to 129.1 um2 gave an excess of 0.007 V instead of 0.109 V, and 0.026 V instead of 0.182 V before the boost (``doc/line.rst``). The runs were made for this row and are not committed.
    * - G3
      - The generator's offset comes from the ratio of its input pair, in weak to moderate inversion, so it grows with temperature: 40.0 mV (ss, -40 C) to 60.1 mV (ff, 85 C), against the 50 mV at every corner that the sizing tool solved with. By the link's body coefficient this moves the link conductance by roughly 10% at the cold and hot corners, in opposite senses.
      - medium

@@ -86,7 +86,7 @@ Circuit
      - ROW_B on ROW_GATE, PD on DISCHARGE, VBI on the generator's output
    * - body-bias generator
      - retina_pixel, sky130_fd_pr__pfet_g5v0d10v5, sky130_fd_pr__nfet_g5v0d10v5
-     - 1 and 35
+     - 1 and 37
      - see below
      - IREF, ROW_GATE in, VBI and DISCHARGE out
 
@@ -103,7 +103,9 @@ VBI must sit a fixed offset below the lit smoothing bases at every corner (desig
 
 A follower copies the replica base to VBI, less the offset that the sizing tool publishes (50 mV in ``design/pixel.toml``). It is a five-transistor OTA from VDD33 with an nfet input pair and a pfet mirror, and VBI is both its output and its inverting input. The body-side input is three 10/1 um devices against one of 13.35/1 um on the replica side, and the offset is set by that ratio. The input pair works in weak to moderate inversion, so the offset grows with temperature, from 40 mV at -40 C to 60 mV at 85 C. The tool assumes 50 mV at every corner (design review G3). The body effect at their sources keeps the input devices in saturation at the 2.5 to 2.9 V of the replica base. A clamp keeps VBI from ever passing the replica base: a second OTA of equal inputs compares the two and, through a pfet stage, turns on a 10/0.5 um nfet that pulls VBI down. While VBI stays below the replica base, the clamp's second stage holds that nfet off.
 
-While ROW_GATE is high the bias is off, the OTA and the clamp carry no current, and two 10/0.5 um nfets hold VBI at VSS. They sink 2.0 to 3.2 mA at 0.3 V (``doc/line_generator.csv``), more than ten times the 0.2 mA that L2 asks for. DISCHARGE is ROW_GATE and not SLOW. SLOW is ROW_GATE inverted, and it falls slowly because a 0.42/20 um nfet discharges two 10/10 um gate capacitors. At power-down entry VBI falls below 0.3 V at most 16 ns after PD starts to rise (10 ns ramp), and DISCHARGE follows 182 to 405 ns later, in the bench runs below. At wake-up DISCHARGE falls with ROW_GATE, so the replica base and the pixel bases are released together and the replica charges as they do.
+The follower slews at its 16 uA tail, which is slow against the bases at wake-up with VG = 0 (see the bench below). A boost helps it there: a 4/0.5 um nfet with its gate on the replica base and its source on VBI, fed from VDD33 through a pfet that ROW_GATE turns off. It lifts VBI quickly to a threshold below the replica base, about 1.2 V below with the body effect, and then turns itself off, so it cannot bring VBI within a threshold of the replica base, and the follower does the rest.
+
+While ROW_GATE is high the bias is off, the OTA and the clamp carry no current, and two 10/0.5 um nfets hold VBI at VSS. They sink 2.0 to 3.2 mA at 0.3 V (``doc/line_generator.csv``), more than ten times the 0.2 mA that L2 asks for. DISCHARGE is ROW_GATE and not SLOW. SLOW is ROW_GATE inverted, and it falls slowly because a 0.42/20 um nfet discharges two 10/10 um gate capacitors. At power-down entry VBI falls below 0.3 V at most 17 ns after PD starts to rise (10 ns ramp), and DISCHARGE follows 184 to 417 ns later, in the bench runs below. At wake-up DISCHARGE falls with ROW_GATE, so the replica base and the pixel bases are released together and the replica charges as they do.
 
 .. list-table::
    :header-rows: 1
@@ -148,13 +150,18 @@ While ROW_GATE is high the bias is off, the OTA and the clamp carry no current, 
      - 2
      - 10/0.5
      - VBI to VSS while ROW_GATE is high
+   * - boost
+     - nfet follower, pfet switch
+     - 1 and 1
+     - 4/0.5, 4/0.5
+     - IREF in, VBI pulled up while ROW_GATE is low
    * - clamp
      - nfet tail, nfet inputs, pfet mirror, pfet hold, pfet and nfet stage, nfet off switch, nfet clamp
      - 1, 2, 2, 1, 1 and 1, 1, 1
      - 4/2, 10/1, 8/1, 2/0.5, 4/0.5 and 4/2, 2/0.5, 10/0.5
      - IREF and VBI in, VBI pulled down
 
-Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__nfet_g5v0d10v5``), and the generator holds 58 + 35 = 93 devices. It takes 174.6 x 95.6 um beside the replica, 16688 um2, and the replica another 3603 um2.
+Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__nfet_g5v0d10v5``), and the generator holds 58 + 37 = 95 devices. It takes 186.7 x 95.6 um beside the replica, 17850 um2, and the replica another 3603 um2.
 
 ``python -m donor_lattice.bodybias supply --netlist build/extracted/retina_line.spice`` writes ``doc/line_generator.csv``. For each corner it takes the replica base and VBI from an operating point of the extracted line (active, pixel 7 lit at 20 nA, VG at 3.3 V), then runs the generator's own devices with IREF held at that replica base and takes their supply current, with ROW_GATE low and with it high. Six devices carry the bias current (the diode, the four tails and the clamp's tail), and the command fails if the supply current departs from six bias currents by more than 10%. The clamp's second-stage sink carries nothing while the clamp is idle. It also takes the pull-down's current at 0.3 V and, at tt, checks it against the slope at which the same devices discharge 30 pF, within 10% (0.1% in the run below).
 
@@ -187,14 +194,14 @@ Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_f
      - 2.7906
      - 58.9
      - 20.8
-     - 0.3003
+     - 0.3018
      - 2.10
    * - ss_cold
      - 2.5848
      - 2.5449
      - 40.0
      - 25.8
-     - 0.0001
+     - 0.0002
      - 2.95
    * - ss
      - 2.7214
@@ -208,7 +215,7 @@ Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_f
      - 2.7848
      - 57.7
      - 18.4
-     - 0.1359
+     - 0.1363
      - 2.00
    * - ff_cold
      - 2.5922
@@ -222,14 +229,14 @@ Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_f
      - 2.6803
      - 51.4
      - 26.6
-     - 0.0316
+     - 0.0317
      - 2.60
    * - ff_hot
      - 2.8555
      - 2.7954
      - 60.1
      - 23.4
-     - 0.6904
+     - 0.6956
      - 2.19
 
 The offset moves with temperature as the input pair's slope does, by about 0.16 mV/K. The base of a pixel that is brighter than the reference by a fixed ratio moves the same way, so the margin that the offset keeps for a bright pixel stays about a ratio of seven at every temperature.
@@ -254,79 +261,79 @@ Bench. ``benches/bodybias.sp`` runs on the extracted line at every corner, in si
      - base7_settle_us
      - discharge_lead_ns
    * - tt_cold
-     - 0.162
-     - 0.162
+     - 0.087
+     - 0.087
+     - 0.0021
      - 0.0022
-     - 0.0022
-     - 20.1
-     - 15.1
-     - 215
+     - 12.5
+     - 14.8
+     - 212
    * - tt
-     - 0.153
-     - 0.153
+     - 0.073
+     - 0.073
      - 0.0005
      - 0.0008
-     - 21.5
-     - 21.4
+     - 12.6
+     - 21.0
      - 286
    * - tt_hot
-     - 0.128
-     - 0.128
+     - 0.055
+     - 0.055
      - 0.0007
      - 0.0009
-     - 21.9
-     - 24.8
-     - 353
+     - 12.7
+     - 24.9
+     - 351
    * - ss_cold
-     - 0.182
-     - 0.182
-     - 0.0016
+     - 0.109
+     - 0.109
+     - 0.0018
      - 0.0022
-     - 23.1
-     - 14.1
-     - 248
+     - 16.0
+     - 13.0
+     - 251
    * - ss
-     - 0.166
-     - 0.166
+     - 0.091
+     - 0.091
      - 0.0006
      - 0.0008
-     - 24.3
-     - 20.6
-     - 342
+     - 16.0
+     - 20.0
+     - 338
    * - ss_hot
-     - 0.134
-     - 0.134
+     - 0.071
+     - 0.071
      - 0.0008
-     - 0.0010
-     - 25.0
-     - 24.1
-     - 405
+     - 0.0009
+     - 15.8
+     - 24.0
+     - 417
    * - ff_cold
-     - 0.140
-     - 0.140
-     - 0.0024
+     - 0.064
+     - 0.064
      - 0.0029
-     - 16.6
-     - 14.9
-     - 182
+     - 0.0030
+     - 9.0
+     - 15.4
+     - 184
    * - ff
-     - 0.133
-     - 0.133
-     - 0.0011
-     - 0.0016
-     - 18.7
-     - 21.6
-     - 247
+     - 0.049
+     - 0.049
+     - 0.0009
+     - 0.0010
+     - 10.2
+     - 21.5
+     - 256
    * - ff_hot
-     - 0.115
-     - 0.115
+     - 0.034
+     - 0.034
      - 0.0006
      - 0.0010
-     - 19.1
-     - 24.1
+     - 9.6
+     - 23.7
      - 306
 
-Every excess comes from the wake-up at VG = 0. With the links off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the 16 uA of the follower's tail into about 25 pF (the slope of VBI in these runs), reaches them only after 3 to 5 us. The rising body then pushes the bases up through the links' source and drain junctions, and the lit ones come back down only by their photocurrent. In the extracted line the replica rises further than pixel 7, because Magic's extraction gives the replica's link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against 129.1 um2 on PS7. The replica's stripes are the same as a pixel base's, so the replica is 50% too heavy in the extracted netlist. The same run at ss and -40 C with the replica link's junction area edited in the extracted netlist to the drawn 129.1 um2 gave an excess of 0.026 V instead of 0.182 V. At VG = 3.3 V the inverted channels shield the bodies, VBI follows the replica up from below, and the wake-up excess stays at or below 0.3 mV at every corner (read from the same runs' waveforms).
+Every excess comes from the wake-up at VG = 0. With the links off, the bases charge through their emitter junctions in about 0.6 us. The boost has VBI at about 1.3 V by then, and the follower, slewing at its 16 uA into about 25 pF (the slope of VBI in these runs), takes it the rest of the way in another 2 to 3 us. The rising body pushes the bases up through the links' source and drain junctions, and the lit ones come back down only by their photocurrent. In the extracted line the replica rises further than pixel 7, because Magic's extraction gives the replica's link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against 129.1 um2 on PS7. The replica's stripes are the same as a pixel base's, so the replica is 50% too heavy in the extracted netlist. The same run at ss and -40 C with the replica link's junction area edited in the extracted netlist to the drawn 129.1 um2 gave an excess of 0.007 V instead of 0.109 V. Without the boost the two figures were 0.026 V and 0.182 V. At VG = 3.3 V the inverted channels shield the bodies, VBI follows the replica up from below, and the wake-up excess stays at or below 0.4 mV at every corner (read from the same runs' waveforms).
 
 Hand check. ``python -m donor_lattice.bodybias check --netlist build/extracted/retina_line.spice --corner tt`` compares VBI of the extracted line (active, pixel 7 lit) with the replica alone, a lone ``retina_pixel`` wired as the line wires the replica, from an operating point of its own, less the offset. It fails beyond 10 mV. At tt it gave:
 
@@ -353,7 +360,7 @@ CI runs it with ``make handcheck``.
 Layout
 ------
 
-The line is 846.06 um wide and 128.71 um tall, and signoff reports an area of 108900 um2 (``signoff run signoff/retina_line.toml``). The Magic script ``layout/retina_line.tcl`` reads the pixel's GDS and a frame file that the pixel script writes (rail heights, port places and the open stretch of the smoothing-base rail), places the 16 pixels and the replica at the 39.5 um pitch and draws the rest in the top cell:
+The line is 858.22 um wide and 128.71 um tall, and signoff reports an area of 110460 um2 (``signoff run signoff/retina_line.toml``). The Magic script ``layout/retina_line.tcl`` reads the pixel's GDS and a frame file that the pixel script writes (rail heights, port places and the open stretch of the smoothing-base rail), places the 16 pixels and the replica at the 39.5 um pitch and draws the rest in the top cell:
 
 * a metal4 joint from the link end of pixel k to the base rail of pixel k + 1, and over the links of pixel 15 and of the replica a metal4 piece that puts both ends on their own base;
 * a metal5 strap, 3 um wide, over the VE rail of every pixel, with a via in each pixel;
@@ -407,7 +414,7 @@ The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the ope
    * - tt
      - 20.040
    * - tt_hot
-     - 23.239
+     - 23.240
    * - ss_cold
      - 20.022
    * - ss
@@ -419,9 +426,9 @@ The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the ope
    * - ff
      - 20.069
    * - ff_hot
-     - 23.857
+     - 23.863
 
-The reference current makes up 20 nA at every corner. At 85 C the deep n-well junctions carry almost all of the rest, the substrate junction about 149 pA a well and the p-well junction about 12 pA a well at tt. The generator itself draws at most 0.69 nA (ff, 85 C, ``doc/line_generator.csv``). The power-down switch carries next to nothing in this bench, because the asserted selects hold VE at the 3.3 V of ISO and SMO. With the readout's reference lower, VE follows it and the switch's off current comes in, at most 78 pA at ff and 85 C (``doc/line_switch.csv``).
+The reference current makes up 20 nA at every corner. At 85 C the deep n-well junctions carry almost all of the rest, the substrate junction about 149 pA a well and the p-well junction about 12 pA a well at tt. The generator itself draws at most 0.70 nA (ff, 85 C, ``doc/line_generator.csv``). The power-down switch carries next to nothing in this bench, because the asserted selects hold VE at the 3.3 V of ISO and SMO. With the readout's reference lower, VE follows it and the switch's off current comes in, at most 78 pA at ff and 85 C (``doc/line_switch.csv``).
 
 Hand check. ``python -m donor_lattice.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench on the extracted line and then each term from an operating point of its own: the switch alone at the VE that the full run found, the 34 diodes alone, the row gate alone with PD high and ROW_B low, the generator's devices alone with ROW_GATE high, the replica's isolated phototransistors with their base on VDD33, the 34 row switches into their emitters, the reference current, and the shunts, taken from a rerun with the shunt resistance doubled. The check fails beyond 20%. On the extracted line at tt_hot it gave:
 
@@ -437,7 +444,7 @@ Hand check. ``python -m donor_lattice.powerdown check --netlist build/extracted/
    * - row gate
      - 0.1047
    * - body-bias generator, row gate off
-     - 0.3003
+     - 0.3018
    * - replica's isolated half, base on VDD33
      - 0.0395
    * - row switches into the floating emitters
@@ -445,18 +452,18 @@ Hand check. ``python -m donor_lattice.powerdown check --netlist build/extracted/
    * - replica reference
      - 20.0000
    * - node shunts
-     - 0.0226
+     - 0.0221
    * - sum
-     - 23.2209
+     - 23.2219
    * - ipd_na
-     - 23.2389
+     - 23.2403
 
 The sum is 0.1% below the bench's figure. CI runs the same check with ``make handcheck``.
 
 Sign-off
 --------
 
-The line passes signoff's drc check and matches its netlist in LVS with 1035 devices and 73 ports. Parasitics are extracted as capacitance only, as for the pixel. With ``parasitics = "rc"`` Magic's resistance extraction left the collectors of 15 phototransistors on 8 nodes that no resistor reaches, and the item stands on ``signoff/pending`` as a tool row.
+The line passes signoff's drc check and matches its netlist in LVS with 1037 devices and 73 ports. Parasitics are extracted as capacitance only, as for the pixel. With ``parasitics = "rc"`` Magic's resistance extraction left the collectors of 15 phototransistors on 8 nodes that no resistor reaches, and the item stands on ``signoff/pending`` as a tool row.
 
 Three layout faults are planted by signoff from patches in ``tests/faults/``. Each must fail its check on the line.
 

@@ -36,6 +36,11 @@ GENERATOR_WIRING = (
     ("mirror", "pfet", "VBI", "MIRROR", "VDD33"),
     ("pull_down", "nfet", "VBI", "ROW_GATE", "VSS"),
 
+    # boost, a follower of the replica base that lifts the body line to
+    # within a threshold of it while the bases charge, and stops there
+    ("boost", "nfet", "BOOST", "IREF", "VBI"),
+    ("boost_switch", "pfet", "BOOST", "ROW_GATE", "VDD33"),
+
     # clamp, pulls the body line down if it passes the replica base
     ("clamp_tail", "nfet", "CLAMP_TAIL", "NB", "VSS"),
     ("clamp_input", "nfet", "CLAMP_MIRROR", "IREF", "CLAMP_TAIL"),

@@ -16,7 +16,7 @@ set band(DISCHARGE) $pixel_rail(PD)
 set band(ROW_GATE) $pixel_rail(ROW_B)
 set rail_nets {VBI IREF VSS VDD33 DISCHARGE ROW_GATE}
 set free_tracks [list $pixel_rail(VG) $pixel_rail(VE) $pixel_rail(SMO) $pixel_rail(ISO)]
-for {set k 1} {$k <= 6} {incr k} {
+for {set k 1} {$k <= 7} {incr k} {
     lappend free_tracks [expr {$pixel_rail(ISO) + 1.5 * $k}]
 }
 

@@ -131,7 +131,7 @@ def test_generator_devices(line_cell, line_design):
             name = f"{role}{sum(key.rstrip('0123456789') == role for key in expected)}"
             expected[name] = (kinds[kind], (drain, gate, source, bodies[kind]), {"w": f"{size.w:g}", "l": f"{size.l:g}"})
     assert found == expected
-    assert len(found) == 35
+    assert len(found) == 37
 
 
 def test_power_switch(line_cell):
@@ -157,7 +157,7 @@ def test_row_gate(line_cell):
         "xgate_p3": (PFET, ("ROW_GATE", "NOR_OUT", "VDD33", "VDD33"), size),
         "xgate_n3": (NFET, ("ROW_GATE", "NOR_OUT", "VSS", "VSS"), size),
     }
-    assert len(instances) == 8 + 6 + PIXELS + 35 + 1
+    assert len(instances) == 8 + 6 + PIXELS + 37 + 1
 
 
 def test_no_multipliers(line_netlist):

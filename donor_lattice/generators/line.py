@@ -8,7 +8,7 @@ from donor_lattice.generators.pixel import Device, NetlistError
 
 CELL = "retina_line"
 INTERNAL = ("NOR_MID", "NOR_OUT", "ROW_GATE", "VBI", "ENABLE", "SLOW", "DISCHARGE_MID", "DISCHARGE",
-            "NB", "TAIL", "MIRROR", "CLAMP_TAIL", "CLAMP_MIRROR", "CLAMP_OUT", "CLAMP_GATE")
+            "NB", "TAIL", "MIRROR", "BOOST", "CLAMP_TAIL", "CLAMP_MIRROR", "CLAMP_OUT", "CLAMP_GATE")
 REPLICA = "replica"
 FILE_NAME = f"{CELL}.spice"
 

@@ -34,6 +34,8 @@ input_replica = {w_um = 13.35, l_um = 1, count = 1}
 input_body = {w_um = 10, l_um = 1, count = 3}
 mirror = {w_um = 8, l_um = 1, count = 0}
 pull_down = {w_um = 10, l_um = 0.5, count = 2}
+boost = {w_um = 4, l_um = 0.5, count = 1}
+boost_switch = {w_um = 4, l_um = 0.5, count = 1}
 clamp_tail = {w_um = 4, l_um = 2, count = 1}
 clamp_input = {w_um = 10, l_um = 1, count = 1}
 clamp_mirror = {w_um = 8, l_um = 1, count = 1}
