@@ -353,7 +353,7 @@ Hand check. ``python -m donor_lattice.bodybias check --netlist build/extracted/r
    * - VBI in the line
      - 2.6767
 
-VBI lies 0.28 mV below the expectation.
+VBI lies 0.26 mV below the expectation.
 
 CI runs it with ``make handcheck``.
 

@@ -9,10 +9,10 @@ import numpy as np
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
 from donor_lattice import ngspice
-from donor_lattice.generators import line as line_generator
-from donor_lattice.generators.pixel import instance_line
 from donor_lattice.design import REPOSITORY, DesignError, read_length, read_table
+from donor_lattice.generators import line as line_generator
 from donor_lattice.generators import pixel as pixel_generator
+from donor_lattice.generators.pixel import instance_line
 from donor_lattice.sizing import corners
 from donor_lattice.sizing.corners import CornerError
 
@@ -26,8 +26,8 @@ BAND = 0.01
 LEAST_POINTS = 10
 BODY = "xdut.vbi"
 DISCHARGE = "xdut.discharge"
-# the discharge switch counts as closing once its gate passes 0.5 V, below its threshold
 BODY_LOW = 0.3
+# the discharge switches count as closing once their gate passes 0.5 V, below threshold
 DISCHARGE_START = 0.5
 
 PIXEL_DESIGN = REPOSITORY / "design" / "pixel.toml"
@@ -157,12 +157,12 @@ xdut {ports} retina_line
 """
 
 
-def replica_deck(pixel, corner, body):
+def replica_deck(pixel, corner, body, emitter):
     # the replica as the line wires it, with VE where the line's switch leaves it
     return f"""* replica alone
 {ngspice.header(pixel.kit_library, corner.process, corner.temp)}{pixel_generator.plain_netlist(pixel)}
 vvdd33 VDD33 0 {number(corner.vdd)}
-vve VE 0 {number(corner.vdd)}
+vve VE 0 {number(emitter)}
 vvss VSS 0 0
 vvg VG 0 {number(corner.vdd)}
 vvbi VBI 0 {number(body)}
@@ -185,8 +185,8 @@ def hand_check(netlist, corner, folder, pixel, offset):
         line = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner),
                                        {"body": f"v({BODY})", "replica": "v(iref)", "emitter": "v(ve_sense)"},
                                        folder / "line")
-        alone = ngspice.operating_point(replica_deck(pixel, corner, line["body"]), {"replica": "v(iref)"},
-                                        folder / "replica")
+        alone = ngspice.operating_point(replica_deck(pixel, corner, line["body"], line["emitter"]),
+                                        {"replica": "v(iref)"}, folder / "replica")
     except ngspice.NgspiceError as error:
         raise BodyBiasError(f"hand check at {corner.name}: {error}") from None
     expected = alone["replica"] - offset
