@@ -86,7 +86,7 @@ The plan of the retina line was read against the requirement before design work 
      - A bare replica base charges about 1000 times faster than a pixel base, which carries its link's inverted channel and takes its emitter current through two switches. A VBI that follows the bare replica stands 0.70 V (ss, -40 C) to 0.90 V (ff, 85 C) above the lowest base at wake-up, above 0.3 V for 1.3 to 5.7 us, and pushes about 220 pC into five bases through the link junctions.
      - high
      - The replica base is loaded exactly like a pixel base, and VBI is clamped so that it can never exceed the replica base.
-     - Closed. The bodybias bench on the extracted line gives ``vbi_excess_v`` of 0.034 to 0.109 V at the nine corners against the project's 0.3 V row, every one from the wake-up at VG = 0 (G1). The wake-up at VG = 3.3 V gives at most 0.4 mV, read from the same runs' waveforms.
+     - Closed. The bodybias bench on the extracted line gives ``vbi_excess_v`` of 0.034 to 0.109 V at the nine corners against the project's 0.3 V row, every one from the wake-up at VG = 0 (G1). The wake-up at VG = 3.3 V gives at most 0.4 mV, read from the same runs' waveforms. The clamp holds VBI at 2.599 V under a replica base held at 2.6 V with 100 uA forced into VBI, in a test of the generator alone at tt (``tests/test_bodybias.py``).
    * - L2
      - At power-down entry the 0.42/2 discharge switches pull the bases from 2.77 V to 0.3 V in 1.5 us. A VBI that has not fallen yet stands 0.58 V above them at 0.67 us and feeds about 0.9 mA into fifteen links.
      - medium

@@ -101,7 +101,7 @@ Body-bias generator
 
 VBI must sit a fixed offset below the lit smoothing bases at every corner (design review R2), and it must never stand more than 0.3 V above any smoothing base, because a p-well above a base forward-biases the link's source and drain junctions. The generator follows a replica base held at IREF, which is a pixel of its own (``xreplica``) placed beside pixel 15. Its smoothing base is IREF, and its link has both ends on that base, so the replica carries the same fifteen phototransistors, the same link fingers with the gate on VG and the body on VBI, the same row and deselect switches from VE and the same discharge switch as every pixel base (L1). Its column is tied to VE (SEL_B on VDD33, DSEL_B on VSS), and its isolated base sits on VDD33, which holds that half off. A bench sinks 20 nA from IREF, as the photocurrent of a lit pixel.
 
-A follower copies the replica base to VBI, less the offset that the sizing tool publishes (50 mV in ``design/pixel.toml``). It is a five-transistor OTA from VDD33 with an nfet input pair and a pfet mirror, and VBI is both its output and its inverting input. The body-side input is three 10/1 um devices against one of 13.35/1 um on the replica side, and the offset is set by that ratio. The input pair works in weak to moderate inversion, so the offset grows with temperature, from 40 mV at -40 C to 60 mV at 85 C. The tool assumes 50 mV at every corner (design review G3). The body effect at their sources keeps the input devices in saturation at the 2.5 to 2.9 V of the replica base. A clamp keeps VBI from ever passing the replica base: a second OTA of equal inputs compares the two and, through a pfet stage, turns on a 10/0.5 um nfet that pulls VBI down. While VBI stays below the replica base, the clamp's second stage holds that nfet off.
+A follower copies the replica base to VBI, less the offset that the sizing tool publishes (50 mV in ``design/pixel.toml``). It is a five-transistor OTA from VDD33 with an nfet input pair and a pfet mirror, and VBI is both its output and its inverting input. The body-side input is three 10/1 um devices against one of 13.35/1 um on the replica side, and the offset is set by that ratio. The input pair works in weak to moderate inversion, so the offset grows with temperature, from 40 mV at -40 C to 60 mV at 85 C. The tool assumes 50 mV at every corner (design review G3). The body effect at their sources keeps the input devices in saturation at the 2.5 to 2.9 V of the replica base. A clamp keeps VBI from ever passing the replica base: a second OTA of equal inputs compares the two and, through a pfet stage, turns on a 10/0.5 um nfet that pulls VBI down. While VBI stays below the replica base, the clamp's second stage holds that nfet off. With the generator alone at tt, its replica input held at 2.6 V and 100 uA forced into VBI, more than the follower's tail can take, the clamp holds VBI at 2.599 V, and without the forced current its gate stays below 0.1 V (``tests/test_bodybias.py``).
 
 The follower slews at its 16 uA tail, which is slow against the bases at wake-up with VG = 0 (see the bench below). A boost helps it there: a 4/0.5 um nfet with its gate on the replica base and its source on VBI, fed from VDD33 through a pfet that ROW_GATE turns off. It lifts VBI quickly to a threshold below the replica base, about 1.2 V below with the body effect, and then turns itself off, so it cannot bring VBI within a threshold of the replica base, and the follower does the rest.
 

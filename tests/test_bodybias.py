@@ -371,3 +371,22 @@ def test_supply_command_refuses_an_unknown_slope_corner(tmp_path, capsys):
     assert bodybias.main(["supply", "--netlist", str(netlist), "--csv", str(tmp_path / "out.csv"),
                           "--slope-corner", "boiling"]) == 1
     assert "no corner named boiling" in capsys.readouterr().err
+
+
+# clamp
+
+@pytest.mark.parametrize("push, clamped", [(0.0, False), (100e-6, True)])
+def test_clamp_holds_the_body_line_under_the_replica(tmp_path, pixel_design, push, clamped):
+    # a current forced into VBI beyond the follower's tail lifts it to where only the clamp can hold it
+    from donor_lattice import line as line_file
+    from donor_lattice.ngspice import operating_point
+    line = line_file.load(REPOSITORY / "design" / "line.toml")
+    deck = bodybias.generator_deck(pixel_design, line, corners.by_name("tt"), 2.6, True)
+    deck += f"ipush VDD33 VBI {push:g}\ncbody VBI 0 10p\n"
+    found = operating_point(deck, {"body": "v(vbi)", "gate": "v(clamp_gate)"}, tmp_path)
+    if clamped:
+        assert 2.56 < found["body"] < 2.61
+        assert found["gate"] > 0.7
+    else:
+        assert found["body"] == pytest.approx(2.6 - 0.05, abs=0.01)
+        assert found["gate"] < 0.1
