@@ -212,8 +212,12 @@ class LineRun:
     ipd: float
     pins: dict
     ve: float
+    # isolated emitters of the pixels and the replica, then their smoothing emitters
     emitters: tuple
-    replica_emitter: float
+
+    @property
+    def replica_emitter(self):
+        return self.emitters[len(self.emitters) // 2 - 1]
 
 
 def emitter_names(pixels, side, style):
@@ -257,19 +261,7 @@ def run_line(netlist, corner, folder, pixel, pixels, shunt=None, bench=BENCH):
     except ngspice.NgspiceError as error:
         raise PowerdownError(str(error)) from None
     pins = {pin: abs(float(waves[source].ravel()[0])) * 1e9 for pin, source in PIN_SOURCES.items()}
-    return LineRun(ipd, pins, float(waves["ve_sense"].ravel()[0]), read_emitters(raw, pixels), read_replica(raw))
-
-
-def read_replica(raw):
-    for style in ("xdut.x{0}.ei", "xdut.x{0}_ei"):
-        name = style.format(line_generator.REPLICA)
-        try:
-            return float(ngspice.read(raw, [name])[name].ravel()[0])
-        except ngspice.NgspiceError as error:
-            if "has no trace" in str(error):
-                continue
-            raise PowerdownError(str(error)) from None
-    raise PowerdownError(f"{raw} has no isolated emitter of the replica")
+    return LineRun(ipd, pins, float(waves["ve_sense"].ravel()[0]), read_emitters(raw, pixels))
 
 
 # hand terms

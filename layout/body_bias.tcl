@@ -67,8 +67,6 @@ set row_sense {1 -1}
 
 set gate_tracks(1) {}
 set gate_tracks(-1) {}
-set gate_y0(1) 0
-set gate_y0(-1) 0
 foreach row $rows sense $row_sense base $row_base {
     set tallest 0
     foreach device $row {
@@ -163,7 +161,6 @@ foreach net [lsort -unique [concat $gate_tracks(1) $gate_tracks(-1)]] {
     vw m3 $x_link [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.4
     set x_link [expr {$x_link + 1.0}]
 }
-set bias_end [expr {$x_link + 1.0}]
 
 # replica column and isolated base: SEL_B and PI to VDD33, DSEL_B to VSS
 set replica_x [expr {$line_pixels * $pitch}]
