@@ -132,14 +132,12 @@ def number(value):
     return f"{value:.12g}"
 
 
-def line_deck(netlist, kit_library, corner):
+def line_deck(netlist, kit_library, corner, line):
     selects = "\n".join(
         f"vsel{index} SEL_B{index} 0 {0 if index == READ_PIXEL else number(corner.vdd)}\n"
         f"vdsel{index} DSEL_B{index} 0 {number(corner.vdd) if index == READ_PIXEL else 0}" for index in range(PIXELS))
     light = f"ipi{READ_PIXEL} PI{READ_PIXEL} VSS {number(STIMULUS)}\nips{READ_PIXEL} PS{READ_PIXEL} VSS {number(STIMULUS)}"
-    ports = " ".join(["VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO",
-                      *(f"SEL_B{index}" for index in range(PIXELS)), *(f"DSEL_B{index}" for index in range(PIXELS)),
-                      *(f"PI{index}" for index in range(PIXELS)), *(f"PS{index}" for index in range(PIXELS))])
+    ports = " ".join(line_generator.ports(line))
     return f"""* retina_line active, pixel 7 lit
 {ngspice.header(kit_library, corner.process, corner.temp)}.option rshunt=1e14
 .include {netlist}
@@ -176,21 +174,21 @@ def read_offset(path):
     return read_length(read_table(path), "body_bias", "offset_v", path)
 
 
-def hand_check(netlist, corner, folder, pixel, offset):
+def hand_check(netlist, corner, folder, pixel, line, offset):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BodyBiasError(f"{netlist}: line netlist not found")
     folder = Path(folder)
     try:
-        line = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner),
-                                       {"body": f"v({BODY})", "replica": "v(iref)", "emitter": "v(ve_sense)"},
-                                       folder / "line")
-        alone = ngspice.operating_point(replica_deck(pixel, corner, line["body"], line["emitter"]),
+        whole = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner, line),
+                                        {"body": f"v({BODY})", "replica": "v(iref)", "emitter": "v(ve_sense)"},
+                                        folder / "line")
+        alone = ngspice.operating_point(replica_deck(pixel, corner, whole["body"], whole["emitter"]),
                                         {"replica": "v(iref)"}, folder / "replica")
     except ngspice.NgspiceError as error:
         raise BodyBiasError(f"hand check at {corner.name}: {error}") from None
     expected = alone["replica"] - offset
-    return line, alone, expected
+    return whole, alone, expected
 
 
 def compare(body, expected, limit=HAND_LIMIT):
@@ -345,7 +343,7 @@ def supply_command(arguments):
     for corner in corner_list:
         folder = Path(arguments.folder) / "supply" / corner.name
         try:
-            found = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner),
+            found = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner, line),
                                             {"body": f"v({BODY})", "replica": "v(iref)"}, folder / "line")
         except ngspice.NgspiceError as error:
             raise BodyBiasError(f"line at {corner.name}: {error}") from None
@@ -374,18 +372,19 @@ def supply_command(arguments):
 def check_command(arguments):
     try:
         pixel = design_file.load(arguments.design)
+        line = line_file.load(arguments.line)
         offset = read_offset(arguments.design)
         corner = corners.by_name(arguments.corner, arguments.limits)
     except (DesignError, CornerError) as error:
         raise BodyBiasError(str(error)) from None
-    line, alone, expected = hand_check(arguments.netlist, corner, arguments.folder, pixel, offset)
-    difference = compare(line["body"], expected)
+    whole, alone, expected = hand_check(arguments.netlist, corner, arguments.folder, pixel, line, offset)
+    difference = compare(whole["body"], expected)
     print(f"body line at {corner.name} ({corner.process}, {corner.temp:g} C), {arguments.netlist}")
-    print(f"replica base in the line     {line['replica']:.4f} V")
+    print(f"replica base in the line     {whole['replica']:.4f} V")
     print(f"replica base alone           {alone['replica']:.4f} V")
     print(f"offset from {Path(arguments.design).name:<16} {offset:.4f} V")
     print(f"expected VBI                 {expected:.4f} V")
-    print(f"VBI in the line              {line['body']:.4f} V")
+    print(f"VBI in the line              {whole['body']:.4f} V")
     print(f"difference                   {1e3 * difference:+.2f} mV, within {1e3 * HAND_LIMIT:g} mV")
     return 0
 
@@ -399,6 +398,7 @@ def main(arguments=None):
     check.add_argument("--netlist", type=Path, required=True)
     check.add_argument("--corner", default="tt")
     check.add_argument("--design", type=Path, default=PIXEL_DESIGN)
+    check.add_argument("--line", type=Path, default=LINE_DESIGN)
     check.add_argument("--limits", type=Path, default=corners.LIMITS)
     check.add_argument("--folder", type=Path, default=DEFAULT_FOLDER)
     supply = commands.add_parser("supply", help="the generator's supply current and offset at every corner")

@@ -12,6 +12,11 @@ from donor_lattice.design import REPOSITORY
 from donor_lattice.sizing import corners
 
 DECK = REPOSITORY / "benches" / "bodybias.sp"
+
+
+def line_design():
+    from donor_lattice import line as line_file
+    return line_file.load(REPOSITORY / "design" / "line.toml")
 FINAL = 2.7
 
 
@@ -252,16 +257,17 @@ def test_hand_check_needs_finite_figures(body, expected):
 
 def test_hand_check_on_a_missing_netlist(tmp_path, pixel_design):
     with pytest.raises(BodyBiasError, match="not found"):
-        bodybias.hand_check(tmp_path / "none.spice", corners.by_name("tt"), tmp_path, pixel_design, 0.05)
+        bodybias.hand_check(tmp_path / "none.spice", corners.by_name("tt"), tmp_path, pixel_design, line_design(), 0.05)
 
 
 def test_hand_check_on_the_schematic_line(tmp_path, pixel_design, pixel_netlist):
     netlist = pixel_netlist[0].parent / "retina_line.spice"
     offset = bodybias.read_offset(REPOSITORY / "design" / "pixel.toml")
-    line, alone, expected = bodybias.hand_check(netlist, corners.by_name("tt"), tmp_path, pixel_design, offset)
+    whole, alone, expected = bodybias.hand_check(netlist, corners.by_name("tt"), tmp_path, pixel_design, line_design(),
+                                                 offset)
     assert offset == 0.05
-    assert line["replica"] == pytest.approx(alone["replica"], abs=2e-3)
-    assert abs(bodybias.compare(line["body"], expected)) < 0.010
+    assert whole["replica"] == pytest.approx(alone["replica"], abs=2e-3)
+    assert abs(bodybias.compare(whole["body"], expected)) < 0.010
 
 
 # supply current against the bias mirrors
