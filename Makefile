@@ -4,10 +4,16 @@ export PDK_ROOT
 PYTHON ?= python3
 VENV := build/venv
 HDL21_VENV := build/hdl21-venv
+HDL21_STATE := $(HDL21_VENV)/state.txt
 TOOLPY := $(VENV)/bin/python
 HDL21PY := $(HDL21_VENV)/bin/python
 DESIGN ?= design/pixel.toml
 LINE ?= design/line.toml
+NETLIST_DIR ?= build/netlist
+
+# hdl21 7.0.0 installs on Python 3.7 to 3.12 and the generators need 3.11 (tomllib), so the
+# hdl21 environment takes the first of these that is 3.11 or 3.12. HDL21_PYTHON picks one outright
+HDL21_CANDIDATES := $(or $(HDL21_PYTHON),$(PYTHON) python3.12 python3.11)
 
 .PHONY: all venv netlist layout test handcheck signoff characterise window clean distclean
 
@@ -15,7 +21,7 @@ all: netlist layout
 
 # virtual environments
 
-venv: $(VENV)/.stamp $(HDL21_VENV)/.stamp
+venv: $(VENV)/.stamp $(HDL21_STATE)
 
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,16 +29,51 @@ $(VENV)/.stamp: pyproject.toml
 	touch $@
 
 # the netlist cleanup in donor_lattice/generators/pixel.py reads what this
-# netlister writes, so keep both packages at the version it was checked with
-$(HDL21_VENV)/.stamp:
-	$(PYTHON) -m venv $(HDL21_VENV)
-	$(HDL21_VENV)/bin/pip install --quiet hdl21==7.0.0 sky130-hdl21==7.0.0
-	touch $@
+# netlister writes, so keep both packages at the version it was checked with.
+# A failed install leaves only the state file, with pip's last error line, and make netlist
+# then runs the plain SPICE writer. Remove build/hdl21-venv to try again
+$(HDL21_STATE):
+	@rm -rf $(HDL21_VENV)
+	@mkdir -p $(dir $(HDL21_VENV))
+	@interpreter=; \
+	for candidate in $(HDL21_CANDIDATES); do \
+	    if $$candidate -c 'import sys; sys.exit(sys.version_info[:2] not in ((3, 11), (3, 12)))' 2> /dev/null; then \
+	        interpreter=$$candidate; \
+	        break; \
+	    fi; \
+	done; \
+	if [ -z "$$interpreter" ]; then \
+	    state="failed: no Python 3.11 or 3.12 among $(HDL21_CANDIDATES)"; \
+	else \
+	    echo "hdl21: installing hdl21 7.0.0 with $$interpreter"; \
+	    if $$interpreter -m venv $(HDL21_VENV) > $(HDL21_VENV).out 2>&1 \
+	            && $(HDL21PY) -m pip install --quiet hdl21==7.0.0 sky130-hdl21==7.0.0 >> $(HDL21_VENV).out 2>&1; then \
+	        state="installed with $$interpreter, $$($(HDL21PY) -V)"; \
+	    else \
+	        reason=$$(grep '^ERROR' $(HDL21_VENV).out | tail -n 1); \
+	        [ -n "$$reason" ] || reason=$$(grep . $(HDL21_VENV).out | tail -n 1); \
+	        state="failed: $$interpreter: $$reason"; \
+	        rm -rf $(HDL21_VENV); \
+	    fi; \
+	fi; \
+	mkdir -p $(HDL21_VENV); \
+	echo "$$state" > $@; \
+	echo "hdl21: $$state"
 
 # views
 
-netlist: $(HDL21_VENV)/.stamp
-	PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators build/netlist --design $(DESIGN) --line $(LINE)
+netlist: $(VENV)/.stamp $(HDL21_STATE)
+	@state=$$(cat $(HDL21_STATE)); \
+	case "$$state" in \
+	installed*) \
+	    PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) ;; \
+	failed:*) \
+	    $(TOOLPY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) \
+	        --plain "hdl21 not installed, $${state#failed: }" ;; \
+	*) \
+	    echo "netlist: $(HDL21_STATE) holds neither an install nor a failure, remove $(HDL21_VENV)" >&2; \
+	    exit 1 ;; \
+	esac
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -58,7 +99,7 @@ window: $(VENV)/.stamp
 
 # checks
 
-test: $(VENV)/.stamp $(HDL21_VENV)/.stamp
+test: $(VENV)/.stamp $(HDL21_STATE)
 	$(TOOLPY) -m pytest -q tests
 
 handcheck: all

@@ -12,12 +12,14 @@ def main():
     parser.add_argument("folder", type=Path, help="folder that receives the netlists")
     parser.add_argument("--design", type=Path, default=design_file.REPOSITORY / "design" / "pixel.toml")
     parser.add_argument("--line", type=Path, default=design_file.REPOSITORY / "design" / "line.toml")
+    parser.add_argument("--plain", metavar="REASON",
+                        help="write the plain SPICE netlists without trying hdl21, and print REASON")
     arguments = parser.parse_args()
 
     try:
         design = design_file.load(arguments.design)
         line_design = line_file.load(arguments.line)
-        line.build(design, line_design, arguments.folder)
+        line.build(design, line_design, arguments.folder, plain=arguments.plain)
     except (design_file.DesignError, pixel.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

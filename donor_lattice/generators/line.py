@@ -174,14 +174,12 @@ def hdl21_netlist(pixel_design, line):
     return format_netlist(line, pixel_text, line_ports, instances)
 
 
-def build(pixel_design, line, folder):
-    try:
-        import hdl21
-        import sky130_hdl21
-    except ImportError as error:
+def build(pixel_design, line, folder, plain=None):
+    reason = plain or pixel.hdl21_missing()
+    if reason:
         pixel_text = pixel.plain_netlist(pixel_design)
         line_text = plain_netlist(pixel_design, line)
-        report = f"netlist: plain SPICE fallback (hdl21 not importable: {error})"
+        report = f"netlist: plain SPICE fallback ({reason})"
     else:
         pixel_text = pixel.hdl21_netlist(pixel_design)
         line_text = hdl21_netlist(pixel_design, line)

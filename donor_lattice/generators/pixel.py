@@ -200,13 +200,20 @@ def hdl21_netlist(design):
     return format_netlist(design, ports, instances)
 
 
-def build(design, folder):
+def hdl21_missing():
     try:
         import hdl21
         import sky130_hdl21
     except ImportError as error:
+        return f"hdl21 not importable: {error}"
+    return None
+
+
+def build(design, folder, plain=None):
+    reason = plain or hdl21_missing()
+    if reason:
         text = plain_netlist(design)
-        path_line = f"netlist: plain SPICE fallback (hdl21 not importable: {error})"
+        path_line = f"netlist: plain SPICE fallback ({reason})"
     else:
         text = hdl21_netlist(design)
         path_line = "netlist: hdl21"

@@ -25,7 +25,7 @@ The kit is looked up under `$PDK_ROOT`, which defaults to `/opt/pdk` when the en
 | OpenVAF | compiling the Verilog-A model of the line (later) |
 | xschem | schematic symbols (later) |
 | signoff | the sign-off command installed on the machine |
-| Python 3.11 | the generators, the sizing tool and the tests |
+| Python 3.11 or later | the generators, the sizing tool and the tests (3.11 or 3.12 for hdl21) |
 | spicelib | runs ngspice and reads its raw files for the sizing tool and the tests |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason.
@@ -43,7 +43,9 @@ make window
 
 ## Netlists
 
-The pixel netlist is generated with hdl21 and the sky130-hdl21 primitives, which run in their own environment `build/hdl21-venv`. A plain SPICE writer produces the same file when hdl21 cannot be imported. The build prints which of the two ran, either `netlist: hdl21` or `netlist: plain SPICE fallback` followed by the import error. CI installs hdl21 7.0.0 and sky130-hdl21 7.0.0 from PyPI, and its log shows `netlist: hdl21`.
+The pixel and line netlists are generated with hdl21 and the sky130-hdl21 primitives, which run in their own environment `build/hdl21-venv`. hdl21 7.0.0 installs only on Python 3.12 or older, and the generators need 3.11 or later, so the environment is made with the first of `$(PYTHON)`, `python3.12` and `python3.11` that is 3.11 or 3.12. `make HDL21_PYTHON=...` names the interpreter outright. The tool's own environment `build/venv` uses `$(PYTHON)`, which defaults to `python3` and may be newer.
+
+When no such interpreter exists or pip fails, the build goes on with a plain SPICE writer, which writes the same files. The install prints one line, `hdl21: installed with ...` or `hdl21: failed: ...` with pip's last error line, and keeps it in `build/hdl21-venv/state.txt`. `make netlist` then prints which writer ran, either `netlist: hdl21` or `netlist: plain SPICE fallback (...)` with the reason. A failed install is not retried until `build/hdl21-venv` is removed. CI installs hdl21 7.0.0 and sky130-hdl21 7.0.0 from PyPI, and its log shows both lines.
 
 ```
 make netlist
