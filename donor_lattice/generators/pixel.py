@@ -209,8 +209,8 @@ def hdl21_missing():
     return None
 
 
-def build(design, folder, plain=None):
-    reason = plain or hdl21_missing()
+def build(design, folder):
+    reason = hdl21_missing()
     if reason:
         text = plain_netlist(design)
         path_line = f"netlist: plain SPICE fallback ({reason})"
