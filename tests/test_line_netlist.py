@@ -165,10 +165,10 @@ def test_no_multipliers(line_netlist):
     assert not re.search(r"\b(m|nf|mult)\s*=", line_path.read_text(), re.IGNORECASE)
 
 
-def test_fallback_matches_hdl21(line_netlist, pixel_design, line_design):
-    _, line_path, output = line_netlist
-    if output.strip() != "netlist: hdl21":
-        pytest.skip(f"hdl21 is not importable in {generator_python()}, so only the plain writer ran")
+# where hdl21 is not installed the build is the plain writer itself, and tests/test_fallback.py
+# holds that writer against netlists that hdl21 wrote
+def test_build_matches_plain_writer(line_netlist, pixel_design, line_design):
+    _, line_path, _ = line_netlist
     assert line_path.read_text() == line.plain_netlist(pixel_design, line_design)
 
 
