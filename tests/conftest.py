@@ -16,12 +16,14 @@ def generator_python():
     return HDL21_PYTHON if HDL21_PYTHON.exists() else Path(sys.executable)
 
 
+def run_generator(folder, *options):
+    command = [str(generator_python()), "-m", "donor_lattice.generators", str(folder), *map(str, options)]
+    return subprocess.run(command, cwd=REPOSITORY, env=dict(os.environ, PYTHONPATH=str(REPOSITORY)),
+                          capture_output=True, text=True, timeout=300)
+
+
 def build_netlist(folder, design_path=None):
-    command = [str(generator_python()), "-m", "donor_lattice.generators", str(folder)]
-    if design_path is not None:
-        command += ["--design", str(design_path)]
-    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY))
-    run = subprocess.run(command, cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=300)
+    run = run_generator(folder, *(() if design_path is None else ("--design", design_path)))
     assert run.returncode == 0, run.stderr
     return Path(folder) / "retina_pixel.spice", run.stdout
 

@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 
-from conftest import CASES, HDL21_PYTHON, REPOSITORY, generator_python
+from conftest import CASES, HDL21_PYTHON, REPOSITORY, run_generator
 
 # written by the hdl21 path with
 # make netlist DESIGN=tests/cases/pixel_reference.toml LINE=tests/cases/line_reference.toml NETLIST_DIR=tests/cases/hdl21
@@ -28,13 +28,6 @@ def make_netlist(folder, *settings, **environment):
                f"HDL21_VENV={folder / 'hdl21-venv'}", f"NETLIST_DIR={folder / 'netlist'}",
                f"DESIGN={DESIGN}", f"LINE={LINE}", *settings]
     return subprocess.run(command, cwd=REPOSITORY, env=merged, capture_output=True, text=True, timeout=600)
-
-
-def run_generator(folder, *options):
-    command = [str(generator_python()), "-m", "donor_lattice.generators", str(folder), "--design", DESIGN,
-               "--line", LINE, *options]
-    return subprocess.run(command, cwd=REPOSITORY, env=dict(os.environ, PYTHONPATH=str(REPOSITORY)),
-                          capture_output=True, text=True, timeout=300)
 
 
 def fallback_line(run):
@@ -71,7 +64,7 @@ def test_missing_interpreter_falls_back_to_plain_writer(tmp_path):
 
 
 def test_references_are_hdl21_output(tmp_path):
-    run = run_generator(tmp_path)
+    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE)
     assert run.returncode == 0, run.stderr
 
     if HDL21_PYTHON.exists():
@@ -90,7 +83,7 @@ def test_garbled_state_stops_the_build(tmp_path):
 
 
 def test_plain_option_skips_hdl21(tmp_path):
-    run = run_generator(tmp_path, "--plain", "hdl21 not installed, pip failed")
+    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE, "--plain", "hdl21 not installed, pip failed")
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == "netlist: plain SPICE fallback (hdl21 not installed, pip failed)"
     assert netlists(tmp_path) == netlists(REFERENCE)

@@ -1,11 +1,10 @@
-import os
 import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, REPOSITORY, build_netlist, generator_python
+from conftest import CASES, REPOSITORY, build_netlist, run_generator
 
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
@@ -42,12 +41,6 @@ def read_cells(text):
             cells[current][1].append((positional[0], positional[-1], tuple(positional[1:-1]), parameters))
     assert current is None
     return cells
-
-
-def run_generator(folder, line_path):
-    command = [str(generator_python()), "-m", "donor_lattice.generators", str(folder), "--line", str(line_path)]
-    return subprocess.run(command, cwd=REPOSITORY, env=dict(os.environ, PYTHONPATH=str(REPOSITORY)),
-                          capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
@@ -245,7 +238,7 @@ def test_bad_line_file(case, message):
 
 
 def test_generator_rejects_bad_line_file(tmp_path):
-    run = run_generator(tmp_path, CASES / "line_pixels15.toml")
+    run = run_generator(tmp_path, "--line", CASES / "line_pixels15.toml")
 
     assert run.returncode != 0
     assert "line.pixels must be 16, got 15" in run.stderr

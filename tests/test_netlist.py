@@ -1,13 +1,10 @@
-import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, HDL21_PYTHON, build_netlist, generator_python
+from conftest import CASES, HDL21_PYTHON, build_netlist, run_generator
 
-from donor_lattice import design
 from donor_lattice.generators import pixel
 
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -118,10 +115,7 @@ def test_netlist_has_no_ideal_elements(pixel_netlist):
 
 
 def test_generator_rejects_bad_design(tmp_path):
-    run = subprocess.run([str(generator_python()), "-m", "donor_lattice.generators", str(tmp_path), "--design",
-                          str(CASES / "pixel_missing_key.toml")],
-                         cwd=design.REPOSITORY, env=dict(os.environ, PYTHONPATH=str(design.REPOSITORY)),
-                         capture_output=True, text=True, timeout=300)
+    run = run_generator(tmp_path, "--design", CASES / "pixel_missing_key.toml")
     assert run.returncode != 0
     assert "missing key link.fingers" in run.stderr
     assert not (tmp_path / "retina_pixel.spice").exists()
