@@ -2,7 +2,6 @@
 
 set bias_right [expr {($line_pixels + 1) * $pitch}]
 set bias_x0 [expr {$bias_right + 12.0}]
-set bias_base 55.0
 set bias_gap 2.5
 set kit_cell(pfet) $gate_pfet
 set kit_cell(nfet) $gate_nfet
@@ -19,6 +18,9 @@ set free_tracks [list $pixel_rail(VG) $pixel_rail(VE) $pixel_rail(SMO) $pixel_ra
 for {set k 1} {$k <= 7} {incr k} {
     lappend free_tracks [expr {$pixel_rail(ISO) + 1.5 * $k}]
 }
+
+# the upper row starts above the band, which rises with the pixel's link
+set bias_base [expr {[lindex $free_tracks end] + 1.19}]
 
 proc band_y {net} {
     global band free_tracks
