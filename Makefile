@@ -104,8 +104,9 @@ test: $(VENV)/.stamp $(HDL21_STATE)
 
 handcheck: all
 	signoff extract signoff/retina_line.toml retina_line
-	$(TOOLPY) -m donor_lattice.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
-	$(TOOLPY) -m donor_lattice.bodybias check --netlist build/extracted/retina_line.spice --corner tt
+	$(TOOLPY) -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
+	$(TOOLPY) -m donor_lattice.benches.bodybias check --netlist build/extracted/retina_line.spice --corner tt
+	$(TOOLPY) -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt
 
 signoff: all
 	signoff run signoff/retina_line.toml

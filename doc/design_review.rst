@@ -21,7 +21,7 @@ The plan of the retina line was read against the requirement before design work 
      - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
      - high
      - The link sits in an isolated p-well whose body line VBI follows a replica base, with an offset that the sizing tool solves. The starting link is 1200/8, and the tool must hold the 0.6 point at or below 3.25 V at ss, -40 C.
-     - The window table (``design/window.csv``) puts 0.6 at or below 3.25 V at all nine corners, with VBI 50 mV below a replica base at 20 nA and a link of 424.83/1 um. The line's body-bias generator holds VBI 50.3 mV below its replica base at tt and 40 to 60 mV below it over the corners (``doc/line_generator.csv``, and G3). Open for ratio_high on the extracted line.
+     - The window table (``design/window.csv``) puts 0.6 at or below 3.25 V at all nine corners, with VBI 50 mV below a replica base at 20 nA and a link of 424.83/1 um. The line's body-bias generator holds VBI 50.3 mV below its replica base at tt and 40 to 60 mV below it over the corners (``doc/line_generator.csv``, and G3). Closed on the extracted line: the profile bench reaches a ratio of 0.791 (ss, -40 C) to 0.924 (ff, -40 C) at VG = 3.3 V against the ratio_high row of 0.6, and 0.588 to 0.622 at the published 0.6 biases of 3.1256 to 3.2500 V (``doc/benches.rst``, ``doc/profile.csv``).
    * - R3
      - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
      - high
@@ -45,8 +45,8 @@ The plan of the retina line was read against the requirement before design work 
    * - R7
      - A profile bench that reads 16 columns at 5 mV steps needs about 10,600 DC solves a corner, and with the fault reruns about two hours.
      - medium
-     - Benches read only the columns they need on a coarse grid and search for set-points. A whole signoff run is timed as soon as the profile bench lands.
-     - Open. The CI log of the first landing with the profile bench. The pixel alone signs off in about 25 s of a CI run.
+     - Benches read only the columns they need on a coarse grid, and the profile bench takes its set-points from the tool's window table instead of searching for them: 71 DC solves a corner.
+     - The profile bench took 34 to 76 s a corner on one ngspice thread. Two whole signoff runs with the bench and six faults took 7 min 58 s and 9 min 51 s on this machine's 8 cores, with 1756 and 2154 s of CPU time (``doc/benches.rst``). A CI run on 2 cores is still to be timed.
    * - R8
      - At the set-point biases the inverted link channel loads every base. A 250/8 link shows 4.6 pF of common-mode capacitance at VG = 3.2 V, and a base loaded by a 1000/8 link settled to 1% in 141 to 144 us against 3.2 us unloaded.
      - high
@@ -120,5 +120,5 @@ The plan of the retina line was read against the requirement before design work 
    * - G3
      - The generator's offset comes from the ratio of its input pair, in weak to moderate inversion, so it grows with temperature: 40.0 mV (ss, -40 C) to 60.1 mV (ff, 85 C), against the 50 mV at every corner that the sizing tool solved with. By the link's body coefficient this moves the link conductance by roughly 10% at the cold and hot corners, in opposite senses.
      - medium
-     - None yet. The offset tracks the base of a pixel seven times brighter than the reference, which is the margin it exists for. Whether the tool should model the offset per corner is for the profile bench to show.
-     - ``doc/line_generator.csv``, and the model_ratio rows of the profile bench (open, ``retina_line:spec:model_ratio_low*``).
+     - None for the ratio rows. The offset tracks the base of a pixel seven times brighter than the reference, which is the margin it exists for. On the extracted line the ratio at the tool's published 0.3 bias is -4.04% (ff, 85 C) to +8.65% (ss, -40 C) from 0.3, and at the 0.6 bias -2.05% to +3.73% from 0.6, positive at -40 C and negative at 85 C at tt and ff, in the sense of the offset's trend. The largest is a third of the 25% row, so the tool keeps its fixed 50 mV for these rows. Whether the decade and settling predictions need the offset per corner is for the photo and wake-up benches.
+     - ``doc/line_generator.csv``, and the model_ratio rows of the profile bench at all nine corners (``doc/benches.rst``, ``doc/profile.csv``).

@@ -92,9 +92,9 @@ Circuit
 
 ROW_GATE is ROW_B or PD. It drives the row switches of every pixel and shuts the generator down, and the generator's DISCHARGE follows it to the base discharge of every pixel, so a deselected line is exactly a powered-down line (design review L4), and every emitter floats in power-down whatever the column selects do (R1). The gate is made of thick-oxide devices on VDD33, because its inputs swing the full 3.3 V.
 
-The power-down switch must drop less than 1 mV at the largest line current, 13.6 uA at ss and 85 C, so its on-resistance must stay under 73 Ohm. Eight fingers of 20/0.5 um give the figures of ``doc/line_switch.csv``, which ``python -m donor_lattice.powerdown switch`` writes at every corner of the limits file.
+The power-down switch must drop less than 1 mV at the largest line current, 13.6 uA at ss and 85 C, so its on-resistance must stay under 73 Ohm. Eight fingers of 20/0.5 um give the figures of ``doc/line_switch.csv``, which ``python -m donor_lattice.benches.powerdown switch`` writes at every corner of the limits file.
 
-The link of the last pixel has both ends on its own base, PS15, so it carries no current and the DC profile of the line stays mirror-symmetric about its centre. PS15 still carries the junctions and the gate capacitance of that link, about one link more than PS0 holds, which makes the line slightly asymmetric in its transients. In the extracted netlist Magic gives that link half as much junction again on PS15, as it does the replica's (see the body-bias generator below). The mirror row of the profile bench, which is not built yet, will measure what is left.
+The link of the last pixel has both ends on its own base, PS15, so it carries no current and the DC profile of the line stays mirror-symmetric about its centre. PS15 still carries the junctions and the gate capacitance of that link, about one link more than PS0 holds, which makes the line slightly asymmetric in its transients. In the extracted netlist Magic gives that link half as much junction again on PS15, as it does the replica's (see the body-bias generator below). The mirror row of the profile bench measures what is left: 0.074 to 0.079% at -40 and 27 C, and 0.94 to 0.97% at 85 C, where the extra junctions of PS15 add about 0.43 nA of dark emitter current at the right end (``doc/benches.rst``).
 
 Body-bias generator
 -------------------
@@ -163,7 +163,7 @@ While ROW_GATE is high the bias is off, the OTA and the clamp carry no current, 
 
 Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__nfet_g5v0d10v5``), and the generator holds 58 + 37 = 95 devices. It takes 186.7 x 95.6 um beside the replica, 17850 um2, and the replica another 3603 um2.
 
-``python -m donor_lattice.bodybias supply --netlist build/extracted/retina_line.spice`` writes ``doc/line_generator.csv``. For each corner it takes the replica base and VBI from an operating point of the extracted line (active, pixel 7 lit at 20 nA, VG at 3.3 V), then runs the generator's own devices with IREF held at that replica base and takes their supply current, with ROW_GATE low and with it high. Six devices carry the bias current (the diode, the four tails and the clamp's tail), and the command fails if the supply current departs from six bias currents by more than 10%. The clamp's second-stage sink carries nothing while the clamp is idle. It also takes the pull-down's current at 0.3 V and, at tt, checks it against the slope at which the same devices discharge 30 pF, within 10% (0.1% in the run below).
+``python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice`` writes ``doc/line_generator.csv``. For each corner it takes the replica base and VBI from an operating point of the extracted line (active, pixel 7 lit at 20 nA, VG at 3.3 V), then runs the generator's own devices with IREF held at that replica base and takes their supply current, with ROW_GATE low and with it high. Six devices carry the bias current (the diode, the four tails and the clamp's tail), and the command fails if the supply current departs from six bias currents by more than 10%. The clamp's second-stage sink carries nothing while the clamp is idle. It also takes the pull-down's current at 0.3 V and, at tt, checks it against the slope at which the same devices discharge 30 pF, within 10% (0.1% in the run below).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ Every kit device is thick-oxide (``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_f
 
 The offset moves with temperature as the input pair's slope does, by about 0.16 mV/K. The base of a pixel that is brighter than the reference by a fixed ratio moves the same way, so the margin that the offset keeps for a bright pixel stays about a ratio of seven at every temperature.
 
-Bench. ``benches/bodybias.sp`` runs on the extracted line at every corner, in six transients: wake-up from power-down with pixel 7 lit at 20 nA and every other pixel dark, power-down entry from the active state with every pixel lit, and ROW_B high with PD low held for 5 ms with every pixel lit, each at VG = 0 and 3.3 V. VG is driven through 7 kOhm, the source impedance of L3, and the edge is at 1 us. Extraction writes no well diodes, and the kit's pw2dn model with its near-zero series resistance left the generator's operating point on a false solution, so the deck stands the seventeen p-well junctions in as one 4.4 pF capacitor from VBI to VDD33 (the model's value at tt and 0.6 V of reverse bias, 21% more at ss and 21% less at ff). The post script ``python -m donor_lattice.bodybias post`` reads the waveforms and prints:
+Bench. ``benches/bodybias.sp`` runs on the extracted line at every corner, in six transients: wake-up from power-down with pixel 7 lit at 20 nA and every other pixel dark, power-down entry from the active state with every pixel lit, and ROW_B high with PD low held for 5 ms with every pixel lit, each at VG = 0 and 3.3 V. VG is driven through 7 kOhm, the source impedance of L3, and the edge is at 1 us. Extraction writes no well diodes, and the kit's pw2dn model with its near-zero series resistance left the generator's operating point on a false solution, so the deck stands the seventeen p-well junctions in as one 4.4 pF capacitor from VBI to VDD33 (the model's value at tt and 0.6 V of reverse bias, 21% more at ss and 21% less at ff). The post script ``python -m donor_lattice.benches.bodybias post`` reads the waveforms and prints:
 
 * ``vbi_excess_v``, the largest excess of VBI over the lowest of the 16 smoothing bases at any point of any run, held at 0.3 V by the project's bodybias row, and the same for each case;
 * ``vbi_settle_us`` and ``base7_settle_us``, the time after the wake-up edge at which VBI and pixel 7's base stay within 1% of their value at 300 us, the slower of the two gate biases;
@@ -335,7 +335,7 @@ Bench. ``benches/bodybias.sp`` runs on the extracted line at every corner, in si
 
 Every excess comes from the wake-up at VG = 0. With the links off, the bases charge through their emitter junctions in about 0.6 us. The boost has VBI at about 1.3 V by then, and the follower, slewing at its 16 uA into about 25 pF (the slope of VBI in these runs), takes it the rest of the way in another 2 to 3 us. The rising body pushes the bases up through the links' source and drain junctions, and the lit ones come back down only by their photocurrent. In the extracted line the replica rises further than pixel 7, because Magic's extraction gives the replica's link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against 129.1 um2 on PS7. The replica's stripes are the same as a pixel base's, so the replica is 50% too heavy in the extracted netlist. The same run at ss and -40 C with the replica link's junction area edited in the extracted netlist to the drawn 129.1 um2 gave an excess of 0.007 V instead of 0.109 V. Without the boost the two figures were 0.026 V and 0.182 V. At VG = 3.3 V the inverted channels shield the bodies, VBI follows the replica up from below, and the wake-up excess stays at or below 0.4 mV at every corner (read from the same runs' waveforms).
 
-Hand check. ``python -m donor_lattice.bodybias check --netlist build/extracted/retina_line.spice --corner tt`` compares VBI of the extracted line (active, pixel 7 lit) with the replica alone, a lone ``retina_pixel`` wired as the line wires the replica, from an operating point of its own, less the offset. It fails beyond 10 mV. At tt it gave:
+Hand check. ``python -m donor_lattice.benches.bodybias check --netlist build/extracted/retina_line.spice --corner tt`` compares VBI of the extracted line (active, pixel 7 lit) with the replica alone, a lone ``retina_pixel`` wired as the line wires the replica, from an operating point of its own, less the offset. It fails beyond 10 mV. At tt it gave:
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +430,7 @@ The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the ope
 
 The reference current makes up 20 nA at every corner. At 85 C the deep n-well junctions carry almost all of the rest, the substrate junction about 149 pA a well and the p-well junction about 12 pA a well at tt. The generator itself draws at most 0.70 nA (ff, 85 C, ``doc/line_generator.csv``). The power-down switch carries next to nothing in this bench, because the asserted selects hold VE at the 3.3 V of ISO and SMO. With the readout's reference lower, VE follows it and the switch's off current comes in, at most 78 pA at ff and 85 C (``doc/line_switch.csv``).
 
-Hand check. ``python -m donor_lattice.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench on the extracted line and then each term from an operating point of its own: the switch alone at the VE that the full run found, the 34 diodes alone, the row gate alone with PD high and ROW_B low, the generator's devices alone with ROW_GATE high, the replica's isolated phototransistors with their base on VDD33, the 34 row switches into their emitters, the reference current, and the shunts, taken from a rerun with the shunt resistance doubled. The check fails beyond 20%. On the extracted line at tt_hot it gave:
+Hand check. ``python -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench on the extracted line and then each term from an operating point of its own: the switch alone at the VE that the full run found, the 34 diodes alone, the row gate alone with PD high and ROW_B low, the generator's devices alone with ROW_GATE high, the replica's isolated phototransistors with their base on VDD33, the 34 row switches into their emitters, the reference current, and the shunts, taken from a rerun with the shunt resistance doubled. The check fails beyond 20%. On the extracted line at tt_hot it gave:
 
 .. list-table::
    :header-rows: 1
@@ -483,4 +483,4 @@ Three layout faults are planted by signoff from patches in ``tests/faults/``. Ea
      - ``ports_swapped.patch``
      - lvs
 
-The opened link must also fail the mirror row, and the exchanged ports the bar polarity row. Both rows wait for their benches and stand on ``signoff/pending``.
+The opened link must also fail the mirror row, and it does at all nine corners (fault link_opened_mirror, ``doc/benches.rst``). The exchanged ports must also fail the bar polarity row, which waits for the moving-bar bench and stands on ``signoff/pending`` (``unbuilt:fault:ports_swapped_bar``).

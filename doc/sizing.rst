@@ -257,3 +257,8 @@ The tool's figures are compared with a bare 16-pixel line of the same sizes in n
 The table comes from ``python -m donor_lattice.sizing.compare design/pixel.toml --workers 7 --csv doc/sizing_compare.csv``, which took 55 s. Every shift agrees in sign. The bare line's decade run walks the gate down from 3.3 V at 20 nA and then steps the stimulus down to 2 nA from that solution. Where a point does not converge without ngspice's transient operating point, it is retaken 50 or 100 uV to either side, and the table records the move. No point of the committed sizes needed it.
 
 The same comparison of the plan's sizes (1200/8 um in 3 fingers, offset 98.7 mV) agreed within 3.0% in ratio and 2.8 points in shift at every corner, but missed the sign rule at tt and -40 C, where the tool gives -0.1% and the bare line +2.1% at the 0.3 point. That run moved three set-points by 50 to 100 uV. ``tests/test_compare.py`` and ``tests/test_bareline.py`` hold the rule and the decade run, and ``tests/test_sizing.py`` holds the committed window against the model at tt.
+
+Against the extracted line
+--------------------------
+
+A bare line lacks the body-bias generator, the switches, the leakage and the wiring, so the tool is trusted only where it agrees with the extracted line. The profile bench (``doc/benches.rst``) compares the window: at the tool's published gate biases the extracted line gives 0.288 to 0.326 for 0.3 (-4.04% to +8.65%) and 0.588 to 0.622 for 0.6 (-2.05% to +3.73%) over the nine corners, in the second signoff run of that document, against -0.8% to +0.7% for the bare line above. Most of the difference follows the generator's offset, 40 to 60 mV against the tool's 50 mV (design review G3). The model_ratio rows allow 25%. The other published figures are not yet compared with the extracted line: the decade shift waits for the photo bench, the fixed pattern for the fpn bench and the settling for the wake-up bench, and each stays open in ``signoff/pending``.

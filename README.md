@@ -57,25 +57,25 @@ This writes `build/netlist/retina_pixel.spice` and `build/netlist/retina_line.sp
 
 The pixel's devices, ports and layout are described in `doc/pixel.rst`, the line's in `doc/line.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`. `make layout` draws both cells with Magic into `build/layout/`.
 
-The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` run under `signoff run`, the second with the post script `python -m donor_lattice.bodybias post`. Two hand checks run on the extracted line with
+The benches run under `signoff run` on the extracted line at every corner, and `doc/benches.rst` describes each with its figures. The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` are plain decks, the second with the post script `python -m donor_lattice.benches.bodybias post`. The profile bench `benches/profile.sp` needs the gate biases that the sizing tool published for its corner, which a deck cannot look up, so signoff runs it through `python -m donor_lattice.benches.profile run`. That command writes the corner's biases from `design/window.csv` into the deck's include, runs ngspice through spicelib and prints the figures. Three hand checks run on the extracted line with
 
 ```
 make handcheck
 ```
 
-which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, and it compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV. `python -m donor_lattice.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes.
+which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt and works out `mirror_pct` again from the currents that ngspice printed, failing beyond 0.001 points. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
-| `donor_lattice/` | the Python package with the design loaders, the netlist generators, the power-down and body-bias checks and the sizing tool (`donor_lattice/sizing/`) |
+| `donor_lattice/` | the Python package with the design loaders, the netlist generators (`donor_lattice/generators/`), one module a bench with its post script and hand check (`donor_lattice/benches/`) and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
 | `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which the sizing tool does not write |
-| `benches/` | the ngspice benches that signoff runs (power-down and body bias so far) |
+| `benches/` | the ngspice benches that signoff runs (power-down, body bias and profile so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
-| `doc/` | the pixel and line descriptions (`pixel.rst`, `line.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | the pixel and line descriptions (`pixel.rst`, `line.rst`), the bench notes (`benches.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | the tests, with `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
 All build products go to `build/`, which is not committed.
