@@ -7,7 +7,7 @@ from pathlib import Path
 
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
-from donor_lattice import ngspice, wells
+from donor_lattice import benches, ngspice, wells
 from donor_lattice.benches import bodybias
 from donor_lattice.design import REPOSITORY, DesignError
 from donor_lattice.generators import line as line_generator
@@ -144,14 +144,7 @@ def switch_table(rows):
 # bench
 
 def read_bench(path=BENCH):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PowerdownError(f"{path}: bench deck not found") from None
-    title, _, body = text.partition("\n")
-    if not title.strip() or title.lstrip()[0] in ".*+":
-        raise PowerdownError(f"{path}: the first line must be a title, got '{title}'")
+    title, _, body = benches.read_deck(path, PowerdownError).partition("\n")
     if not re.search(r"^\s*print\s+ipd_na\s*$", body, re.MULTILINE):
         raise PowerdownError(f"{path}: the deck does not print ipd_na")
     return title, body

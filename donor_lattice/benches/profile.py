@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from donor_lattice import ngspice
+from donor_lattice import benches, ngspice
 from donor_lattice.design import REPOSITORY, kit_library
 from donor_lattice.sizing import corners
 from donor_lattice.sizing.corners import CornerError
@@ -91,14 +91,7 @@ def setup_text(corner, biases, header, netlist, window=WINDOW):
 # bench
 
 def read_deck(path=DECK):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ProfileError(f"{path}: bench deck not found") from None
-    title = text.partition("\n")[0]
-    if not title.strip() or title.lstrip()[0] in ".*+":
-        raise ProfileError(f"{path}: the first line must be a title, got '{title}'")
+    text = benches.read_deck(path, ProfileError)
     if not re.search(rf"^\s*\.include\s+{re.escape(SETUP)}\s*$", text, re.MULTILINE):
         raise ProfileError(f"{path}: the deck does not include {SETUP}")
     return text
