@@ -238,6 +238,7 @@ def test_missing_window_table_fails(tmp_path):
     ("corner,vg_r30_v,vg_r45_v\ntt,3.1,3.15\n", "no number in column vg_r60_v"),
     ("corner,vg_r30_v,vg_r45_v,vg_r60_v\ntt,3.1,x,3.2\n", "no number in column vg_r45_v"),
     ("corner,vg_r30_v,vg_r45_v,vg_r60_v\ntt,3.1,3.15,3.4\n", "outside 0 to 3.3 V"),
+    ("corner,vg_r30_v,vg_r45_v,vg_r60_v\ntt,3.1,3.15,3.2\ntt,3.0,3.05,3.1\n", "corner tt has two rows"),
 ])
 def test_garbled_window_table_fails(tmp_path, text, message):
     path = tmp_path / "window.csv"

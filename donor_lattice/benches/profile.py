@@ -63,6 +63,8 @@ def read_biases(corner, path=WINDOW):
         raise ProfileError(f"{path}: window table not found") from None
     rows = {}
     for entry in csv.DictReader(lines):
+        if entry.get("corner") in rows:
+            raise ProfileError(f"{path}: corner {entry.get('corner')} has two rows")
         rows[entry.get("corner")] = entry
     if corner not in rows:
         raise ProfileError(f"{path}: no row for corner {corner}")
