@@ -92,7 +92,13 @@ At -40 and 27 C ``mirror_pct`` is 0.074 to 0.079%. At 85 C it is 0.94 to 0.97%, 
 Hand check
 ~~~~~~~~~~
 
-``python -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt`` runs the bench on the extracted line at tt and 27 C outside signoff, with a header made from the kit library and the same ``[spice]`` options, and works out ``mirror_pct`` a second time from the currents that ngspice printed itself in its log (two ``print`` tables, one for each lit pixel), not from the raw files. It fails beyond 0.001 points. On the extracted line it gave 0.0781425 from the raw files and 0.0781313 from the printed tables, which hold six digits (``tests/cases/profile_tt_check.txt``). The other figures are taken from the same raw files by the same code and are not checked a second way. CI runs the check with ``make handcheck``.
+``python -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt`` runs the bench on the extracted line at tt and 27 C outside signoff, with a header made from the kit library and the same ``[spice]`` options, and then checks three figures a second way, because signoff takes the command's figures as printed and simulates none of them itself:
+
+* ``mirror_pct`` is worked out again from the currents that ngspice printed itself in its log (two ``print`` tables, one for each lit pixel), not from the raw files. The check fails beyond 0.001 points. It gave 0.0781425 from the raw files and 0.0781313 from the printed tables, which hold six digits.
+* ``peak_offset`` is taken again from the same printed tables and must be equal. It was 0 both ways.
+* ``ratio_at_low_bias``, from which ``model_err_low_pct`` follows, is compared with a second simulation: the bench's circuit with pixel 7 lit and the gate at the published 0.3 bias, solved as three separate operating points, one for each of columns 6, 7 and 8, and read from ngspice's printed currents. The check fails beyond 0.1%. It gave 0.30395 from the sweep and 0.30395 from the operating points (30.007, 98.723 and 30.007 nA), 2.7e-5% apart. A centre column taken for a neighbour would give about 2.1, and a factor of 2 either way fails as well (``tests/test_profile.py``).
+
+The figures above are from a check run on 2026-12-23, whose logs are kept as ``tests/cases/profile_tt_check.txt`` and ``tests/cases/profile_tt_ratio_op.txt``. ``ratio_max``, ``ratio_min`` and the ratio at the 0.6 bias come from the same sweep by the same code as ``ratio_at_low_bias`` and are not checked a second way. CI runs the check with ``make handcheck``.
 
 Faults
 ~~~~~~

@@ -282,6 +282,66 @@ def compare(figure, hand, limit=HAND_LIMIT):
     return difference
 
 
+# second simulation: the ratio at the published 0.3 bias from one operating point a column
+
+OP_FOLDER = "ratio_op"
+OP_PRINT = re.compile(r"^\s*i\(vsmo\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+RATIO_LIMIT = 1e-3
+
+
+def op_deck(text):
+    """The bench's circuit, pixel 7 lit, the gate at the published 0.3 bias, and an operating point a column."""
+    circuit, found, _ = text.partition("\n.control")
+    if not found:
+        raise ProfileError("the bench deck has no .control block")
+    lines = [".control", "set num_threads=1", f"alter ipi{SWEEP_PIXEL} dc=20n", f"alter ips{SWEEP_PIXEL} dc=20n",
+             f"alter vpoint dc={LOW_POINT}"]
+    for column in SWEEP_COLUMNS:
+        lines += [f"alter vcolumn dc={column}", "op", "print i(vsmo)"]
+    lines += ["quit", ".endc", "", ".end"]
+    return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
+
+
+def printed_ratio(log):
+    """The ratio from the three smoothing emitter currents that ngspice printed, in column order."""
+    values = OP_PRINT.findall(log)
+    if len(values) != len(SWEEP_COLUMNS):
+        raise ProfileError(f"the log holds {len(values)} printed operating points, expected {len(SWEEP_COLUMNS)}")
+    try:
+        left, centre, right = (float(value) for value in values)
+    except ValueError:
+        raise ProfileError(f"a printed operating point holds no number: {values}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (left, centre, right)):
+        raise ProfileError(f"the printed smoothing emitter currents {values} are not all positive")
+    return (left + right) / 2 / centre
+
+
+def compare_ratio(figure, hand, limit=RATIO_LIMIT):
+    if not (math.isfinite(figure) and math.isfinite(hand) and hand > 0):
+        raise ProfileError(f"ratio_at_low_bias {figure} or its operating-point value {hand} is not a positive number")
+    difference = abs(figure / hand - 1)
+    if difference > limit:
+        raise ProfileError(f"ratio_at_low_bias {figure:.6g} and the ratio from three operating points {hand:.6g} "
+                           f"differ by {100 * difference:.3g}%, more than {100 * limit:g}%")
+    return difference
+
+
+def ratio_operating_points(folder, corner, biases, header, netlist, window=WINDOW, deck=DECK):
+    folder = Path(folder) / OP_FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SETUP).write_text(setup_text(corner, biases, header, netlist, window))
+    try:
+        ngspice.run(op_deck(read_deck(deck)), folder, OP_FOLDER)
+    except ngspice.NgspiceError as error:
+        raise ProfileError(f"the operating points failed at {corner}: {error}") from None
+    return printed_ratio((folder / f"{OP_FOLDER}.log").read_text(errors="replace"))
+
+
+def printed_peak_offset(log):
+    """peak_offset from the two print tables of the bench's log."""
+    return peak_offset(dict(zip(MIRROR_PIXELS, printed_profiles(log))))
+
+
 def spice_options(path=CONFIG):
     try:
         table = tomllib.loads(Path(path).read_text())
@@ -315,7 +375,9 @@ def check(netlist, corner_name, folder, window=WINDOW):
     header = check_header(corner, folder)
     biases = run(folder, corner.name, header.resolve(), netlist, window)
     result, profiles, curve = figures(folder, biases)
-    hand = hand_mirror((folder / f"{NAME}.log").read_text(errors="replace"))
+    log = (folder / f"{NAME}.log").read_text(errors="replace")
+    hand = {"mirror_pct": hand_mirror(log), "peak_offset": printed_peak_offset(log),
+            "ratio_at_low_bias": ratio_operating_points(folder, corner.name, biases, header.resolve(), netlist, window)}
     return corner, result, profiles, curve, hand
 
 
@@ -431,12 +493,20 @@ def figures_command(arguments):
 def check_command(arguments):
     corner, result, profiles, curve, hand = check(arguments.netlist, arguments.corner, arguments.folder,
                                                   arguments.window)
-    difference = compare(result["mirror_pct"], hand)
+    difference = compare(result["mirror_pct"], hand["mirror_pct"])
+    if hand["peak_offset"] != result["peak_offset"]:
+        raise ProfileError(f"peak_offset {result['peak_offset']:g} from the raw files, "
+                           f"{hand['peak_offset']:g} from ngspice's print")
+    ratio_difference = compare_ratio(result["ratio_at_low_bias"], hand["ratio_at_low_bias"])
     print(f"profile at {corner.name} ({corner.process}, {corner.temp:g} C), {arguments.netlist}")
     print(report(result, profiles, curve))
-    print(f"mirror_pct from the raw files    {result['mirror_pct']:.6g}")
-    print(f"mirror_pct from ngspice's print  {hand:.6g}")
-    print(f"difference                       {difference:.3g} points, within {HAND_LIMIT:g}")
+    print(f"mirror_pct from the raw files         {result['mirror_pct']:.6g}")
+    print(f"mirror_pct from ngspice's print       {hand['mirror_pct']:.6g}")
+    print(f"difference                            {difference:.3g} points, within {HAND_LIMIT:g}")
+    print(f"peak_offset from ngspice's print      {hand['peak_offset']:g}, as from the raw files")
+    print(f"ratio_at_low_bias from the sweep      {result['ratio_at_low_bias']:.6g}")
+    print(f"ratio from three operating points     {hand['ratio_at_low_bias']:.6g}")
+    print(f"difference                            {100 * ratio_difference:.3g}%, within {100 * RATIO_LIMIT:g}%")
     return 0
 
 

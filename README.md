@@ -63,7 +63,7 @@ The benches run under `signoff run` on the extracted line at every corner, and `
 make handcheck
 ```
 
-which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt and works out `mirror_pct` again from the currents that ngspice printed, failing beyond 0.001 points. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports.
+which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports.
 
 ## Repository layout
 
