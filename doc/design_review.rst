@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, and the runs of the body-bias generator added G1 to G3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, and the profile bench added P1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The plan of the retina line was read against the requirement before design work 
      - medium
      - None for the ratio rows. The offset tracks the base of a pixel seven times brighter than the reference, which is the margin it exists for. On the extracted line the ratio at the tool's published 0.3 bias is -4.04% (ff, 85 C) to +8.65% (ss, -40 C) from 0.3, and at the 0.6 bias -2.05% to +3.73% from 0.6, positive at -40 C and negative at 85 C at tt and ff, in the sense of the offset's trend. The largest is a third of the 25% row, so the tool keeps its fixed 50 mV for these rows. Whether the decade and settling predictions need the offset per corner is for the photo and wake-up benches.
      - ``doc/line_generator.csv``, and the model_ratio rows of the profile bench at all nine corners (``doc/benches.rst``, ``doc/profile.csv``).
+   * - P1
+     - At 85 C the right end of the line carries more dark current than the left: PS15 holds both ends of the last link and the drain of link 14, about three link junctions against one on PS0, and a dark run at tt and 85 C on the extracted line read 0.836 nA at column 15 against 0.405 nA at column 0. The mirror row reads 0.94 to 0.97% at the three 85 C corners against its 2%, and 0.074 to 0.079% at the others.
+     - low
+     - None yet. The plan leaves the last link out of the line, but every position of the line places the same pixel cell with its link, so the line puts both ends of the last one on PS15, which stops its current but keeps its junctions and gate. A pixel cell without the link for position 15 would remove the asymmetry, and the transient one that ``doc/line.rst`` describes as well. It was not built in this change, because the row is met with half its margin.
+     - The mirror row of the profile bench at all nine corners (``doc/benches.rst``). The dark run was made for this row and is not committed.
