@@ -151,4 +151,4 @@ The bench takes 13 gate biases at three columns and one bias at 16 columns twice
      - 134 s
      - 456 s
 
-The faults are the longer part: each of the three bench faults rebuilds the project in its copy and reruns its row at all nine corners, one corner at a time (331 s for index_swap, 352 s for link_opened_mirror and 214 s for link_l_doubled in the first run). On 2 cores the CPU time alone gives at least 15 to 18 minutes for the signoff step.
+The faults are the longer part: each of the three bench faults rebuilds the project in its copy and reruns its row at all nine corners, one corner at a time (331 s for index_swap, 352 s for link_opened_mirror and 214 s for link_l_doubled in the first run). A CI run on 2 cores, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 088fe6b with an empty HOME on this machine on 2026-12-23, took 1636 s in all (venv 62 s, build 12 s, test 183 s, handcheck 142 s, signoff 1237 s, of which spec 404 s and faults 832 s), inside the 60 minutes that CI allows. A test run and a hand check outside CI shared those two cores for about two minutes, so the figure is on the high side. The later hand check of the ratio adds three operating points, about 10 s.

@@ -46,7 +46,7 @@ The plan of the retina line was read against the requirement before design work 
      - A profile bench that reads 16 columns at 5 mV steps needs about 10,600 DC solves a corner, and with the fault reruns about two hours.
      - medium
      - Benches read only the columns they need on a coarse grid, and the profile bench takes its set-points from the tool's window table instead of searching for them: 71 DC solves a corner.
-     - The profile bench took 34 to 76 s a corner on one ngspice thread. Two whole signoff runs with the bench and six faults took 7 min 58 s and 9 min 51 s on this machine's 8 cores, with 1756 and 2154 s of CPU time (``doc/benches.rst``). A CI run on 2 cores is still to be timed.
+     - Closed. The profile bench took 34 to 76 s a corner on one ngspice thread. Two whole signoff runs with the bench and six faults took 7 min 58 s and 9 min 51 s on this machine's 8 cores, with 1756 and 2154 s of CPU time (``doc/benches.rst``). A whole CI run on 2 cores of this machine took 27 min 16 s, its signoff step 20 min 37 s, inside the 60 minutes allowed.
    * - R8
      - At the set-point biases the inverted link channel loads every base. A 250/8 link shows 4.6 pF of common-mode capacitance at VG = 3.2 V, and a base loaded by a 1000/8 link settled to 1% in 141 to 144 us against 3.2 us unloaded.
      - high
