@@ -470,3 +470,17 @@ def test_ratio_log_with_a_bad_value_fails(value, message):
 
 def test_peak_offset_from_printed_currents_of_one_corner():
     assert profile.printed_peak_offset((CASES / "profile_tt_check.txt").read_text()) == 0
+
+
+def test_check_header_takes_the_kit_from_the_design(tmp_path):
+    path = profile.check_header(corners.by_name("tt"), tmp_path)
+    text = path.read_text()
+    assert "/sky130A/" in text and text.splitlines()[1].endswith(" tt")
+    assert ".option gmin=1e-15 klu" in text
+
+
+def test_check_header_with_a_kit_not_installed_fails(tmp_path):
+    design = tmp_path / "pixel.toml"
+    design.write_text(profile.PIXEL_DESIGN.read_text().replace('name = "sky130A"', 'name = "nokit"'))
+    with pytest.raises(ProfileError, match="nokit"):
+        profile.check_header(corners.by_name("tt"), tmp_path, design)

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from donor_lattice import benches, ngspice
-from donor_lattice.design import REPOSITORY, kit_library
+from donor_lattice import design as design_file
+from donor_lattice.design import REPOSITORY, DesignError
 from donor_lattice.sizing import corners
 from donor_lattice.sizing.corners import CornerError
 
@@ -19,7 +20,7 @@ WINDOW = REPOSITORY / "design" / "window.csv"
 CONFIG = REPOSITORY / "signoff" / "retina_line.toml"
 SETUP = "profile_setup.inc"
 NAME = "profile"
-KIT = "sky130A"
+PIXEL_DESIGN = REPOSITORY / "design" / "pixel.toml"
 DEFAULT_FOLDER = REPOSITORY / "build" / "profile"
 RUNS = REPOSITORY / "build" / "signoff" / "retina_line" / "spec" / "profile"
 FIGURE_TABLE = REPOSITORY / "doc" / "profile.csv"
@@ -267,6 +268,7 @@ def printed_profiles(log):
 
 
 def hand_mirror(log):
+    # written out again rather than through mirror_pct, so that a wrong reflection there shows up here
     first, second = printed_profiles(log)
     peak = max(first + second)
     return 100 * max(abs(first[column] - second[PIXELS - 1 - column]) for column in range(PIXELS)) / peak
@@ -353,9 +355,13 @@ def spice_options(path=CONFIG):
     return options
 
 
-def check_header(corner, folder):
+def check_header(corner, folder, design=PIXEL_DESIGN):
     # the header that signoff writes, with the kit's combined library in place of its includes
-    text = (f"* {corner.name}\n.lib {kit_library(KIT)} {corner.process}\n"
+    try:
+        library = design_file.load(design).kit_library
+    except DesignError as error:
+        raise ProfileError(str(error)) from None
+    text = (f"* {corner.name}\n.lib {library} {corner.process}\n"
             f".option {spice_options()}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
     path = Path(folder) / "header.spice"
     path.write_text(text)
