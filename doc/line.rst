@@ -360,7 +360,7 @@ CI runs it with ``make handcheck``.
 Layout
 ------
 
-The line is 858.22 um wide and 128.71 um tall, and signoff reports an area of 110460 um2 (``signoff run signoff/retina_line.toml``). The Magic script ``layout/retina_line.tcl`` reads the pixel's GDS and a frame file that the pixel script writes (rail heights, port places and the open stretch of the smoothing-base rail), places the 16 pixels and the replica at the 39.5 um pitch and draws the rest in the top cell:
+The line is 858.22 um wide and 128.67 um tall, and signoff reports an area of 110427 um2 (``signoff run signoff/retina_line.toml``). The Magic script ``layout/retina_line.tcl`` reads the pixel's GDS and a frame file that the pixel script writes (rail heights, port places and the open stretch of the smoothing-base rail), places the 16 pixels and the replica at the 39.5 um pitch and draws the rest in the top cell:
 
 * a metal4 joint from the link end of pixel k to the base rail of pixel k + 1, and over the links of pixel 15 and of the replica a metal4 piece that puts both ends on their own base;
 * a metal5 strap, 3 um wide, over the VE rail of every pixel, with a via in each pixel;
@@ -391,14 +391,14 @@ Extraction writes no well diodes, so the deck adds the deep n-well junctions of 
      - perimeter
    * - p-well (VBI) to deep n-well (VDD33)
      - sky130_fd_pr__model__parasitic__diode_pw2dn
-     - 30.89 x 24.61 um
-     - 760.2 um2
-     - 111.0 um
+     - 30.89 x 24.57 um
+     - 759.0 um2
+     - 110.9 um
    * - substrate (VSS) to deep n-well (VDD33)
      - sky130_fd_pr__model__parasitic__diode_ps2dn
-     - 33.09 x 26.81 um
-     - 887.1 um2
-     - 119.8 um
+     - 33.09 x 26.77 um
+     - 885.8 um2
+     - 119.7 um
 
 The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the operating point at 27 C and below depend on gmin stepping, and on some solver settings it fell back to a transient operating point with a wrong result. The shunts add about 22 pA. The n-well junctions of the switch wells are not in the deck. A hand calculation from the kit's ps2nw card puts them at about 50 pA at 85 C.
 

@@ -27,7 +27,7 @@ Devices
    * - link finger
      - sky130_fd_pr__nfet_g5v0d10v5
      - 21
-     - W = 20.23 um, L = 1 um
+     - W = 20.19 um, L = 1 um
      - d = PS_NEXT, g = VG, s = PS, b = VBI
    * - row switch
      - sky130_fd_pr__pfet_g5v0d10v5
@@ -101,14 +101,14 @@ Ports
 Layout
 ------
 
-The cell is 39.5 um wide and 91.21 um tall. The area of 3602.8 um2 comes from ``signoff run signoff/retina_line.toml`` on the sizes in ``design/pixel.toml``, and the height from ``donor_lattice/sizing/geometry.py``, which ``tests/test_geometry.py`` holds equal to the drawn cell. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The collector rings of neighbouring columns merge into a band of local interconnect, and a metal1 strap in each of the four bands takes a contact at every row and runs down to a bus under the array, which rises to the VSS rail. A line at full light returns about 8 uA of collector current, which therefore reaches VSS in metal rather than through the substrate. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
+The cell is 39.5 um wide and 91.17 um tall. The area of 3601.2 um2 comes from ``signoff run signoff/retina_line.toml`` on the sizes in ``design/pixel.toml``, and the height from ``donor_lattice/sizing/geometry.py``, which ``tests/test_geometry.py`` holds equal to the drawn cell. The phototransistors sit at the top as a five by six array at the kit's 6.44 um step, the isolated group above the smoothing group. Each column has a metal1 emitter strap over the emitter plates and a metal1 base strap on the left side of the base rings, and metal2 bars join the columns. The collector rings of neighbouring columns merge into a band of local interconnect, and a metal1 strap in each of the four bands takes a contact at every row and runs down to a bus under the array, which rises to the VSS rail. A line at full light returns about 8 uA of collector current, which therefore reaches VSS in metal rather than through the substrate. The switch row and the discharge switch sit below the array, then ten metal4 rails that run across the whole pitch, then the link.
 
 The link is folded into fingers that run across the line, as many as keep the deep n-well 6.3 um from the next pixel's at the 39.5 um pitch (21 at L = 1 um). It sits in a closed deep n-well with an n-well ring, tapped on all four sides and tied to VDD33. Its guard ring is the p-well tap and goes to VBI. Source and drain stripes are joined in metal and wired to the smoothing base, because LVS treats a source that is reached only through a well as open. The gate riser is placed on the first gate that stands at least 0.8 um from the source and drain risers, to keep metal3 spacing at short lengths. The Magic script draws every length from 1 to 8 um at its largest finger count and refuses fingers shorter than 2.5 um and fewer than 10 phototransistors a side.
 
 Departures from the plan
 ------------------------
 
-The link is 424.83/1 um in 21 fingers instead of the plan's 1200/8 um. The plan's link holds 17 to 27 pF of channel capacitance at the set-point and cannot settle within the 100 us row (design review T2).
+The link is 423.99/1 um in 21 fingers instead of the plan's 1200/8 um. The plan's link holds 17 to 27 pF of channel capacitance at the set-point and cannot settle within the 100 us row (design review T2).
 
 The deep n-well and the switch n-well are tied to VDD33, not to VE. VBI is generated from VDD33, so the p-well to deep n-well junction can never be forward-biased, whatever the order of wake-up (design review S1).
 

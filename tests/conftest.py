@@ -3,7 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from spicelib import RawWrite, Trace
 
 from donor_lattice import design
 
@@ -36,3 +38,18 @@ def pixel_design():
 @pytest.fixture(scope="session")
 def pixel_netlist(tmp_path_factory):
     return build_netlist(tmp_path_factory.mktemp("netlist"))
+
+
+def save_sweep(path, rows, isolated, skip=()):
+    """A raw file of (point, column, gate, smoothing current) rows, with a flat isolated current."""
+    # a time axis, because spicelib could not read back a file with a DC sweep axis that it had written.
+    # it stores the traces in single precision, so the figures hold to about 1e-7
+    columns = list(zip(*rows))
+    raw = RawWrite(plot_name="Transient Analysis", fastacces=False)
+    raw.add_trace(Trace("time", np.arange(len(rows), dtype=np.float64)))
+    for name, values in zip(("v(point)", "v(column)", "v(vg)", "i(vsmo)"), columns):
+        if name not in skip:
+            raw.add_trace(Trace(name, np.asarray(values, dtype=np.float64)))
+    raw.add_trace(Trace("i(viso)", np.full(len(rows), isolated)))
+    raw.save(str(path))
+

@@ -93,8 +93,8 @@ def test_bench_diodes_are_the_drawn_wells(designs):
     geometry.check_tcl()
     hole = wells.pwell_hole(pixel)
     deep = wells.deep_nwell(pixel)
-    assert (hole.width, hole.height) == pytest.approx((30.89, 24.61))
-    assert (deep.width, deep.height) == pytest.approx((33.09, 26.81))
+    assert (hole.width, hole.height) == pytest.approx((30.89, 24.57))
+    assert (deep.width, deep.height) == pytest.approx((33.09, 26.77))
 
     # the replica has the wells of a pixel, and VBI sits at VSS in power-down
     found = DIODE.findall(powerdown.BENCH.read_text())

@@ -1,5 +1,6 @@
 import argparse
 import csv
+from dataclasses import replace
 import io
 import math
 import sys
@@ -17,10 +18,13 @@ DESIGN = REPOSITORY / "design" / "pixel.toml"
 WINDOW = REPOSITORY / "design" / "window.csv"
 CANDIDATES = REPOSITORY / "doc" / "sizing_candidates.csv"
 STUDY = REPOSITORY / "doc" / "sizing_study.csv"
+COMPENSATION = REPOSITORY / "doc" / "sizing_compensation.csv"
+TOLERANCE = REPOSITORY / "doc" / "sizing_tolerance.csv"
+FLOOR = REPOSITORY / "doc" / "sizing_floor.csv"
 
 WINDOW_COLUMNS = ("corner", "vbi_v", "offset_v", "vg_r15_v", "vg_r30_v", "vg_r45_v", "vg_r60_v",
                   "shift_r15_pct", "shift_r30_pct", "shift_r45_pct", "shift_r60_pct", "fpn_pct",
-                  "settle_r30_us", "settle_r60_us", "m_r30", "kappa_r30", "beta_20na")
+                  "settle_r30_us", "settle_r60_us", "m_r30", "kappa_r30", "beta_20na", "dark_floor_na")
 
 
 def relative(path):
@@ -47,7 +51,8 @@ def window_rows(candidate):
                     + [figure(corner.fpn, 2)]
                     + [figure(None if corner.settle.get(target) is None else corner.settle[target] * 1e6, 1)
                        for target in (0.3, 0.6)]
-                    + [figure(corner.source_coefficient, 3), figure(corner.gate_coefficient, 3), figure(corner.beta, 2)])
+                    + [figure(corner.source_coefficient, 3), figure(corner.gate_coefficient, 3), figure(corner.beta, 2),
+                       "none" if corner.dark_floor is None else f"{1e9 * corner.dark_floor:.3g}"])
     return rows
 
 
@@ -133,6 +138,7 @@ def solve_command(arguments):
     data = kit.load(arguments.characterisation)
     names = [corner.name for corner in corners.load()]
     template = design_file.load(arguments.template)
+    check_discharge(data, template)
     candidates = solve.search(data, names, workers=arguments.workers)
     chosen = solve.choose(candidates)
     command = "python -m donor_lattice.sizing solve"
@@ -177,7 +183,7 @@ def study_row(job):
         gates = {target: line.gate_for_ratio(target) for target in solve.BINDING}
         low = gates[0.3]
         veb = line.solve(low, line.stimulus())[7:9].mean()
-        vsb = line.corner.vdd - veb - line.vbi
+        vsb = line.channel_voltage(veb, line.vbi)[0]
         bright, dim = line.isolated_veb(), line.isolated_veb(line.sizes.reference_current / 10)
         drop = line.pnp.beta_plus_one(dim) / line.pnp.beta_plus_one(bright)
         row += [figure(line.link.source_coefficient(low - line.vbi, vsb, line.corner.temp), 3), figure(float(drop), 3)]
@@ -235,6 +241,138 @@ def study(arguments):
     return 0
 
 
+def check_discharge(data, template):
+    """the leakage of the discharge switch is characterised for one size, which must be the design's."""
+    wanted = (template.discharge_device, template.discharge_w, template.discharge_l)
+    for name in data["corners"]:
+        found = CornerModel(data, name).discharge_size
+        if found != wanted:
+            raise ModelError(f"the characterisation's discharge switch {found} at {name} is not the design's {wanted}")
+
+
+# attempt 4: decade compensation
+
+COMPENSATION_COLUMNS = ("stage", "line", "alpha", "pnp_cell", "pnp_count", "link_w_um", "fingers", "vg_r60_worst_v",
+                        "shift_worst_pct", "shift_worst_at", "shift_least_pct", "shift_most_pct",
+                        "shift_r15_least_pct", "shift_r15_most_pct", "settle_worst_us", "fpn_worst_pct", "meets",
+                        "miss")
+
+
+def compensation_row(stage, candidate):
+    sizes = candidate.sizes
+    head = [stage, sizes.compensate, f"{sizes.alpha:g}", sizes.pnp_cell.split("__")[-1], sizes.pnp_count]
+    if not candidate.corners:
+        return head + ["none"] * 12 + ["; ".join(candidate.misses)]
+    least, most = solve.shift_range(candidate)
+    least_r15, most_r15 = solve.shift_range(candidate, (0.15,))
+    shift, settle = candidate.shift, candidate.settle
+    meets = (candidate.feasible and settle[0] <= solve.SETTLE_TARGET and shift[0] <= solve.DECADE_LIMIT)
+    return head + [f"{sizes.link_w:.2f}", candidate.fingers, figure(candidate.gate_high[0], 4), figure(shift[0], 1),
+                   shift[1], figure(least, 1), figure(most, 1), figure(least_r15, 1), figure(most_r15, 1),
+                   figure(settle[0] * 1e6, 1), figure(candidate.fpn[0], 2), "yes" if meets else "no",
+                   "; ".join(candidate.misses)]
+
+
+TOLERANCE_COLUMNS = ("line", "alpha", "link_w_um", "case", "corner", "ratio_err_r30_pct", "ratio_err_r60_pct", "shift_r30_pct", "shift_r45_pct",
+                     "shift_r60_pct")
+
+
+def tolerance_rows(data, names, sizes):
+    """ratio and shift at the nominal set-points with the driver's gain and offset off by the given amounts."""
+    cases = [("nominal", sizes), ("alpha +10%", replace(sizes, alpha=1.1 * sizes.alpha)),
+             ("alpha -10%", replace(sizes, alpha=0.9 * sizes.alpha)),
+             ("offset +10 mV", replace(sizes, line_offset=0.01)), ("offset -10 mV", replace(sizes, line_offset=-0.01))]
+    rows = []
+    for name in names:
+        nominal = CornerModel(data, name).line(sizes)
+        gates = {target: nominal.gate_for_ratio(target) for target in solve.BINDING}
+        for case, changed in cases:
+            line = CornerModel(data, name).line(changed)
+            errors = [100 * (line.ratio(gates[target]) / target - 1) for target in (0.3, 0.6)]
+            shifts = [line.decade_shift(gates[target], target) for target in solve.BINDING]
+            rows.append([sizes.compensate, f"{sizes.alpha:g}", f"{sizes.link_w:.2f}", case, name]
+                        + [figure(value, 2) for value in errors + shifts])
+    return rows
+
+
+def rail_check(data, sizes, name="ss_cold", supply=3.0):
+    """the 0.6 set-point with the emitter supply lowered, the driver still limited below it."""
+    corner = CornerModel(data, name)
+    corner.vdd = supply
+    line = corner.line(sizes)
+    gate = line.gate_for_ratio(0.6, high=supply)
+    if gate is None:
+        return None, None
+    return gate, line.operating(gate, line.stimulus())[1]
+
+
+def compensation(arguments):
+    started = time.time()
+    data = kit.load(arguments.characterisation)
+    names = [corner.name for corner in corners.load()]
+    chosen = design_file.load(arguments.design)
+    check_discharge(data, chosen)
+    sizes = Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, body_offset(arguments.design))
+    scan, kinds = solve.compensation_search(data, names, sizes, workers=arguments.workers)
+    command = "python -m donor_lattice.sizing compensation"
+    rows = [compensation_row("alpha", candidate) for candidate in scan]
+    rows += [compensation_row("kind and count", candidate) for candidate in kinds]
+    Path(arguments.output).write_text(csv_text(f"# generated by {command}, do not edit", COMPENSATION_COLUMNS, rows))
+    for row in rows:
+        print(",".join(str(item) for item in row))
+
+    # the best of each line, each with its tolerance runs
+    tolerance = []
+    for variant in ("gate", "body"):
+        best = solve.best_compensated([candidate for candidate in scan + kinds if candidate.sizes.compensate == variant])
+        if best is None:
+            print(f"best {variant} line = none: no candidate settles and meets the window and the fixed pattern")
+            continue
+        sizes = best.sizes
+        print(f"best {variant} line = alpha {sizes.alpha:g}, {sizes.pnp_count} x {sizes.pnp_cell}, "
+              f"link {sizes.link_w:.2f}/{sizes.link_l:g} um in {best.fingers} fingers, "
+              f"worst shift {best.shift[0]:.1f}% ({best.shift[1]})")
+        tolerance += tolerance_rows(data, names, sizes)
+        gate, line_gate = rail_check(data, sizes)
+        if gate is None:
+            print(f"rail, {variant} line: 0.6 is not reached at ss_cold with a 3.0 V emitter supply")
+        else:
+            print(f"rail, {variant} line: 0.6 at ss_cold with a 3.0 V emitter supply at VG = {gate:.4f} V, "
+                  f"gate line {line_gate:.4f} V")
+    Path(arguments.tolerance).write_text(csv_text(f"# generated by {command}, do not edit", TOLERANCE_COLUMNS,
+                                                  tolerance))
+    for row in tolerance:
+        print(",".join(str(item) for item in row))
+    print(f"compensation_s = {time.time() - started:.1f}")
+    return 0
+
+
+FLOOR_COLUMNS = ("corner", "vbi_v", "dark_veb_v", "dark_floor_na", "phototransistor_pa", "link_pa",
+                 "discharge_channel_pa", "discharge_junction_pa", "phototransistor_share", "link_share",
+                 "discharge_channel_share", "discharge_junction_share")
+
+
+def floor(arguments):
+    data = kit.load(arguments.characterisation)
+    chosen = design_file.load(arguments.design)
+    sizes = Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, body_offset(arguments.design))
+    check_discharge(data, chosen)
+    rows = []
+    for corner in corners.load():
+        line = CornerModel(data, corner.name).line(sizes)
+        veb = line.dark_base()
+        terms = {name: float(value) for name, value in line.leak_terms(veb, 0.0, line.vbi, 2).items()}
+        total = sum(terms.values())
+        rows.append([corner.name, figure(line.vbi, 4), figure(veb, 4), f"{1e9 * float(line.count * line.pnp.ie(veb)):.3g}"]
+                    + [f"{1e12 * value:.3g}" for value in terms.values()]
+                    + [figure(value / total, 3) for value in terms.values()])
+    command = "python -m donor_lattice.sizing floor"
+    Path(arguments.output).write_text(csv_text(f"# generated by {command}, do not edit", FLOOR_COLUMNS, rows))
+    for row in rows:
+        print(",".join(str(item) for item in row))
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m donor_lattice.sizing")
     commands = top.add_subparsers(dest="command", required=True)
@@ -261,6 +399,20 @@ def parser():
     command.add_argument("--output", type=Path, default=STUDY)
     command.add_argument("--workers", type=int, default=4)
     command.set_defaults(run=study)
+
+    command = commands.add_parser("compensation", help="attempt 4, the decade compensation, and its tolerances")
+    command.add_argument("--characterisation", type=Path, default=kit.CHARACTERISATION)
+    command.add_argument("--design", type=Path, default=DESIGN)
+    command.add_argument("--output", type=Path, default=COMPENSATION)
+    command.add_argument("--tolerance", type=Path, default=TOLERANCE)
+    command.add_argument("--workers", type=int, default=4)
+    command.set_defaults(run=compensation)
+
+    command = commands.add_parser("floor", help="the dark floor and its leakage terms at every corner")
+    command.add_argument("--characterisation", type=Path, default=kit.CHARACTERISATION)
+    command.add_argument("--design", type=Path, default=DESIGN)
+    command.add_argument("--output", type=Path, default=FLOOR)
+    command.set_defaults(run=floor)
     return top
 
 

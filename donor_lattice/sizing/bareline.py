@@ -9,7 +9,7 @@ import numpy as np
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.design import REPOSITORY, DesignError
-from donor_lattice.sizing import corners
+from donor_lattice.sizing import corners, geometry
 from donor_lattice.sizing.corners import CornerError
 
 PIXELS = 16
@@ -32,6 +32,10 @@ DEFAULT_FOLDER = REPOSITORY / "build" / "bareline"
 # drifting for hundreds of microseconds after the rail edge, so use gear
 INTEGRATION = ".option method=gear\n"
 
+# with the junctions, switches and discharge switches in, the first sweep point of a profile at tt
+# fell back to the transient operating point, and 1e14 Ohm node shunts (0.03 pA a node) avoid it
+SHUNT = ".option rshunt=1e14\n"
+
 
 class BarelineError(Exception):
     pass
@@ -53,12 +57,16 @@ def check_photocurrent(photocurrent):
 
 # replica base
 
-def replica_base(design, corner, current, folder):
+def replica_base(design, corner, current, folder, switches=True):
+    """base of a lone replica at current, with the line's two emitter switches unless switches is false."""
     check_photocurrent(current)
-    devices = "\n".join(f"xq{index} 0 base emitter {design.pnp_cell}" for index in range(design.pnp_count))
+    emitter = "er" if switches else "ve"
+    devices = [f"xq{index} 0 base {emitter} {design.pnp_cell}" for index in range(design.pnp_count)]
+    if switches:
+        devices += switch_devices(design, "er", "ve")
     deck = f"""* replica base, {design.pnp_count} x {design.pnp_cell}
-{ngspice.header(design.kit_library, corner.process, corner.temp)}{devices}
-vemitter emitter 0 {number(corner.vdd)}
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{chr(10).join(devices)}
+vemitter ve 0 {number(corner.vdd)}
 iload base 0 {number(current)}
 """
     return ngspice.operating_point(deck, {"base": "v(base)"}, folder)["base"]
@@ -66,17 +74,23 @@ iload base 0 {number(current)}
 
 # line deck
 
-def line_devices(design, photocurrent, lit, isolated):
+def line_devices(design, photocurrent, lit, isolated, replica=None, switches=True):
     lines = []
     for pixel in range(PIXELS):
         for index in range(design.pnp_count):
             lines.append(f"xq{pixel}_{index} 0 b{pixel} e{pixel} {design.pnp_cell}")
-        lines.append(f"vam{pixel} ve e{pixel} 0")
+        if switches:
+            lines.append(f"vam{pixel} ve s{pixel} 0")
+            lines += switch_devices(design, f"e{pixel}", f"s{pixel}")
+        else:
+            lines.append(f"vam{pixel} ve e{pixel} 0")
+    if replica:
+        for index in range(design.pnp_count):
+            lines.append(f"xqr_{index} 0 {replica} er {design.pnp_cell}")
+        lines += switch_devices(design, "er", "ve")
+        lines.append(f"iref {replica} 0 {number(REFERENCE_CURRENT)}")
 
-    size = f"w={number(design.link_finger_w)} l={number(design.link_l)}"
-    for pixel in range(PIXELS - 1):
-        for finger in range(design.link_fingers):
-            lines.append(f"xl{pixel}_{finger} b{pixel + 1} vg b{pixel} vbi {design.link_device} {size}")
+    lines += link_devices(design, replica)
 
     lines.append(f"iphoto b{lit} 0 {number(photocurrent)}")
 
@@ -86,6 +100,42 @@ def line_devices(design, photocurrent, lit, isolated):
         lines.append("vamiso ve ei 0")
         lines.append(f"iphotoiso bi 0 {number(photocurrent)}")
     return "\n".join(lines)
+
+
+def switch_devices(design, emitter, rail):
+    """The row and column switches of a smoothing emitter, both on, as the pixel draws them."""
+    area = design.switch_w * geometry.SD_STRIPE
+    perimeter = 2 * (design.switch_w + geometry.SD_STRIPE)
+    size = (f"w={number(design.switch_w)} l={number(design.switch_l)} ad={number(area)} as={number(area)} "
+            f"pd={number(perimeter)} ps={number(perimeter)}")
+    return [f"xsr{emitter} {emitter} 0 m{emitter} ve {design.switch_device} {size}",
+            f"xsc{emitter} m{emitter} 0 {rail} ve {design.switch_device} {size}"]
+
+
+def link_devices(design, replica=None):
+    """Link fingers with the layout's source and drain stripes, so that their junction leakage is in,
+    the last pixel's own link with both ends on its base, and a discharge switch, off, on every base."""
+    finger = design.link_finger_w
+    area = finger * geometry.SD_STRIPE / 2
+    junction = (f"ad={number(area)} as={number(area)} pd={number(finger + geometry.SD_STRIPE)} "
+                f"ps={number(finger + geometry.SD_STRIPE)}")
+    size = f"w={number(finger)} l={number(design.link_l)} {junction}"
+    ends = [(f"b{pixel + 1}", f"b{pixel}") for pixel in range(PIXELS - 1)] + [(f"b{PIXELS - 1}", f"b{PIXELS - 1}")]
+    bases = [f"b{pixel}" for pixel in range(PIXELS)]
+    if replica:
+        ends.append((replica, replica))
+        bases.append(replica)
+    lines = []
+    for index, (drain, source) in enumerate(ends):
+        for finger_index in range(design.link_fingers):
+            lines.append(f"xl{index}_{finger_index} {drain} vg {source} vbi {design.link_device} {size}")
+    area = design.discharge_w * geometry.SD_STRIPE
+    perimeter = 2 * (design.discharge_w + geometry.SD_STRIPE)
+    for base in bases:
+        lines.append(f"xd{base} {base} 0 0 0 {design.discharge_device} w={number(design.discharge_w)} "
+                     f"l={number(design.discharge_l)} ad={number(area)} as={number(area)} "
+                     f"pd={number(perimeter)} ps={number(perimeter)}")
+    return lines
 
 
 def base_nodeset(bases):
@@ -139,7 +189,7 @@ def profile(design, corner, vbi, gates, photocurrent, lit, folder, base=None):
     # the dark bases float once the links turn off, so the sweep must start with them on
     sweep = f"dc vgate {number(values[0])} {number(values[-1])} {number(-step if step else 1.0)}"
     deck = f"""* bare smoothing line, pixel {lit} lit at {number(photocurrent)} A
-{ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, photocurrent, lit, False)}
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{SHUNT}{line_devices(design, photocurrent, lit, False)}
 vemitter ve 0 {number(corner.vdd)}
 vgate vg 0 {number(values[0])}
 vbody vbi 0 {number(vbi)}
@@ -272,7 +322,7 @@ def walk_deck(design, corner, vbi, vg, lit, base):
     # rounding error, so the step is made short by 1e-7 of itself
     step = (corner.vdd - vg) / walk_count(corner, vg) * (1 - 1e-7)
     return f"""* bare smoothing line, pixel {lit} lit at {number(REFERENCE_CURRENT)} A, gate walked down to {number(vg)} V
-{ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, REFERENCE_CURRENT, lit, False)}
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{SHUNT}{line_devices(design, REFERENCE_CURRENT, lit, False)}
 vemitter ve 0 {number(corner.vdd)}
 vgate vg 0 {number(corner.vdd)}
 vbody vbi 0 {number(vbi)}
@@ -303,7 +353,7 @@ def read_walk(path, corner, vg, lit):
 
 def decade_deck(design, corner, vbi, vg, lit, bases, step):
     return f"""* bare smoothing line, pixel {lit} lit, stimulus swept from {number(REFERENCE_CURRENT)} A down to {number(DECADE_CURRENT)} A
-{ngspice.header(design.kit_library, corner.process, corner.temp)}{line_devices(design, REFERENCE_CURRENT, lit, False)}
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{SHUNT}{line_devices(design, REFERENCE_CURRENT, lit, False)}
 vemitter ve 0 {number(corner.vdd)}
 vgate vg 0 {number(vg)}
 vbody vbi 0 {number(vbi)}
@@ -442,9 +492,10 @@ def wakeup_waves(design, corner, vbi, vg, photocurrent, lit, folder, stop=STOP_T
     # and releases them at t = 0. The ideal VBI then forward-biases the link
     # junctions, so the bases stand near 2.2 V (tt) when the rail rises.
     initial = " ".join(f"v(b{pixel})=0" for pixel in range(PIXELS)) + " v(bi)=0"
+    # the emitter switches are left out, as the tool's settling leaves them out
     rail = f"pwl(0 0 {number(EDGE_TIME)} 0 {number(EDGE_TIME + EDGE_RISE)} {number(corner.vdd)})"
     deck = f"""* bare smoothing line wake-up, pixel {lit} lit at {number(photocurrent)} A
-{ngspice.header(design.kit_library, corner.process, corner.temp)}{INTEGRATION}{line_devices(design, photocurrent, lit, True)}
+{ngspice.header(design.kit_library, corner.process, corner.temp)}{SHUNT}{INTEGRATION}{line_devices(design, photocurrent, lit, True, switches=False)}
 vemitter ve 0 {rail}
 vgate vg 0 {number(vg)}
 vbody vbi 0 {number(vbi)}
@@ -529,7 +580,9 @@ def main(arguments):
     corner = corners.by_name(options.corner)
     folder = options.folder or DEFAULT_FOLDER / f"{options.command}_{corner.name}"
 
-    reference = replica_base(design, corner, REFERENCE_CURRENT, folder / "reference")
+    # the wake-up run leaves the emitter switches out, so its replica does too
+    reference = replica_base(design, corner, REFERENCE_CURRENT, folder / "reference",
+                             switches=options.command != "wakeup")
     vbi = reference - options.offset
     print(f"corner = {corner.name}")
     print(f"replica_base_v = {reference:.4f}")

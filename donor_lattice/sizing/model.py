@@ -13,6 +13,18 @@ LIT = 7
 STIMULUS = 20e-9
 GATE_MAX = 3.3
 FOLLOW_NONE, FOLLOW_BODY, FOLLOW_BOTH = "none", "body", "body+gate"
+COMPENSATE_GATE, COMPENSATE_BODY = "gate", "body"
+
+# link sides, source or drain, on each smoothing base: one at pixel 0, two inside the line,
+# and three at pixel 15, whose own link has both ends on its base. The replica's dummy link has both
+LINK_SIDES = np.array([1] + [2] * (PIXELS - 2) + [3])
+REPLICA_SIDES = 2
+
+# the compensation driver's output stops this far below the emitter supply
+RAIL_MARGIN = 0.01
+
+# a smoothing emitter reaches the rail through the row switch and the column switch
+EMITTER_SWITCHES = 2
 
 
 class ModelError(Exception):
@@ -95,16 +107,33 @@ def spline_with_lines(grid, values):
     return evaluate
 
 
-class Phototransistor:
-    """one kit phototransistor. ngspice's gmin across its two junctions is
-    added back to the base current, because it sets where a dark base rests"""
+def linear_table(grid, values):
+    """Piecewise-linear table held flat beyond its ends, with its slope."""
+    grid, values = np.asarray(grid, dtype=float), np.asarray(values, dtype=float)
+    slopes = np.diff(values) / np.diff(grid)
 
-    def __init__(self, table, vdd, gmin):
-        self.vdd, self.gmin = vdd, gmin
+    def evaluate(point, derivative=0):
+        point = np.asarray(point, dtype=float)
+        if derivative == 0:
+            return np.interp(point, grid, values)
+        index = np.clip(np.searchsorted(grid, point) - 1, 0, slopes.size - 1)
+        inside = (point >= grid[0]) & (point <= grid[-1])
+        return np.where(inside, slopes[index], 0.0)
+
+    return evaluate
+
+
+class Phototransistor:
+    """one kit phototransistor. The base current is the forward current less the collector
+    junction's leakage, gmin across it included, which sets where a dark base rests"""
+
+    def __init__(self, table, vdd):
+        self.vdd = vdd
         self.cell = table["cell"]
         veb = np.array(table["veb"])
         self.log_ie = spline_with_lines(veb, np.log(np.array(table["ie"])))
-        self.log_ib = spline_with_lines(veb, np.log(np.array(table["ib"])))
+        self.log_ib = spline_with_lines(veb, np.log(np.array(table["ib_forward"])))
+        self.leak = linear_table(table["veb_leak"], table["leak"])
         self.log_cap = spline_with_lines(np.array(table["veb_cap"]), np.log(np.array(table["cbase"])))
         self.veb_range = veb[0], veb[-1]
 
@@ -112,10 +141,10 @@ class Phototransistor:
         return np.exp(self.log_ie(veb))
 
     def ib(self, veb):
-        return np.exp(self.log_ib(veb)) + self.gmin * (2.0 * np.asarray(veb) - self.vdd)
+        return np.exp(self.log_ib(veb)) - self.leak(veb)
 
     def dib(self, veb):
-        return np.exp(self.log_ib(veb)) * self.log_ib(veb, 1) + 2.0 * self.gmin
+        return np.exp(self.log_ib(veb)) * self.log_ib(veb, 1) - self.leak(veb, 1)
 
     def capacitance(self, veb):
         return np.exp(self.log_cap(veb))
@@ -136,8 +165,11 @@ def channel_shape(shape, vds):
 
 
 class LinkTable:
-    def __init__(self, table, vgb, vmid, vgb_cap, vsb_cap):
+    def __init__(self, table, vgb, vmid, vgb_cap, vsb_cap, vgb_leak):
         self.length = float(table["length"])
+        # junction leakage of one side, source or drain, per reference width
+        self.leak_table = RectBivariateSpline(np.array(vgb_leak), np.array(vmid), np.array(table["leak"]), kx=1, ky=1)
+        self.leak_range = (float(vgb_leak[0]), float(vgb_leak[-1])), (float(vmid[0]), float(vmid[-1]))
         self.reference_width = float(table["width"])
         self.vgb, self.vmid = np.array(vgb), np.array(vmid)
         self.vgb_cap, self.vsb_cap = np.array(vgb_cap), np.array(vsb_cap)
@@ -162,6 +194,13 @@ class LinkTable:
 
         return current
 
+    def leak(self, vgb, vsb):
+        """junction current of one source or drain side per um of width, drawn from the base."""
+        (gate_low, gate_high), (channel_low, channel_high) = self.leak_range
+        vgb = np.clip(vgb, gate_low, gate_high)
+        vsb = np.clip(vsb, channel_low, channel_high)
+        return self.leak_table.ev(np.broadcast_to(vgb, np.shape(vsb)), vsb) / self.reference_width
+
     def source_coefficient(self, vgb, vmid, temp):
         return -thermal_voltage(temp) * float(self.log_conductance(vgb, vmid, dy=1)[0, 0])
 
@@ -184,6 +223,11 @@ class Sizes:
     link_l: float
     offset: float
     reference_current: float = STIMULUS
+    # decade compensation: the gate line (or the body line) falls by alpha times the rise of the
+    # lowest smoothing base over the replica base
+    alpha: float = 0.0
+    compensate: str = "gate"
+    line_offset: float = 0.0
 
 
 class CornerModel:
@@ -194,10 +238,17 @@ class CornerModel:
         self.name = corner_name
         self.temp = float(corner["temp"])
         self.vdd = float(corner["vdd"])
-        self.pnp = {cell: Phototransistor(table, self.vdd, float(data["gmin"])) for cell, table in corner["pnp"].items()}
+        self.pnp = {cell: Phototransistor(table, self.vdd) for cell, table in corner["pnp"].items()}
         grids = data["grids"]
-        self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"])
+        self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"],
+                                            grids["vgb_leak"])
                       for key, table in corner["link"].items()}
+        discharge = corner["discharge"]
+        self.discharge_size = (discharge["device"], float(discharge["width"]), float(discharge["length"]))
+        self.discharge = {part: linear_table(discharge["veb"], discharge[part]) for part in ("channel", "junction")}
+        switch = corner["switch"]
+        self.switch_size = (switch["device"], float(switch["width"]), float(switch["length"]))
+        self.emitter_resistance = EMITTER_SWITCHES * float(switch["resistance"])
 
     def link(self, length):
         if length not in self.links:
@@ -209,31 +260,84 @@ class CornerModel:
 
 
 class Line:
-    def __init__(self, corner, sizes):
+    def __init__(self, corner, sizes, switches=True):
         if sizes.pnp_cell not in corner.pnp:
             raise ModelError(f"phototransistor {sizes.pnp_cell} is not characterised")
+        if sizes.compensate not in (COMPENSATE_GATE, COMPENSATE_BODY):
+            raise ModelError(f"unknown compensated line {sizes.compensate!r}")
         self.corner = corner
         self.sizes = sizes
         self.pnp = corner.pnp[sizes.pnp_cell]
         self.link = corner.link(sizes.link_l)
         self.count = sizes.pnp_count
-        self.replica_veb = self.pnp.veb_for_base_current(sizes.reference_current / self.count)
-        self.vbi = corner.vdd - self.replica_veb - sizes.offset
+        self.emitter_resistance = corner.emitter_resistance if switches else 0.0
+        self.replica_veb = self.base_for_current(sizes.reference_current, REPLICA_SIDES, GATE_MAX,
+                                                 corner.vdd - 0.6 - sizes.offset)
+        # the replica's emitter has the pixels' two switches too, so its base sits their drop lower
+        self.vbi = corner.vdd - self.drop(self.replica_veb) - self.replica_veb - sizes.offset
         self._cache = {}
         self._solutions = {}
 
+    # emitter switches
+
+    def drop(self, veb):
+        """voltage across the two switches of an emitter, and so the base's shift below the emitter-base voltage."""
+        return self.emitter_resistance * self.count * self.pnp.ie(veb)
+
+    def channel_voltage(self, veb, vbi):
+        """base against the body line, and its slope in veb, which the switches' drop steepens."""
+        slope = -(1.0 + self.drop(veb) * self.pnp.log_ie(veb, 1))
+        return self.corner.vdd - self.drop(veb) - veb - vbi, slope
+
+    # leakage of the base node
+
+    def leak_terms(self, veb, vg, vbi, sides):
+        """currents drawn from a base by everything but its phototransistors' forward current, in A."""
+        veb = np.asarray(veb, dtype=float)
+        vsb = self.channel_voltage(veb, vbi)[0]
+        return {"phototransistor": self.count * self.pnp.leak(veb),
+                "link": sides * self.sizes.link_w * self.link.leak(vg - vbi, vsb),
+                "discharge channel": self.corner.discharge["channel"](veb),
+                "discharge junction": self.corner.discharge["junction"](veb)}
+
+    def leak(self, veb, vg, vbi, sides=LINK_SIDES):
+        """leakage outside the phototransistors, which the base current model leaves out, and its slope."""
+        veb = np.asarray(veb, dtype=float)
+        step = 1e-4
+
+        def outside(point):
+            vsb = self.channel_voltage(point, vbi)[0]
+            return (sides * self.sizes.link_w * self.link.leak(vg - vbi, vsb)
+                    + self.corner.discharge["channel"](point) + self.corner.discharge["junction"](point))
+
+        return outside(veb), (outside(veb + step) - outside(veb - step)) / (2 * step)
+
+    def base_for_current(self, current, sides, vg, vbi):
+        """emitter-base voltage of one base whose phototransistors carry current plus its own leakage."""
+        def balance(veb):
+            return float(self.count * self.pnp.ib(veb) - current - self.leak(veb, vg, vbi, sides)[0])
+        low, high = 0.0, self.pnp.veb_range[1]
+        if balance(low) > 0 or balance(high) < 0:
+            raise ModelError(f"{self.corner.name}: no base voltage carries {current:.3g} A with its leakage")
+        return brentq(balance, low, high, xtol=1e-9)
+
+    def dark_base(self, vg=0.0):
+        """emitter-base voltage of a dark base inside the line with its links off."""
+        return self.base_for_current(0.0, 2, vg, self.vbi)
+
     # operating point
 
-    def _channel(self, vg):
-        key = round(vg, 9)
+    def _channel(self, vgb):
+        key = round(vgb, 9)
         if key not in self._cache:
-            self._cache[key] = self.link.at_gate(vg - self.vbi)
+            self._cache[key] = self.link.at_gate(vgb)
         return self._cache[key]
 
-    def residual(self, veb, vg, photo):
+    def residual(self, veb, vg, photo, vbi=None):
         """current into each base, zero at the operating point, and its jacobian in veb."""
-        channel = self._channel(vg)
-        vsb = self.corner.vdd - veb - self.vbi
+        vbi = self.vbi if vbi is None else vbi
+        channel = self._channel(vg - vbi)
+        vsb, vsb_slope = self.channel_voltage(veb, vbi)
         width = self.sizes.link_w
         source, drain = vsb[:-1], vsb[1:]
         # link k carries current from base k + 1 into base k
@@ -242,19 +346,22 @@ class Line:
         by_source = width * (channel(source + step, drain) - channel(source - step, drain)) / (2 * step)
         by_drain = width * (channel(source, drain + step) - channel(source, drain - step)) / (2 * step)
 
-        residual = self.count * self.pnp.ib(veb) - photo
+        leak, leak_slope = self.leak(veb, vg, vbi)
+        residual = self.count * self.pnp.ib(veb) - photo - leak
         residual[:-1] += flow
         residual[1:] -= flow
-        jacobian = np.diag(self.count * self.pnp.dib(veb))
-        # vsb falls as veb rises
+        jacobian = np.diag(self.count * self.pnp.dib(veb) - leak_slope)
+        # vsb falls as veb rises, a little faster than one to one
+        by_source = by_source * vsb_slope[:-1]
+        by_drain = by_drain * vsb_slope[1:]
         for index in range(len(veb) - 1):
-            jacobian[index, index] -= by_source[index]
-            jacobian[index, index + 1] -= by_drain[index]
-            jacobian[index + 1, index] += by_source[index]
-            jacobian[index + 1, index + 1] += by_drain[index]
+            jacobian[index, index] += by_source[index]
+            jacobian[index, index + 1] += by_drain[index]
+            jacobian[index + 1, index] -= by_source[index]
+            jacobian[index + 1, index + 1] -= by_drain[index]
         return residual, jacobian
 
-    def newton(self, vg, photo, start, iterations=100):
+    def newton(self, vg, photo, start, iterations=100, vbi=None):
         veb = np.array(start, dtype=float)
         # far dark bases float on femtoamperes of link residue, so the
         # tolerance is a fixed share of the stimulus, not of each base
@@ -264,7 +371,7 @@ class Line:
         limit = np.full(veb.size, 0.03)
         previous = np.zeros(veb.size)
         for _ in range(iterations):
-            residual, jacobian = self.residual(veb, vg, photo)
+            residual, jacobian = self.residual(veb, vg, photo, vbi)
             step = np.linalg.solve(jacobian, -residual)
             # a dark base floats up towards its emitter, never past it, and a
             # base held there or moved by less than a microvolt has converged
@@ -278,9 +385,21 @@ class Line:
             veb = np.clip(veb + step, 0.0, 1.0)
         return None
 
-    def solve(self, vg, photo):
-        """emitter-base voltages, reached by stepping the gate bias from the nearest solved point."""
+    def solve(self, vg, photo, vbi=None):
+        """emitter-base voltages, reached by stepping the gate bias from the nearest solved point,
+        then the body line from its own value to vbi."""
         photo = np.asarray(photo, dtype=float)
+        if vbi is not None and abs(vbi - self.vbi) > 1e-12:
+            key = (tuple(np.round(photo, 15)), round(vg, 9), round(vbi, 9))
+            if key not in self._solutions:
+                veb = self.solve(vg, photo)
+                steps = max(1, int(math.ceil(abs(vbi - self.vbi) / 0.01)))
+                for point in np.linspace(self.vbi, vbi, steps + 1)[1:]:
+                    veb = self.newton(vg, photo, veb, vbi=float(point))
+                    if veb is None:
+                        raise ModelError(f"{self.corner.name}: the line did not converge at VBI = {point:.4f} V")
+                self._solutions[key] = veb
+            return self._solutions[key]
         known = self._solutions.setdefault(tuple(np.round(photo, 15)), {})
         if round(vg, 9) in known:
             return known[round(vg, 9)]
@@ -301,8 +420,28 @@ class Line:
             known[round(float(point), 9)] = veb
         return veb
 
+    def operating(self, vg, photo, iterations=60):
+        """emitter-base voltages, gate line and body line at the set gate bias vg. With the
+        compensation, the driven line follows the lowest base, found by repeated solves."""
+        photo = np.asarray(photo, dtype=float)
+        sizes = self.sizes
+        if sizes.alpha == 0 and sizes.line_offset == 0:
+            return self.solve(vg, photo), vg, self.vbi
+        gate, body = vg, self.vbi
+        for _ in range(iterations):
+            veb = self.solve(gate, photo, body)
+            rise = self.replica_veb - float(np.max(veb))
+            if sizes.compensate == COMPENSATE_GATE:
+                wanted = (min(vg - sizes.alpha * rise + sizes.line_offset, self.corner.vdd - RAIL_MARGIN), self.vbi)
+            else:
+                wanted = (vg, self.vbi - sizes.alpha * rise + sizes.line_offset)
+            if abs(wanted[0] - gate) < 1e-7 and abs(wanted[1] - body) < 1e-7:
+                return self.solve(wanted[0], photo, wanted[1]), wanted[0], wanted[1]
+            gate, body = wanted
+        raise ModelError(f"{self.corner.name}: the compensated line did not settle at VG = {vg:.4f} V")
+
     def emitter_currents(self, vg, photo):
-        veb = self.solve(vg, photo)
+        veb = self.operating(vg, photo)[0]
         return self.count * self.pnp.ie(veb), veb
 
     # figures
@@ -358,8 +497,8 @@ class Line:
     def fixed_pattern(self, vg, beta_sigma, current=STIMULUS, lit=LIT):
         """3 sigma of the uniform-illumination difference output at lit, in % of the edge response."""
         photo = np.full(PIXELS, current)
-        veb = self.solve(vg, photo)
-        _, jacobian = self.residual(veb, vg, photo)
+        veb, gate, body = self.operating(vg, photo)
+        _, jacobian = self.residual(veb, gate, photo, body)
         base = self.count * self.pnp.ib(veb)
         beta = self.pnp.beta_plus_one(veb) - 1
         # a relative change e of (beta + 1) divides the base current by (1 + e)
@@ -374,9 +513,10 @@ class Line:
 
     # wake-up
 
-    def base_capacitance(self, veb, vg):
-        vsb = self.corner.vdd - veb - self.vbi
-        vgb = vg - self.vbi
+    def base_capacitance(self, veb, vg, vbi=None):
+        vbi = self.vbi if vbi is None else vbi
+        vsb = self.channel_voltage(veb, vbi)[0]
+        vgb = vg - vbi
         link_area = self.sizes.link_w * self.sizes.link_l
         caps = self.count * self.pnp.capacitance(veb)
         for index in range(len(veb)):
@@ -386,24 +526,29 @@ class Line:
 
     def wakeup(self, vg, current=STIMULUS, lit=LIT, band=0.01, start_veb=0.95, horizon=2e-3):
         """time after the emitter rail steps up at which the difference output stays within band."""
+        # at the rail edge the switches limit the emitter current, which this model does not
+        # carry, and at the tail their drop is below a millivolt, so the integration leaves them out
+        if self.emitter_resistance:
+            return Line(self.corner, self.sizes, switches=False).wakeup(vg, current, lit, band, start_veb, horizon)
         photo = self.stimulus(current, lit)
-        final = self.solve(vg, photo)
+        # the driven lines are held at their final values, as VG and VBI are
+        final, vg, vbi = self.operating(vg, photo)
         isolated_final = self.isolated_veb(current)
         target = self.count * (self.pnp.ie(isolated_final) - self.pnp.ie(final[lit]))
 
         def slope(_, state):
             veb, isolated = state[:-1], state[-1]
-            residual, _ = self.residual(veb, vg, photo)
+            residual, _ = self.residual(veb, vg, photo, vbi)
             # current into a base raises it and lowers its emitter-base voltage
-            dveb = -residual / self.base_capacitance(veb, vg)
+            dveb = -residual / self.base_capacitance(veb, vg, vbi)
             disolated = -(self.count * self.pnp.ib(isolated) - current) / (self.count * self.pnp.capacitance(isolated))
             return np.append(dveb, disolated)
 
         def jacobian(_, state):
             veb = state[:-1]
-            _, matrix = self.residual(veb, vg, photo)
+            _, matrix = self.residual(veb, vg, photo, vbi)
             full = np.zeros((len(state), len(state)))
-            full[:-1, :-1] = -matrix / self.base_capacitance(veb, vg)[:, None]
+            full[:-1, :-1] = -matrix / self.base_capacitance(veb, vg, vbi)[:, None]
             isolated = state[-1]
             full[-1, -1] = -self.count * self.pnp.dib(isolated) / (self.count * self.pnp.capacitance(isolated))
             return full

@@ -44,6 +44,7 @@ class CornerResult:
     source_coefficient: float = None
     gate_coefficient: float = None
     beta: float = None
+    dark_floor: float = None
 
 
 @dataclass
@@ -118,13 +119,14 @@ def gate_of_high_ratio(data, sizes, corner_names):
     return worst(gates, missing=math.inf)[0]
 
 
-def width_for_window(data, pnp_cell, count, length, offset, corner_names, low=None, high=None):
+def width_for_window(data, pnp_cell, count, length, offset, corner_names, low=None, high=None, alpha=0.0,
+                     compensate="gate"):
     """least link width that puts the 0.6 point at or below GATE_LIMIT at every corner, or None."""
     low = low if low is not None else 10.0 * length
     high = high if high is not None else 1000.0 * length
 
     def excess(log_width):
-        sizes = Sizes(pnp_cell, count, math.exp(log_width), length, offset)
+        sizes = Sizes(pnp_cell, count, math.exp(log_width), length, offset, alpha=alpha, compensate=compensate)
         return gate_of_high_ratio(data, sizes, corner_names) - GATE_LIMIT
 
     if excess(math.log(high)) > 0:
@@ -147,10 +149,11 @@ def evaluate_corner(data, name, sizes, wakeup=True):
         result.fpn = line.fixed_pattern(low, BETA_SIGMA[sizes.pnp_cell])
         middle = line.solve(low, line.stimulus())
         veb = middle[7:9].mean()
-        vsb = line.corner.vdd - veb - line.vbi
+        vsb = line.channel_voltage(veb, line.vbi)[0]
         result.source_coefficient = line.link.source_coefficient(low - line.vbi, vsb, line.corner.temp)
         result.gate_coefficient = line.link.gate_coefficient(low - line.vbi, vsb, line.corner.temp)
         result.beta = float(line.pnp.beta_plus_one(line.isolated_veb()) - 1)
+    result.dark_floor = float(line.count * line.pnp.ie(line.dark_base()))
     if wakeup:
         for target in (0.3, 0.6):
             if result.gates.get(target) is not None:
@@ -174,17 +177,29 @@ def evaluate(data, sizes, fingers, corner_names, wakeup=True):
 
 
 def size_and_evaluate(arguments):
-    data, pnp_cell, count, length, offset, corner_names = arguments
+    data, pnp_cell, count, length, offset, corner_names, *compensation = arguments
+    alpha, compensate = compensation or (0.0, "gate")
+    unsized = Sizes(pnp_cell, count, math.nan, length, offset, alpha=alpha, compensate=compensate)
     try:
-        width = width_for_window(data, pnp_cell, count, length, offset, corner_names)
+        width = width_for_window(data, pnp_cell, count, length, offset, corner_names, alpha=alpha,
+                                 compensate=compensate)
         if width is None:
-            candidate = Candidate(Sizes(pnp_cell, count, math.nan, length, offset), 0)
+            candidate = Candidate(unsized, 0)
             candidate.misses.append(f"no width up to {1000 * length:g} um puts 0.6 at {GATE_LIMIT} V")
             return candidate
         width, fingers = drawable_width(length, width)
-        return evaluate(data, Sizes(pnp_cell, count, width, length, offset), fingers, corner_names)
+        # the width search stops within 0.1% of the limit, and a compensated line sometimes lands a
+        # few microvolts above it after rounding, so the width grows by grid steps until it holds
+        for _ in range(WIDEN_STEPS):
+            sizes = Sizes(pnp_cell, count, width, length, offset, alpha=alpha, compensate=compensate)
+            if gate_of_high_ratio(data, sizes, corner_names) <= GATE_LIMIT:
+                break
+            width = round(width + fingers * geometry.FINGER_GRID, 6)
+        else:
+            raise SolveError(f"{WIDEN_STEPS} grid steps above {width:.2f} um still miss {GATE_LIMIT} V")
+        return evaluate(data, sizes, fingers, corner_names)
     except (ModelError, SolveError, geometry.GeometryError) as error:
-        candidate = Candidate(Sizes(pnp_cell, count, math.nan, length, offset), 0)
+        candidate = Candidate(unsized, 0)
         candidate.misses.append(str(error))
         return candidate
 
@@ -196,6 +211,51 @@ def search(data, corner_names, lengths=None, offsets=OFFSETS, counts=COUNTS, wor
     with ProcessPoolExecutor(max_workers=workers) as pool:
         candidates = list(pool.map(size_and_evaluate, jobs))
     return candidates
+
+
+# decade compensation, attempt 4
+
+ALPHAS = tuple(round(0.05 * step, 2) for step in range(17))
+WIDEN_STEPS = 20
+PNP_KINDS = (("sky130_fd_pr__pnp_05v5_W3p40L3p40", (10, 15, 20)),
+             ("sky130_fd_pr__pnp_05v5_W0p68L0p68", (15, 30, 60)))
+
+
+def shift_range(candidate, targets=BINDING):
+    values = [corner.shifts[target] for corner in candidate.corners for target in targets if target in corner.shifts]
+    if not values:
+        return math.nan, math.nan
+    return min(values), max(values)
+
+
+def best_compensated(candidates):
+    """the settled, feasible candidate with the least largest shift, or None."""
+    settled = [candidate for candidate in candidates if candidate.feasible and candidate.settle[0] <= SETTLE_TARGET]
+    if not settled:
+        return None
+    return min(settled, key=lambda candidate: candidate.shift[0])
+
+
+def compensation_search(data, corner_names, sizes, variants=("gate", "body"), alphas=ALPHAS, kinds=PNP_KINDS,
+                        workers=4):
+    """alpha alone at the given sizes for each variant, then the phototransistor kind and count at the
+    best alpha and its two neighbours."""
+    jobs = [(data, sizes.pnp_cell, sizes.pnp_count, sizes.link_l, sizes.offset, corner_names, alpha, variant)
+            for variant in variants for alpha in alphas]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        scan = list(pool.map(size_and_evaluate, jobs))
+    jobs = []
+    for variant in variants:
+        best = best_compensated([candidate for candidate in scan if candidate.sizes.compensate == variant])
+        if best is None:
+            continue
+        near = [alpha for alpha in alphas if abs(alpha - best.sizes.alpha) < 0.051]
+        jobs += [(data, cell, count, sizes.link_l, sizes.offset, corner_names, alpha, variant)
+                 for alpha in near for cell, counts in kinds for count in counts
+                 if (cell, count) != (sizes.pnp_cell, sizes.pnp_count)]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        kinds_found = list(pool.map(size_and_evaluate, jobs))
+    return scan, kinds_found
 
 
 def choose(candidates):
