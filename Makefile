@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/netlist
 # hdl21 environment takes the first of these that is 3.11 or 3.12. HDL21_PYTHON picks one outright
 HDL21_CANDIDATES := $(or $(HDL21_PYTHON),$(PYTHON) python3.12 python3.11)
 
-.PHONY: all venv netlist layout test handcheck signoff characterise window clean distclean
+.PHONY: all venv netlist layout test handcheck signoff characterise window compensation clean distclean
 
 all: netlist layout
 
@@ -96,6 +96,10 @@ characterise: $(VENV)/.stamp
 window: $(VENV)/.stamp
 	$(TOOLPY) -m donor_lattice.sizing solve --workers 7
 	$(TOOLPY) -m donor_lattice.sizing study --workers 7
+	$(TOOLPY) -m donor_lattice.sizing floor
+
+compensation: $(VENV)/.stamp
+	$(TOOLPY) -m donor_lattice.sizing compensation --workers 7
 
 # checks
 
@@ -107,6 +111,7 @@ handcheck: all
 	$(TOOLPY) -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
 	$(TOOLPY) -m donor_lattice.benches.bodybias check --netlist build/extracted/retina_line.spice --corner tt
 	$(TOOLPY) -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt
+	$(TOOLPY) -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt_hot
 
 signoff: all
 	signoff run signoff/retina_line.toml

@@ -1,0 +1,503 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES, save_sweep
+
+from donor_lattice.benches import photo
+from donor_lattice.benches.photo import PhotoError
+from donor_lattice.sizing import corners
+
+GATES = {0.6: 3.158, 0.45: 3.102, 0.3: 3.047, 0.15: 2.981}
+QUIET_SHIFTS = {0.6: 8.0, 0.45: 11.0, 0.3: 13.0, 0.15: -20.0}
+CENTRE = 100e-9
+RAIL_RATIO = 0.9
+WINDOW_HEADER = "corner,vg_r15_v,shift_r15_pct,shift_r30_pct,shift_r45_pct,shift_r60_pct,dark_floor_na\n"
+TOOL_ROW = "2.98,30.2,21.2,15,10.6,0.326"
+
+DARK_LOG = CASES / "photo_tt_hot_dark.txt"
+SHIFT_LOG = CASES / "photo_tt_hot_shift_op.txt"
+REPORT = CASES / "photo_tt_hot_report.txt"
+
+
+def near(value):
+    return pytest.approx(value, rel=1e-5, abs=1e-6)
+
+
+def rising(gates):
+    return [0.6 * math.exp((gate - 3.2) / 0.03) for gate in gates]
+
+
+def bright_ratios():
+    return [RAIL_RATIO, *photo.TARGETS]
+
+
+def dim_ratios(shifts):
+    return [RAIL_RATIO] + [target * (1 + shifts[target] / 100) for target in photo.TARGETS]
+
+
+def quiet_dark(peak=15):
+    # a slight rise along the line, so that a peak elsewhere is told apart from the last column
+    dark = [0.35e-9 + 0.002e-9 * column for column in range(photo.PIXELS)]
+    dark[peak] = 1.2e-9
+    return dark
+
+
+def currents(ratios):
+    # the neighbours average to the ratio, the left one carrying more
+    found = {}
+    for point, ratio in enumerate(ratios):
+        found[point, 6], found[point, 7], found[point, 8] = 1.2 * ratio * CENTRE, CENTRE, 0.8 * ratio * CENTRE
+    return found
+
+
+def sweep_rows(ratios, gates):
+    values = currents(ratios)
+    return [(point, column, gate, values[point, column])
+            for point, gate in enumerate(gates[:len(ratios)]) for column in photo.COLUMNS]
+
+
+def save(path, rows, skip=()):
+    save_sweep(path, rows, CENTRE, skip)
+
+
+def write_final(folder, biases=None, points=photo.DARK_POINT, dark_gate=0.0, skip=()):
+    biases = photo.final_points(GATES) if biases is None else biases
+    save(folder / "photo_bright.raw", sweep_rows(bright_ratios()[:points], biases), skip)
+    save(folder / "photo_dim.raw", sweep_rows(dim_ratios(QUIET_SHIFTS)[:points], biases), skip)
+    dark = [(photo.DARK_POINT, column, dark_gate, current) for column, current in enumerate(quiet_dark())]
+    save(folder / "photo_dark.raw", dark, skip)
+
+
+def figures(shifts=QUIET_SHIFTS, dark=None):
+    dark = quiet_dark() if dark is None else dark
+    return photo.figures(currents(bright_ratios()), currents(dim_ratios(shifts)), dark, GATES)
+
+
+# set-point search
+
+@pytest.mark.parametrize("target", photo.TARGETS)
+def test_crossing_of_a_rising_ratio(target):
+    grid = photo.search_grid(2.92)
+    gate, slope = photo.crossing(grid, rising(grid), target)
+    assert gate == pytest.approx(3.2 + 0.03 * math.log(target / 0.6), abs=1e-6)
+    assert slope == pytest.approx(1 / 0.03, rel=1e-3)
+
+
+@pytest.mark.parametrize("target, message", [(20.0, "is not reached"), (1e-6, "lies below the search grid")])
+def test_target_outside_the_ratios_fails(target, message):
+    grid = photo.search_grid(2.92)
+    with pytest.raises(PhotoError, match=message):
+        photo.crossing(grid, rising(grid), target)
+
+
+def test_falling_ratio_fails():
+    grid = photo.search_grid(2.92)
+    with pytest.raises(PhotoError, match="does not rise"):
+        photo.crossing(grid, rising(grid)[::-1], 0.3)
+
+
+@pytest.mark.parametrize("gates, ratios, message", [
+    ([3.3, 3.275, 3.25], [2.0, 1.0], "one ratio each"),
+    ([3.3, 3.275, 3.25], [2.0, float("nan"), 0.5], "not a positive number"),
+    ([3.3, 3.275, 3.25], [2.0, 0.0, 0.5], "not a positive number"),
+])
+def test_garbled_search_input_fails(gates, ratios, message):
+    with pytest.raises(PhotoError, match=message):
+        photo.crossing(gates, ratios, 0.3)
+
+
+@pytest.mark.parametrize("lowest", [2.92, 2.9, 2.8])
+def test_search_grid_from_the_rail_down(lowest):
+    grid = photo.search_grid(lowest)
+    assert grid[0] == photo.RAIL
+    assert np.diff(grid) == pytest.approx([-0.025] * (len(grid) - 1))
+    assert grid[-1] <= lowest + 1e-9 < grid[-2]
+
+
+@pytest.mark.parametrize("lowest", [-0.1, 3.4, float("nan")])
+def test_search_grid_outside_the_supply_fails(lowest):
+    with pytest.raises(PhotoError, match="outside 0 to 3.3 V"):
+        photo.search_grid(lowest)
+
+
+def test_search_grid_longer_than_the_gate_table_fails():
+    with pytest.raises(PhotoError, match="needs 22 points"):
+        photo.search_grid(2.79)
+
+
+@pytest.mark.parametrize("measured, higher", [(0.31, False), (0.29, True)])
+def test_correction_moves_the_gate_towards_the_target(measured, higher):
+    gate = photo.corrected(3.047, 1 / 0.03, measured, 0.3)
+    assert (gate > 3.047) == higher
+    assert gate == pytest.approx(3.047 + 0.03 * math.log(0.3 / measured))
+
+
+@pytest.mark.parametrize("slope", [0.0, -33.0, float("nan")])
+def test_correction_with_a_slope_that_is_not_positive_fails(slope):
+    with pytest.raises(PhotoError, match="is not positive"):
+        photo.corrected(3.047, slope, 0.31, 0.3)
+
+
+# figures
+
+@pytest.mark.parametrize("shifts", [{0.3: 10, 0.45: -12, 0.6: 5}, {0.6: 5, 0.45: -12, 0.3: 10}])
+def test_largest_shift_in_both_orders(shifts):
+    assert photo.largest_shift(shifts) == (0.45, -12)
+
+
+@pytest.mark.parametrize("shifts, message", [({}, "no shifts"), ({0.3: 10, 0.45: float("nan")}, "not a number")])
+def test_largest_shift_of_garbled_input_fails(shifts, message):
+    with pytest.raises(PhotoError, match=message):
+        photo.largest_shift(shifts)
+
+
+@pytest.mark.parametrize("shift", [15.01, 14.99])
+def test_shift_either_side_of_the_row(shift):
+    found = figures({**QUIET_SHIFTS, 0.3: shift})
+    assert found["shift_pct"] == near(shift)
+    assert found["shift_signed_pct"] == near(shift)
+    assert found["shift_target"] == 0.3
+    assert found["shift_r30_signed_pct"] == near(shift)
+    assert found["ratio_r30"] == near(0.3)
+    assert found["vg_r30_v"] == GATES[0.3]
+
+
+def test_negative_shift_at_the_stretch_row():
+    found = figures()
+    assert found["shift_r15_signed_pct"] == near(-20.0)
+    assert found["shift_r15_pct"] == near(20.0)
+    assert found["shift_pct"] == near(13.0)
+
+
+@pytest.mark.parametrize("peak", [3, 12])
+def test_dark_floor_and_its_largest_column(peak):
+    found = figures(dark=quiet_dark(peak))
+    assert found["dark_floor_na"] == near(0.364)
+    assert found["dark_floor_max_na"] == near(1.2)
+    assert found["dark_floor_max_column"] == peak
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-10, float("nan")])
+def test_dark_current_that_is_not_positive_fails(value):
+    dark = quiet_dark()
+    dark[4] = value
+    with pytest.raises(PhotoError, match="not positive"):
+        figures(dark=dark)
+
+
+# raw files
+
+def test_quiet_raw_files(tmp_path):
+    write_final(tmp_path)
+    bright, dim, dark = photo.read_final(tmp_path, GATES)
+    assert photo.ratio_of(bright, 3) == near(0.3)
+    assert dark == [near(current) for current in quiet_dark()]
+    assert photo.figures(bright, dim, dark, GATES)["shift_r45_signed_pct"] == near(11.0)
+
+
+@pytest.mark.parametrize("name", ["photo_bright.raw", "photo_dim.raw", "photo_dark.raw"])
+def test_missing_raw_fails(tmp_path, name):
+    write_final(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(PhotoError, match="wrote no"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_garbled_raw_fails(tmp_path):
+    write_final(tmp_path)
+    (tmp_path / "photo_dim.raw").write_text("Title: garbled\nNo. Variables: x\n")
+    with pytest.raises(PhotoError, match="cannot read|has no trace"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_missing_trace_fails(tmp_path):
+    write_final(tmp_path, skip=("i(vsmo)",))
+    with pytest.raises(PhotoError, match="no trace vsmo"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_missing_point_fails(tmp_path):
+    write_final(tmp_path, points=4)
+    with pytest.raises(PhotoError, match="12 points, expected 15, missing point 4"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_gate_off_its_bias_fails(tmp_path):
+    biases = photo.final_points(GATES)
+    biases[3] += 1e-3
+    write_final(tmp_path, biases)
+    with pytest.raises(PhotoError, match="point 3 sat at 3.048 V, not at 3.047 V"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_dark_case_off_zero_fails(tmp_path):
+    write_final(tmp_path, dark_gate=0.1)
+    with pytest.raises(PhotoError, match="the dark case ran at 0.1 V"):
+        photo.read_final(tmp_path, GATES)
+
+
+def test_search_point_off_its_grid_bias_fails(tmp_path):
+    grid = photo.search_grid(2.92)
+    gates = list(grid)
+    gates[5] -= 2e-3
+    save(tmp_path / "photo_search.raw", sweep_rows(rising(grid), gates))
+    with pytest.raises(PhotoError, match="point 5 sat at"):
+        photo.read_search(tmp_path, grid)
+
+
+def test_search_reads_back_its_grid(tmp_path):
+    grid = photo.search_grid(2.92)
+    save(tmp_path / "photo_search.raw", sweep_rows(rising(grid), grid))
+    gates, ratios = photo.read_search(tmp_path, grid)
+    assert gates == [near(gate) for gate in grid]
+    assert ratios == [pytest.approx(ratio, rel=1e-5) for ratio in rising(grid)]
+
+
+# reports and the comparison with the tool
+
+def report_text(shifts=QUIET_SHIFTS):
+    result = figures(shifts)
+    for target in photo.TARGETS:
+        result[f"tool_shift_{photo.tag(target)}_pct"] = 0.0
+    result["search_runs"] = 1
+    return photo.report(result, quiet_dark())
+
+
+def test_report_parses(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(report_text())
+    found = photo.read_report(path)
+    assert found["shift_r15_signed_pct"] == near(-20.0)
+    assert found["vg_r60_v"] == GATES[0.6]
+    assert found["dark_floor_na"] == near(0.364)
+
+
+def test_report_of_a_signoff_run_parses():
+    found = photo.read_report(REPORT)
+    assert found["shift_pct"] == found["shift_r30_signed_pct"] == 26.7938
+    assert found["vg_r15_v"] == 2.98062
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("\nshift_pct = ", "\nshift_pct: "), "unparsed line 'shift_pct:"),
+    (lambda text: re.sub(r"^dark_floor_na = .*\n", "", text, flags=re.M), "no figure dark_floor_na"),
+    (lambda text: re.sub(r"^  15  .*$", "", text, flags=re.M), "15 dark columns, expected 16"),
+])
+def test_garbled_report_fails(tmp_path, change, message):
+    path = tmp_path / "command.log"
+    path.write_text(change(report_text()))
+    with pytest.raises(PhotoError, match=message):
+        photo.read_report(path)
+
+
+def write_runs(folder):
+    # differences to the tool of 3.01 and 2.99 points, positive at tt and negative at ss
+    benches = {"tt": {0.6: 10.6, 0.45: 12.01, 0.3: 18.19, 0.15: 30.2},
+               "ss": {0.6: 10.6, 0.45: 17.99, 0.3: 24.21, 0.15: 30.2}}
+    for name, shifts in benches.items():
+        (folder / "runs" / name).mkdir(parents=True)
+        (folder / "runs" / name / "command.log").write_text(report_text(shifts))
+    window = folder / "window.csv"
+    window.write_text(WINDOW_HEADER + f"tt,{TOOL_ROW}\nss,{TOOL_ROW}\n")
+    limits = folder / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "{name}"\ntemp = 27\nvdd = 3.3\n\n'
+                              for name in benches))
+    return folder / "runs", corners.load(limits), window
+
+
+def test_tool_against_bench_at_two_corners(tmp_path):
+    runs, corner_list, window = write_runs(tmp_path)
+    rows = photo.compare_rows(runs, corner_list, window=window)
+    agrees = {(row["corner"], row["target"]): row["agrees"] for row in rows}
+    assert agrees == {("tt", 0.6): True, ("tt", 0.45): True, ("tt", 0.3): False, ("tt", 0.15): True,
+                      ("ss", 0.6): True, ("ss", 0.45): True, ("ss", 0.3): False, ("ss", 0.15): True}
+    differences = [row["difference"] for row in rows if row["target"] in (0.45, 0.3)]
+    assert differences == [pytest.approx(value) for value in (2.99, 3.01, -2.99, -3.01)]
+
+
+def test_comparison_table_names_its_generator(tmp_path):
+    runs, corner_list, window = write_runs(tmp_path)
+    lines = photo.compare_text(photo.compare_rows(runs, corner_list, window=window), runs, window).splitlines()
+    assert lines[0].startswith("# generated by python -m donor_lattice.benches.photo compare from ")
+    assert lines[0].endswith(f"of a signoff run and {window.as_posix()}")
+    assert "tt,0.3,3.0470,+18.19,+21.2,+3.01,no" in lines
+
+
+def test_figure_table_has_a_row_a_corner(tmp_path):
+    runs, corner_list, window = write_runs(tmp_path)
+    lines = photo.figure_text(runs, corner_list, window).splitlines()
+    assert lines[0].startswith("# generated by python -m donor_lattice.benches.photo compare from ")
+    assert lines[1].split(",")[:6] == ["corner", "vg_r15_v", "vg_r30_v", "vg_r45_v", "vg_r60_v", "shift_r15_pct"]
+    assert [line.split(",")[0] for line in lines[2:]] == ["tt", "ss"]
+    assert lines[2].split(",")[6:8] == ["+18.19", "+12.01"]
+
+
+def test_tool_shifts_from_the_window(tmp_path):
+    window = tmp_path / "window.csv"
+    window.write_text("# written by the test\n" + WINDOW_HEADER + f"tt,{TOOL_ROW}\n")
+    assert photo.tool_shifts("tt", window) == {0.6: 10.6, 0.45: 15.0, 0.3: 21.2, 0.15: 30.2}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "window table not found"),
+    (WINDOW_HEADER + f"ss,{TOOL_ROW}\n", "0 rows for corner tt"),
+    (WINDOW_HEADER + f"tt,{TOOL_ROW}\ntt,{TOOL_ROW}\n", "2 rows for corner tt"),
+    (WINDOW_HEADER + "tt,2.98,30.2,21.2,x,10.6\n", "no number in column shift_r45_pct"),
+])
+def test_garbled_window_fails(tmp_path, text, message):
+    window = tmp_path / "window.csv"
+    if text is not None:
+        window.write_text(text)
+    with pytest.raises(PhotoError, match=message):
+        photo.tool_shifts("tt", window)
+
+
+# decks and the setup include
+
+def control_of(text):
+    return text[text.index("\n.control"):]
+
+
+def test_deck_gate_table_covers_every_point():
+    text = photo.read_deck()
+    table = re.search(r"^bvg VG 0 V = pwl\(v\(point\), (.*)\)$", text, re.M).group(1)
+    values = [value.strip() for value in table.split(",")]
+    assert [float(value) for value in values[0::2]] == list(range(photo.TABLE_SIZE))
+    assert values[1::2] == [f"vg{index}" for index in range(photo.TABLE_SIZE)]
+
+
+def test_deck_sweeps_the_set_points_and_the_dark_case():
+    control = control_of(photo.read_deck())
+    last = len(photo.TARGETS)
+    assert re.findall(r"^dc vcolumn 6 8 1 vpoint (\d+) (\d+) 1$", control, re.M) == [("0", str(last))] * 2
+    assert f"\nalter vpoint dc={photo.DARK_POINT}\ndc vcolumn 0 15 1\n" in control
+    assert photo.final_points(GATES)[photo.DARK_POINT] == 0.0
+
+
+@pytest.mark.parametrize("text, message", [
+    (".include photo_setup.inc\n.control\n.endc\n.end\n", "must be a title"),
+    ("photo\n.control\n.endc\n.end\n", "does not include photo_setup.inc"),
+    ("photo\n.include photo_setup.inc\n.end\n", "no .control block"),
+])
+def test_garbled_deck_fails(tmp_path, text, message):
+    path = tmp_path / "photo.sp"
+    path.write_text(text)
+    with pytest.raises(PhotoError, match=message):
+        photo.read_deck(path)
+
+
+def test_search_deck_sweeps_its_grid():
+    text = photo.read_deck()
+    grid = photo.search_grid(2.92)
+    deck = photo.search_deck(text, grid)
+    control = control_of(deck)
+    assert deck.startswith(text.partition("\n.control")[0].rstrip())
+    assert deck.count(".control") == 1 and "photo_bright.raw" not in deck
+    assert "alter ipi7 dc=20n" in control and "alter ips7 dc=20n" in control
+    assert f"\ndc vcolumn 6 8 1 vpoint 0 {len(grid) - 1} 1\n" in control
+    assert "\nwrite photo_search.raw " in control
+
+
+def test_operating_point_deck_lights_pixel_7_bright_then_dim():
+    control = control_of(photo.op_deck(photo.read_deck(), 3))
+    bright, _, dim = control.partition("alter ipi7 dc=2n")
+    assert "alter ipi7 dc=20n" in bright and "alter ips7 dc=20n" in bright and "alter ips7 dc=2n" in dim
+    assert "alter vpoint dc=3\n" in bright
+    for part in (bright, dim):
+        assert re.findall(r"alter vcolumn dc=(\d+)\nop\nprint i\(vsmo\)", part) == ["6", "7", "8"]
+    assert "\ndc " not in control and "write" not in control
+
+
+def test_setup_names_its_generator():
+    text = photo.setup_text("tt_hot", "header.spice", "cells.spice", [3.3, 3.2, 3.1], "the search grid")
+    lines = text.splitlines()
+    assert lines[0] == "* generated by python -m donor_lattice.benches.photo for corner tt_hot, the search grid"
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    values = re.findall(r"\bvg(\d+)=(\S+)", text)
+    assert [int(index) for index, _ in values] == list(range(photo.TABLE_SIZE))
+    assert [value for _, value in values] == ["3.3", "3.2"] + ["3.1"] * (photo.TABLE_SIZE - 2)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "1 to 21 points, got 0"),
+    ([3.3] * 22, "1 to 21 points, got 22"),
+    ([3.3, 3.4], "outside 0 to 3.3 V"),
+    ([3.3, -0.1], "outside 0 to 3.3 V"),
+    ([3.3, float("nan")], "outside 0 to 3.3 V"),
+])
+def test_garbled_gate_table_fails(points, message):
+    with pytest.raises(PhotoError, match=message):
+        photo.table_values(points)
+
+
+# hand check against ngspice's own print
+
+def test_printed_dark_table_of_one_corner():
+    printed = photo.printed_dark(DARK_LOG.read_text())
+    reported = [float(value) for value in re.findall(r"^\s+\d+\s+(\S+)$", REPORT.read_text(), re.M)]
+    assert len(printed) == photo.PIXELS
+    assert [1e9 * value for value in printed] == [pytest.approx(value, rel=1e-5) for value in reported]
+    assert photo.compare("dark_floor_na", 0.351216, 1e9 * printed[photo.LIT], 1e-3) < 1e-3
+
+
+def test_printed_dark_table_with_a_column_missing_fails():
+    log = re.sub(r"^15\t.*\n", "", DARK_LOG.read_text(), flags=re.M)
+    with pytest.raises(PhotoError, match="expected 0 to 15"):
+        photo.printed_dark(log)
+
+
+def test_two_printed_dark_tables_fail():
+    log = DARK_LOG.read_text()
+    with pytest.raises(PhotoError, match="more than one printed dark table"):
+        photo.printed_dark(log + log)
+
+
+def test_log_without_a_dark_table_fails():
+    with pytest.raises(PhotoError, match=r"holds columns \[\]"):
+        photo.printed_dark("ngspice-45 done\n")
+
+
+def test_shift_from_six_operating_points():
+    # the operating points of a check run at tt_hot, with the figure of the signoff run beside
+    hand = photo.printed_shift(SHIFT_LOG.read_text())
+    bright = (4.426398e-08 + 4.426723e-08) / 2 / 1.475512e-07
+    dim = (3.230799e-09 + 3.233582e-09) / 2 / 8.497462e-09
+    assert hand == pytest.approx(100 * (dim / bright - 1), rel=1e-12)
+    assert photo.compare("shift_r30_signed_pct", 26.7938, hand, photo.HAND_LIMIT) < photo.HAND_LIMIT
+
+
+def test_shift_log_with_an_operating_point_missing_fails():
+    log = SHIFT_LOG.read_text()
+    last = re.findall(r"^i\(vsmo\) = .*$", log, re.M)[-1]
+    with pytest.raises(PhotoError, match="5 printed operating points"):
+        photo.printed_shift(log.replace(last, ""))
+
+
+@pytest.mark.parametrize("value, message", [("3.0e-08x", "holds no number"), ("nan", "not all positive")])
+def test_shift_log_with_a_bad_value_fails(value, message):
+    log = SHIFT_LOG.read_text()
+    first = re.search(r"^i\(vsmo\) = (\S+)$", log, re.M).group(1)
+    with pytest.raises(PhotoError, match=message):
+        photo.printed_shift(log.replace(first, value, 1))
+
+
+@pytest.mark.parametrize("offset", [0.101, -0.101])
+def test_hand_check_just_past_its_limit(offset):
+    with pytest.raises(PhotoError, match="differ by more than 0.1"):
+        photo.compare("shift_r30_signed_pct", 26.7938 + offset, 26.7938, photo.HAND_LIMIT)
+
+
+@pytest.mark.parametrize("offset", [0.099, -0.099])
+def test_hand_check_just_inside_its_limit(offset):
+    assert photo.compare("shift_r30_signed_pct", 26.7938 + offset, 26.7938, photo.HAND_LIMIT) == pytest.approx(0.099)
+
+
+# command line
+
+def test_run_command_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert photo.main(["run"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
