@@ -45,60 +45,60 @@ After the figures it prints the ratio at each grid point and both profiles in nA
 Results
 ~~~~~~~
 
-``signoff run signoff/retina_line.toml`` on the extracted line gave the figures below. The tables are ``doc/profile.csv`` and ``doc/profile_ratio.csv``, written by ``python -m donor_lattice.benches.profile table`` from that run's printed reports (``build/signoff/retina_line/spec/profile/CORNER/command.log``). The errors are signed, the measured ratio against the target; the rows judge their magnitude (at most 25%).
+``signoff run signoff/retina_line.toml`` on the extracted line gave the figures below, in the run on 2026-12-23 that also wrote ``doc/photo.csv``, with the link of 423.99 um and the window that the tool published with its dark floor and emitter switches. The tables are ``doc/profile.csv`` and ``doc/profile_ratio.csv``, written by ``python -m donor_lattice.benches.profile table`` from that run's printed reports (``build/signoff/retina_line/spec/profile/CORNER/command.log``). The errors are signed, the measured ratio against the target; the rows judge their magnitude (at most 25%).
 
 .. csv-table:: Profile figures by corner, copied from ``doc/profile.csv`` (gate biases in V, errors in %)
    :header: "corner", "vg_r30_v", "ratio_r30", "err_r30_pct", "vg_r60_v", "ratio_r60", "err_r60_pct", "ratio_max", "ratio_min", "mirror_pct", "peak_offset"
 
-   tt_cold, 3.1462, 0.3199, +6.64, 3.2187, 0.6175, +2.92, 0.8693, 0.000233, 0.075, 0
-   tt, 3.0916, 0.3039, +1.32, 3.1846, 0.6021, +0.36, 0.8790, 0.000185, 0.078, 0
-   tt_hot, 3.0453, 0.2967, -1.11, 3.1557, 0.5958, -0.70, 0.8854, 0.00135, 0.956, 0
-   ss_cold, 3.1771, 0.3259, +8.65, 3.2500, 0.6224, +3.73, 0.7906, 0.0002, 0.076, 0
-   ss, 3.1217, 0.3100, +3.33, 3.2152, 0.6069, +1.15, 0.8237, 0.000153, 0.079, 0
-   ss_hot, 3.0749, 0.3037, +1.24, 3.1856, 0.6009, +0.15, 0.8429, 0.00108, 0.969, 0
-   ff_cold, 3.1152, 0.3112, +3.73, 3.1876, 0.6107, +1.79, 0.9242, 0.000268, 0.074, 0
-   ff, 3.0612, 0.2949, -1.69, 3.1540, 0.5947, -0.88, 0.9198, 0.000221, 0.077, 0
-   ff_hot, 3.0157, 0.2879, -4.04, 3.1256, 0.5877, -2.05, 0.9180, 0.00167, 0.940, 0
+   tt_cold, 3.1457, 0.3176, +5.85, 3.2187, 0.6172, +2.87, 0.8692, 0.000232, 0.075, 0
+   tt, 3.0905, 0.3002, +0.06, 3.1846, 0.6018, +0.30, 0.8788, 0.000185, 0.078, 0
+   tt_hot, 3.0426, 0.2893, -3.56, 3.1542, 0.5916, -1.39, 0.8852, 0.00135, 0.945, 0
+   ss_cold, 3.1765, 0.3231, +7.71, 3.2500, 0.6221, +3.68, 0.7903, 0.0002, 0.076, 0
+   ss, 3.1204, 0.3056, +1.86, 3.2152, 0.6066, +1.10, 0.8235, 0.000153, 0.079, 0
+   ss_hot, 3.0717, 0.2950, -1.66, 3.1842, 0.5970, -0.49, 0.8427, 0.00108, 0.956, 0
+   ff_cold, 3.1148, 0.3092, +3.08, 3.1876, 0.6104, +1.73, 0.9240, 0.000267, 0.074, 0
+   ff, 3.0604, 0.2921, -2.63, 3.1539, 0.5941, -0.98, 0.9197, 0.000221, 0.077, 0
+   ff_hot, 3.0132, 0.2811, -6.30, 3.1241, 0.5835, -2.76, 0.9179, 0.00167, 0.930, 0
 
-All six rows and the stretch row pass at every corner. The worst figures are ratio_high 0.791 at ss, -40 C (at least 0.6), ratio_low 1.67e-3 at ff, 85 C (at most 0.3, and at most 0.15 for the stretch row), model_ratio_low 8.65% and model_ratio_high 3.73% at ss, -40 C (at most 25%), mirror 0.969% at ss, 85 C (at most 2%) and peak_offset 0 everywhere.
+All six rows and the stretch row pass at every corner. The worst figures are ratio_high 0.790 at ss, -40 C (at least 0.6), ratio_low 1.67e-3 at ff, 85 C (at most 0.3, and at most 0.15 for the stretch row), model_ratio_low 7.71% and model_ratio_high 3.68% at ss, -40 C (at most 25%), mirror 0.956% at ss, 85 C (at most 2%) and peak_offset 0 everywhere.
 
 .. csv-table:: Ratio over the gate-bias grid, copied from ``doc/profile_ratio.csv``
    :header: "vg_v", "tt_cold", "tt", "tt_hot", "ss_cold", "ss", "ss_hot", "ff_cold", "ff", "ff_hot"
 
-   0, 0.0002331, 0.000185, 0.00135, 0.0002002, 0.0001537, 0.001085, 0.0002678, 0.0002214, 0.001671
-   0.5, 0.0002329, 0.0001854, 0.00135, 0.0002006, 0.0001538, 0.001085, 0.0002676, 0.0002211, 0.001671
-   1, 0.0002326, 0.0001851, 0.00135, 0.0002004, 0.0001535, 0.001085, 0.0002676, 0.000221, 0.001672
-   1.5, 0.0002332, 0.0001854, 0.001349, 0.0002006, 0.0001535, 0.001085, 0.000268, 0.0002217, 0.001671
-   2, 0.0002328, 0.0001854, 0.00135, 0.0002002, 0.0001539, 0.001085, 0.0002677, 0.0002216, 0.001671
-   2.5, 0.0002327, 0.0001896, 0.001428, 0.0002004, 0.0001562, 0.001129, 0.0002679, 0.0002295, 0.001805
-   2.8, 0.0003177, 0.001606, 0.01093, 0.0002384, 0.0008391, 0.006689, 0.0004568, 0.003098, 0.01738
-   3, 0.01609, 0.08724, 0.189, 0.00688, 0.0519, 0.1371, 0.0347, 0.1358, 0.2486
-   3.1, 0.157, 0.3305, 0.4463, 0.08676, 0.2445, 0.3713, 0.2523, 0.4208, 0.5195
-   3.2, 0.5441, 0.6473, 0.7025, 0.4212, 0.5612, 0.6364, 0.6575, 0.7253, 0.762
-   3.3, 0.8693, 0.879, 0.8854, 0.7906, 0.8237, 0.8429, 0.9242, 0.9198, 0.918
+   0, 0.0002325, 0.000185, 0.001349, 0.0002003, 0.0001537, 0.001084, 0.0002673, 0.0002215, 0.001669
+   0.5, 0.0002331, 0.0001851, 0.001349, 0.0002006, 0.0001537, 0.001084, 0.0002677, 0.0002211, 0.001669
+   1, 0.0002328, 0.0001852, 0.001349, 0.0002005, 0.0001535, 0.001084, 0.0002677, 0.0002208, 0.001669
+   1.5, 0.0002328, 0.0001851, 0.001349, 0.0002004, 0.0001537, 0.001083, 0.0002679, 0.0002211, 0.001669
+   2, 0.000233, 0.0001852, 0.001349, 0.0002006, 0.0001534, 0.001084, 0.0002673, 0.0002215, 0.00167
+   2.5, 0.0002328, 0.0001895, 0.001426, 0.0002003, 0.0001558, 0.001128, 0.0002677, 0.0002296, 0.001803
+   2.8, 0.0003173, 0.001602, 0.01091, 0.0002382, 0.0008375, 0.006674, 0.0004564, 0.003091, 0.01735
+   3, 0.01606, 0.08708, 0.1887, 0.006863, 0.05179, 0.1368, 0.03463, 0.1356, 0.2482
+   3.1, 0.1567, 0.3302, 0.4459, 0.08659, 0.2442, 0.3709, 0.252, 0.4204, 0.5191
+   3.2, 0.5438, 0.647, 0.7022, 0.4208, 0.5609, 0.636, 0.6572, 0.725, 0.7617
+   3.3, 0.8692, 0.8788, 0.8852, 0.7903, 0.8235, 0.8427, 0.924, 0.9197, 0.9179
 
-The ratio rises from the floor at 2.5 V to 0.79 to 0.92 at 3.3 V. Around the 0.3 point it is steep: at ss and -40 C it rises by about 3.3 per volt between 3.1 and 3.2 V, so the worst model error there, 8.65% of 0.3, corresponds to about 8 mV of gate bias.
+The ratio rises from the floor at 2.5 V to 0.79 to 0.92 at 3.3 V. Around the 0.3 point it is steep: at ss and -40 C it rises by about 3.3 per volt between 3.1 and 3.2 V, so the worst model error there, 7.71% of 0.3, corresponds to about 7 mV of gate bias.
 
 Tool against the extracted line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizing tool solves the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.288 (ff, 85 C) to 0.326 (ss, -40 C), -4.04% to +8.65%, and at the 0.6 bias 0.588 to 0.622, -2.05% to +3.73%. The error is positive at -40 C and negative at 85 C at each process except ss, where it is positive at all three temperatures. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (``doc/line_generator.csv``, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. Its other published figures (decade shift, fixed pattern, settling) are not compared by this bench.
+The sizing tool solves the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.281 (ff, 85 C) to 0.323 (ss, -40 C), -6.30% to +7.71%, and at the 0.6 bias 0.584 to 0.622, -2.76% to +3.68%. The error is positive at -40 C and negative at 85 C at every process. The window that the tool published before it carried the dark floor and the switches gave -4.04% to +8.65% at 0.3, so the new terms moved the hot corners' biases down by 1 to 2.5 mV and their errors by about 2 points. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (``doc/line_generator.csv``, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. The decade shift is compared by the photo bench below, and the fixed pattern and the settling wait for their benches.
 
 Mirror symmetry
 ~~~~~~~~~~~~~~~
 
-At -40 and 27 C ``mirror_pct`` is 0.074 to 0.079%. At 85 C it is 0.94 to 0.97%, half the 2% row, and the difference sits at the right end of the line: at tt and 85 C column 15 reads 17.42 nA with pixel 12 lit against 16.47 nA at column 0 with pixel 3 lit, and 0.909 nA with pixel 3 lit against 0.465 nA at column 0 with pixel 12 lit. PS15 holds both ends of the last pixel's link as well as the drain of link 14, about three link junctions against one on PS0 and two on every other base, and Magic's extraction gives the last link half as much junction again (design review G2). A dark run at tt and 85 C on the same extracted netlist, made for this note and not committed, read 0.405 nA at column 0, 0.47 to 0.50 nA in the middle columns and 0.836 nA at column 15, so the right end carries about 0.43 nA more dark emitter current, which the lit profiles show magnified. The dark floor at 85 C is the subject of the photo bench.
+At -40 and 27 C ``mirror_pct`` is 0.074 to 0.079%. At 85 C it is 0.93 to 0.96%, half the 2% row, and the difference sits at the right end of the line: at tt and 85 C column 15 reads 17.05 nA with pixel 12 lit against 16.09 nA at column 0 with pixel 3 lit, and 0.906 nA with pixel 3 lit against 0.458 nA at column 0 with pixel 12 lit. PS15 holds both ends of the last pixel's link as well as the drain of link 14, about three link junctions against one on PS0 and two on every other base, and Magic's extraction gives the last link half as much junction again (design review G2). The photo bench's dark case at tt and 85 C reads 0.236 nA at column 0, 0.351 nA in the middle columns and 1.202 nA at column 15, with node shunts of 1e15 Ohm against this bench's 1e13 Ohm, so the right end carries about 0.97 nA more dark emitter current than the left, which the lit profiles show magnified.
 
 Hand check
 ~~~~~~~~~~
 
 ``python -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt`` runs the bench on the extracted line at tt and 27 C outside signoff, with a header made from the kit library and the same ``[spice]`` options, and then checks three figures a second way, because signoff takes the command's figures as printed and simulates none of them itself:
 
-* ``mirror_pct`` is worked out again from the currents that ngspice printed itself in its log (two ``print`` tables, one for each lit pixel), not from the raw files. The check fails beyond 0.001 points. It gave 0.0781425 from the raw files and 0.0781313 from the printed tables, which hold six digits.
+* ``mirror_pct`` is worked out again from the currents that ngspice printed itself in its log (two ``print`` tables, one for each lit pixel), not from the raw files. The check fails beyond 0.001 points. It gave 0.0780734 from the raw files and 0.0780723 from the printed tables, which hold six digits.
 * ``peak_offset`` is taken again from the same printed tables and must be equal. It was 0 both ways.
-* ``ratio_at_low_bias``, from which ``model_err_low_pct`` follows, is compared with a second simulation: the bench's circuit with pixel 7 lit and the gate at the published 0.3 bias, solved as three separate operating points, one for each of columns 6, 7 and 8, and read from ngspice's printed currents. The check fails beyond 0.1%. It gave 0.30395 from the sweep and 0.30395 from the operating points (30.007, 98.723 and 30.007 nA), 2.7e-5% apart. A centre column taken for a neighbour would give about 2.1, and a factor of 2 either way fails as well (``tests/test_profile.py``).
+* ``ratio_at_low_bias``, from which ``model_err_low_pct`` follows, is compared with a second simulation: the bench's circuit with pixel 7 lit and the gate at the published 0.3 bias, solved as three separate operating points, one for each of columns 6, 7 and 8, and read from ngspice's printed currents. The check fails beyond 0.1%. It gave 0.300174 from the sweep and 0.300175 from the operating points (29.960, 99.808 and 29.960 nA), 9.9e-6% apart. A centre column taken for a neighbour would give about 2.1, and a factor of 2 either way fails as well (``tests/test_profile.py``).
 
-The figures above are from a check run on 2026-12-23, whose logs are kept as ``tests/cases/profile_tt_check.txt`` and ``tests/cases/profile_tt_ratio_op.txt``. ``ratio_max``, ``ratio_min`` and the ratio at the 0.6 bias come from the same sweep by the same code as ``ratio_at_low_bias`` and are not checked a second way. CI runs the check with ``make handcheck``.
+The figures above are from a ``make handcheck`` run on 2026-12-23 on the 423.99 um link. The logs kept as ``tests/cases/profile_tt_check.txt`` and ``tests/cases/profile_tt_ratio_op.txt`` come from an earlier check run on the 424.83 um link and serve the parser's tests. ``ratio_max``, ``ratio_min`` and the ratio at the 0.6 bias come from the same sweep by the same code as ``ratio_at_low_bias`` and are not checked a second way. CI runs the check with ``make handcheck``.
 
 Faults
 ~~~~~~
@@ -115,17 +115,17 @@ Three [[fault]] entries of ``signoff/retina_line.toml`` are for this bench. sign
    * - the base link between pixels 3 and 4 left out
      - ``tests/faults/link_opened.patch`` (the same patch as link_opened_lvs)
      - spec:mirror
-     - failed at all 9 corners, mirror_pct 38.31% to 44.89%: with the link open, pixel 3 lit drives only pixels 0 to 3
+     - failed at all 9 corners, mirror_pct 37.98% to 44.80%: with the link open, pixel 3 lit drives only pixels 0 to 3
    * - the link length doubled in ``design/pixel.toml``, ``design/window.csv`` left as committed
      - ``tests/faults/link_l_doubled.patch``
      - spec:model_ratio_low
-     - failed at 5 of the 9 corners, 8.17% to 39.99%, ratio 0.180 to 0.276 at the published 0.3 bias
+     - failed at 6 of the 9 corners, 9.06% to 41.82%, ratio 0.175 to 0.273 at the published 0.3 bias
    * - the photocurrent ports PI and PS of the line wired in reverse order, in the netlist generator and the layout alike
      - ``tests/faults/index_swap.patch``
      - spec:peak_offset
      - failed at all 9 corners with peak_offset 9: the light on port PI3 and PS3 reaches pixel 12, and that on port 12 reaches pixel 3
 
-The link-length patch also cuts the link's fingers from 21 to 11 at the same total width, because 21 fingers of 2 um length do not fit the 39.5 um pitch and a layout drawn that way shorted the line's ports in extraction. The body-bias generator's upper device row now starts above the link band, wherever that band ends (``layout/body_bias.tcl``), so the patched layout extracts. The doubled link still passes model_ratio_low at four corners, the three ss corners (8.17% at ss, -40 C) and tt at -40 C, where the committed design's error is most positive (+1.24% to +8.65%), so part of the fall is offset.
+The link-length patch also cuts the link's fingers from 21 to 11 at the same total width, because 21 fingers of 2 um length do not fit the 39.5 um pitch and a layout drawn that way shorted the line's ports in extraction. The body-bias generator's upper device row now starts above the link band, wherever that band ends (``layout/body_bias.tcl``), so the patched layout extracts. The doubled link still passes model_ratio_low at three corners, ss at -40 and 27 C (9.06% and 18.85%) and tt at -40 C (20.71%), where the committed design's error is most positive (+1.86% to +7.71%), so part of the fall is offset.
 
 Run time
 ~~~~~~~~
@@ -152,3 +152,94 @@ The bench takes 13 gate biases at three columns and one bias at 16 columns twice
      - 456 s
 
 The faults are the longer part: each of the three bench faults rebuilds the project in its copy and reruns its row at all nine corners, one corner at a time (331 s for index_swap, 352 s for link_opened_mirror and 214 s for link_l_doubled in the first run). A CI run on 2 cores, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 088fe6b with an empty HOME on this machine on 2026-12-23, took 1636 s in all (venv 62 s, build 12 s, test 183 s, handcheck 142 s, signoff 1237 s, of which spec 404 s and faults 832 s), inside the 60 minutes that CI allows. A test run and a hand check outside CI shared those two cores for about two minutes, so the figure is on the high side. The later hand check of the ratio adds three operating points, about 10 s.
+
+Photo bench
+-----------
+
+The photo bench measures how far the single-pixel ratio moves when the stimulus falls from 20 nA to 2 nA at a fixed gate bias, and the dark current of the smoothing emitters. Its rows are decade_shift (at most 15% over the 0.3, 0.45 and 0.6 set-points) and the stretch row decade_shift_stretch (the 0.15 set-point).
+
+Stimulus and search
+~~~~~~~~~~~~~~~~~~~
+
+``benches/photo.sp`` holds the circuit of the profile bench: the corner's supply, PD and ROW_B low, IREF at 20 nA, the readout at VE_SENSE through ammeters and the column selects on the swept node ``column``. VG comes from a table of 21 entries on the swept node ``point``, which the include ``photo_setup.inc`` fills. The set-points are searched on the extracted line in the run, so signoff runs the bench as a command, ``python -m donor_lattice.benches.photo run``.
+
+#. Search. Pixel 7 is lit at 20 nA and columns 6 to 8 are read while VG walks down from 3.3 V in 25 mV steps, to 60 mV below the tool's published bias for 0.15. The tool's table only sets where the grid stops. A cubic spline of the log ratio over the grid gives the gate bias of each of the ratios 0.15, 0.3, 0.45 and 0.6.
+#. Case 1. The deck reads columns 6 to 8 at 3.3 V and at the four biases, first with pixel 7 at 20 nA, then at 2 nA, 30 solves.
+#. Case 2. The line is dark, VG is 0 V, and every column is read, 16 solves.
+
+If the ratio at 20 nA lies more than 0.5% from its target at any of the four biases, each bias takes one secant step with the slope of the search and the deck runs again, four runs at most. The bench fails when a target is still missed after that, when a target is not reached at 3.3 V or lies below the grid, and on every error, singular matrix, time step too small, no convergence or transient operating point in a log.
+
+The deck's node shunts are 1e15 Ohm. The profile bench's 1e13 Ohm put 0.3 pA on every node at a base's potential, about 15 pA on each base of the extracted line. At 85 C that raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C it raised the shift at 0.3 from 11.7% to 15.8%. Without shunts the bench failed at tt and 85 C and at ss and -40 C. With 1e15 Ohm, the point at 2.95 V of an earlier grid, 110 mV below the 0.15 bias at ss and 27 C, needed the transient operating point, which is why the grid now stops 60 mV below that bias.
+
+Figures
+~~~~~~~
+
+The ratio is the mean of the smoothing emitter currents of columns 6 and 8 over that of column 7. A shift is 100 (ratio at 2 nA / ratio at 20 nA - 1) at the same gate bias, so a bias found within the search tolerance moves it by far less than it moves the ratio. The command prints, as ``name = value``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - content
+   * - ``vg_r15_v`` to ``vg_r60_v``
+     - the searched gate biases in V
+   * - ``ratio_r15`` to ``ratio_r60``, ``ratio_dim_r15`` to ``ratio_dim_r60``
+     - the ratio at each bias at 20 nA and at 2 nA
+   * - ``shift_r15_signed_pct`` to ``shift_r60_signed_pct``
+     - the signed shift at each set-point
+   * - ``shift_pct``, ``shift_signed_pct``, ``shift_target``
+     - the largest magnitude over 0.3, 0.45 and 0.6, judged by decade_shift, with its signed value and its set-point
+   * - ``shift_r15_pct``
+     - the magnitude at 0.15, judged by decade_shift_stretch
+   * - ``dark_floor_na``
+     - the smoothing emitter current of pixel 7 in case 2, in nA
+   * - ``dark_floor_max_na``, ``dark_floor_max_column``
+     - the largest smoothing emitter current of case 2 and its column
+   * - ``tool_shift_r15_pct`` to ``tool_shift_r60_pct``
+     - the tool's shift from ``design/window.csv``, printed beside the bench's
+   * - ``search_runs``
+     - the runs of the deck that the search needed
+
+After the figures it prints the dark current of every column.
+
+Results
+~~~~~~~
+
+The run of ``signoff run signoff/retina_line.toml`` on 2026-12-23 that made the profile tables above gave these figures. ``python -m donor_lattice.benches.photo compare`` wrote ``doc/photo.csv`` and ``doc/decade_compare.csv`` from its printed reports (``build/signoff/retina_line/spec/photo/CORNER/command.log``). Every corner found its four biases in one run of the deck. The shifts are signed.
+
+.. csv-table:: Photo figures by corner, copied from ``doc/photo.csv`` (gate biases in V, shifts in %, floors in nA)
+   :header: "corner", "vg_r15_v", "vg_r30_v", "vg_r45_v", "vg_r60_v", "shift_r15_pct", "shift_r30_pct", "shift_r45_pct", "shift_r60_pct", "dark_floor_na", "tool_dark_floor_na"
+
+   tt_cold, 3.0979, 3.1416, 3.1777, 3.2146, +20.63, +15.28, +10.48, +6.74, 0.000315, 3.71e-05
+   tt, 3.0352, 3.0908, 3.1371, 3.1846, +15.39, +12.20, +8.46, +5.42, 0.000449, 0.000108
+   tt_hot, 2.9808, 3.0472, 3.1020, 3.1581, +37.59, +26.78, +19.98, +14.84, 0.351, 0.326
+   ss_cold, 3.1275, 3.1710, 3.2073, 3.2446, +15.40, +11.67, +8.15, +5.29, 0.000322, 3.64e-05
+   ss, 3.0635, 3.1190, 3.1655, 3.2135, +9.04, +7.89, +5.67, +3.66, 0.000412, 8.48e-05
+   ss_hot, 3.0079, 3.0741, 3.1292, 3.1860, +29.59, +21.66, +16.75, +12.91, 0.328, 0.335
+   ff_cold, 3.0689, 3.1128, 3.1488, 3.1853, +25.79, +18.83, +12.81, +8.23, 0.000321, 3.72e-05
+   ff, 3.0074, 3.0633, 3.1094, 3.1564, +21.48, +16.34, +11.18, +7.18, 0.000525, 0.000173
+   ff_hot, 2.9542, 3.0210, 3.0755, 3.1311, +45.30, +31.66, +23.09, +16.74, 0.382, 0.322
+
+The decade row is missed at six corners. The largest shift is 31.66% at ff and 85 C, and the least largest 7.89% at ss and 27 C, so the spread is 23.8 points. Every shift is positive and largest at the 0.3 point, which is the sense the sizing notes give: the link's m of 0.67 to 0.70 outweighs the beta droop, and at 85 C the dark floor adds to it. The stretch row at 0.15 gives 9.04% to 45.30%. The searched biases lie from 5.5 mV below (ss, -40 C) to 7.8 mV above (ff, 85 C) the tool's published ones (``design/window.csv``), and above them at every 85 C corner.
+
+The dark floor is 0.33 to 0.38 nA at 85 C. At -40 and 27 C it is 0.3 to 0.5 pA, set by the 1e15 Ohm shunts on the nodes of each base rather than by the devices, and too small to move a ratio. At tt and 85 C column 15 carries 3.4 times the floor of the middle columns and column 0 two thirds of it (design review P1).
+
+Tool against the bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+``doc/decade_compare.csv`` holds the bench's shift and the tool's at every corner and set-point. At 0.3, 0.45 and 0.6 they agree within 3 points everywhere, the largest difference being -2.66 points at ff and 85 C, 0.3. At 0.15 they agree within 3 points except at ff and 85 C, where the tool gives 41.9% against the bench's 45.30%, 3.40 points short. The tool's dark floor at 85 C is 0.322 to 0.335 nA against the bench's 0.328 to 0.382 nA, and at ff and 85 C, where the tool falls shortest, it lacks 0.06 nA of floor. The agreement came after the tool took in the emitter switches (design review D2).
+
+Hand check
+~~~~~~~~~~
+
+``python -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench at tt and 85 C outside signoff, with the header of the profile check, and takes two figures a second way:
+
+* ``dark_floor_na`` again from the dark table that ngspice printed in its log, not from the raw file. The check fails beyond 0.001 nA. It gave 0.35067 nA both ways.
+* the shift at 0.3 from a second simulation: the bench's circuit with the gate at the searched 0.3 bias, solved as six separate operating points, columns 6, 7 and 8 at 20 nA and then at 2 nA, and read from ngspice's printed currents. The check fails beyond 0.1 points. It gave 26.7811% from the sweeps and 26.7797% from the operating points.
+
+The figures are from the ``make handcheck`` run on 2026-12-23 after this change. Parts of its logs are kept as ``tests/cases/photo_tt_hot_dark.txt``, ``tests/cases/photo_tt_hot_shift_op.txt`` and ``tests/cases/photo_tt_hot_report.txt`` for the parser's tests, from a run on the 424.83 um link. The tool's dark floor is compared with a base of kit devices in ngspice by ``tests/test_leakage.py`` (within 5% of the emitter current and 2 mV of the base at tt and 85 C). The searched biases and the shifts at 0.15, 0.45 and 0.6 come from the same sweeps by the same code and are not checked a second way.
+
+Run time
+~~~~~~~~
+
+The bench takes 11 to 18 search points at three columns, 30 solves at the four biases and 16 dark solves, 79 to 100 DC solves a corner, in two runs of ngspice. The whole ``signoff run signoff/retina_line.toml`` with the profile and photo benches and all six faults took 9 min 39 s on this machine (8 cores) on 2026-12-23, with 2296 s of CPU time (spec 292 s, faults 286 s), while other runs shared the machine.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, and the profile bench added P1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, and the review of the decade and wake-up plan added C1 to C4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of the retina line was read against the requirement before design work 
      - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
      - high
      - The link sits in an isolated p-well whose body line VBI follows a replica base, with an offset that the sizing tool solves. The starting link is 1200/8, and the tool must hold the 0.6 point at or below 3.25 V at ss, -40 C.
-     - The window table (``design/window.csv``) puts 0.6 at or below 3.25 V at all nine corners, with VBI 50 mV below a replica base at 20 nA and a link of 424.83/1 um. The line's body-bias generator holds VBI 50.3 mV below its replica base at tt and 40 to 60 mV below it over the corners (``doc/line_generator.csv``, and G3). Closed on the extracted line: the profile bench reaches a ratio of 0.791 (ss, -40 C) to 0.924 (ff, -40 C) at VG = 3.3 V against the ratio_high row of 0.6, and 0.588 to 0.622 at the published 0.6 biases of 3.1256 to 3.2500 V (``doc/benches.rst``, ``doc/profile.csv``).
+     - The window table (``design/window.csv``) puts 0.6 at or below 3.25 V at all nine corners, with VBI 50 mV below a replica base at 20 nA and a link of 423.99/1 um. The line's body-bias generator holds VBI 50.3 mV below its replica base at tt and 40 to 60 mV below it over the corners (``doc/line_generator.csv``, and G3). Closed on the extracted line: the profile bench reaches a ratio of 0.791 (ss, -40 C) to 0.924 (ff, -40 C) at VG = 3.3 V against the ratio_high row of 0.6, and 0.588 to 0.622 at the published 0.6 biases of 3.1256 to 3.2500 V (``doc/benches.rst``, ``doc/profile.csv``).
    * - R3
      - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
      - high
-     - The tool models m and beta(I) and takes the shift at every corner as an objective. After three recorded attempts that leave the corner spread above 30 points, the row is carried as out of reach with its best figure.
-     - Three recorded attempts in ``doc/sizing.rst`` (link length, a body line that follows the stimulus, body and gate lines that follow). The least shift found is 17.5%, and the committed sizes carry 23.7%. Open for the photo bench at nine corners (``retina_line:spec:decade_shift*``).
+     - The tool models m and beta(I), the dark floor and the emitter switches, and takes the shift at every corner as an objective. A fourth attempt adds a driven line that falls with the rise of the lowest base over the replica base.
+     - Open. The photo bench on the extracted line gives 7.9% (ss, 27 C) to 31.7% (ff, 85 C) at 0.3, 0.45 and 0.6, six corners over the 15% row, and 9.0% to 45.3% at 0.15 over the nine corners (``doc/photo.csv``), and the tool's shift agrees with it within 3 points at 0.3, 0.45 and 0.6 (``doc/decade_compare.csv``). Attempts 1 to 3 leave the least shift at 17.8% with a design that settles in up to 144 us. Attempt 4 in ``doc/sizing.rst`` meets the row in the tool and in a bare line with an ideal stand-in for the driver, best with the body line at alpha 0.5 (-9.9% to +11.3%, a link of 520.17/1 um). The driver is not built, so ``retina_line:spec:decade_shift*`` stays on ``signoff/pending``.
    * - R4
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
@@ -36,7 +36,7 @@ The plan of the retina line was read against the requirement before design work 
      - ngspice's default gmin of 1e-12 S puts about 44 pA on a base of fifteen W3p40L3p40 at 2.9 V, against 0.07 pA of real dark current, and moves the 0.3 ratio at 2 nA by about 9%.
      - medium
      - ``gmin=1e-15`` in the ``[spice]`` options of ``signoff/retina_line.toml``, and the same setting in every project simulation.
-     - ``tests/test_simulation.py``: a dark smoothing base of the pixel netlist carries 0.22 pA at 27 C, under the 1 pA bound. The sizing tool characterises the kit at the same gmin and adds it to each base (``tests/test_sizing.py``). The photo bench is still open.
+     - ``tests/test_simulation.py``: a dark smoothing base of the pixel netlist carries 0.22 pA at 27 C, under the 1 pA bound. The sizing tool characterises the kit's leakage at the same gmin, so gmin is in every base's leakage table (``tests/test_leakage.py`` compares a dark base with ngspice at 85 C). The photo bench runs at gmin 1e-15 at every corner, with node shunts of 1e15 Ohm (D1).
    * - R6
      - At the 0.3 set-point the fixed pattern is 3.2% to 4.4% of the edge response at 3 sigma against a limit of 5%, and the standard error of sigma from 30 samples is about 13%, so a fixed seed can read above 5% about one time in five.
      - medium
@@ -80,7 +80,7 @@ The plan of the retina line was read against the requirement before design work 
    * - T2
      - A link of 1200/8 um holds 17 to 27 pF of source and drain capacitance at the 0.3 point, and the tool predicts that a bare line of that size settles in 500 to 730 us. The plan's link cannot meet the 100 us row.
      - high
-     - The solve takes settling as a constraint, and the link became 424.83/1 um in 21 fingers (``design/pixel.toml``). The decade shift rises to 23.7% at its worst as a result.
+     - The solve takes settling as a constraint, and the link became 423.99/1 um in 21 fingers (``design/pixel.toml``). The decade shift rises to 23.7% at its worst as a result.
      - ``doc/sizing.rst`` (decade study, attempt 1 against attempt 2b).
    * - L1
      - A bare replica base charges about 1000 times faster than a pixel base, which carries its link's inverted channel and takes its emitter current through two switches. A VBI that follows the bare replica stands 0.70 V (ss, -40 C) to 0.90 V (ff, 85 C) above the lowest base at wake-up, above 0.3 V for 1.3 to 5.7 us, and pushes about 220 pC into five bases through the link junctions.
@@ -126,4 +126,39 @@ The plan of the retina line was read against the requirement before design work 
      - At 85 C the right end of the line carries more dark current than the left: PS15 holds both ends of the last link and the drain of link 14, about three link junctions against one on PS0, and a dark run at tt and 85 C on the extracted line read 0.836 nA at column 15 against 0.405 nA at column 0. The mirror row reads 0.94 to 0.97% at the three 85 C corners against its 2%, and 0.074 to 0.079% at the others.
      - low
      - None yet. The plan leaves the last link out of the line, but every position of the line places the same pixel cell with its link, so the line puts both ends of the last one on PS15, which stops its current but keeps its junctions and gate. A pixel cell without the link for position 15 would remove the asymmetry, and the transient one that ``doc/line.rst`` describes as well. It was not built in this change, because the row is met with half its margin.
-     - The mirror row of the profile bench at all nine corners (``doc/benches.rst``). The dark run was made for this row and is not committed.
+     - The mirror row of the profile bench at all nine corners (``doc/benches.rst``). The photo bench's dark case now reads every column at every corner with 1e15 Ohm shunts: at tt and 85 C, column 0 carries 0.236 nA, column 7 0.351 nA and column 15 1.202 nA (``build/signoff/retina_line/spec/photo/tt_hot/command.log`` of the run that wrote ``doc/photo.csv``). The tool carries three link sides on pixel 15 (``doc/sizing.rst``, "Dark floor").
+   * - D1
+     - The profile bench's node shunts of 1e13 Ohm put about 0.3 pA on every node at a base's potential, some 15 pA on each base of the extracted line. At 85 C they raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C the shift at 0.3 from 11.7% to 15.8%. The plan's dark floor of 46 pA at 27 C and 0.45 to 0.51 nA at 85 C came from operating points with the same shunts.
+     - medium
+     - The photo bench runs with 1e15 Ohm and a Newton limit of 1000 iterations a point, which converges at every corner. The profile bench keeps 1e13 Ohm, because its rows are read at 20 nA, where 15 pA is under 0.1% of a neighbour's current, and ``doc/benches.rst`` states what the shunts add there.
+     - The photo bench at nine corners in the signoff run that wrote ``doc/photo.csv``. The runs with 1e13 Ohm (tt and 85 C, ss and -40 C) were made for this row and are not committed.
+   * - D2
+     - The tool had no emitter switches. The row and column switches of a smoothing emitter carry 6.4 to 8.7 kOhm together, so at 20 nA the lit base sits a few millivolts lower against its neighbours than at 2 nA. Without them the tool's shift at 0.3 was 3.2 points above the bench at ss and 27 C and 3.9 points above it at ss and 85 C, and up to 7.8 points at 0.15.
+     - medium
+     - The tool takes the switches' on-resistance from the kit at each corner and lowers each base, and the replica's, by its drop. The bare line of the second simulation carries the same two switches.
+     - ``doc/decade_compare.csv`` from the signoff run that wrote it: within 3 points at 0.3, 0.45 and 0.6 at every corner, largest 2.66 points at ff and 85 C, 0.3. At 0.15 the largest difference is 3.40 points at ff and 85 C, beyond the 3 points. A bare line at ss and 85 C with and without the switches gave 22.39% and 26.21% at 0.3 (a run made for this row and not committed).
+   * - D3
+     - The compensated line is found by a fixed-point loop of line solves. On the gate line at alpha 0.55, 0.75 and 0.8 and for one W0p68L0p68 candidate it did not settle within 60 solves at one or two corners.
+     - low
+     - None. Those candidates count as failed and carry the reason, and they lie far from the best alpha on either line. A damped loop would reach them, and it would be needed before the tool publishes gate biases through a driver at high gain.
+     - ``doc/sizing_compensation.csv``, the miss column.
+   * - C1
+     - A compensation driver that is off in power-down lets the gate line go. At VSS or floating, the links are off while the bases charge in about 0.6 us, and the line must then climb 3.0 to 3.25 V into 12 to 17 pF, pushing about 0.9 pC into each base through the link overlap capacitance (R4's case).
+     - high
+     - The gate line is switched to the VG pin while the internal row gate is off, the driver is enabled by that gate, and it sinks the 0.1 mA of the wake-up kick. The body-line variant of attempt 4 leaves the gate line on the VG pin and moves VBI, whose generator is already enabled by the row gate and pulls VBI to VSS in power-down, so the case does not arise there.
+     - Open for the driver, which is not built: the wake-up and bodybias benches on the line with the driver, reading the driven line.
+   * - C2
+     - With a driver in the path the benches would read the VG pin instead of the driven line, so the wake-up kick and the bodybias cases at VG = 0 and 3.3 V no longer show the links' state, and the replica's dummy link would no longer be loaded like the pixels' links (L1).
+     - medium
+     - The driven line is labelled in the layout as VBI is, the benches read it, and the replica's dummy link takes its gate from it. With the body-line variant the driven line is VBI itself.
+     - Open for the driver: LVS of the line with the driver, and the wake-up bench's vg_peak_v on the driven line.
+   * - C3
+     - A minimum-follower on the bases has no headroom under VDD33. Lit bases sit at 2.59 to about 2.95 V, and a pfet follower needs its common node 0.8 to 1 V higher. If the gate line stops 50 mV short of 3.25 V at ss and -40 C, the highest ratio falls from 0.6 to about 0.41.
+     - high
+     - Each base is shifted down before the minimum, the input range is 2.2 V to the dark base level, and the output reaches within 10 mV of VDD33.
+     - The study's bare line with the gate-line stand-in limited to 3.29 V reaches the 0.6 point at ss and -40 C at VG = 3.2503 V with the gate line at 3.2419 V, and with a 3.0 V supply at VG = 2.9503 V with the gate line at 2.9419 V (``doc/sizing_standin_gate.csv``), so the limit does not act. The driver's own bench at those two points is open with the driver.
+   * - C4
+     - The tool would publish gate biases for an ideal driver. The ratio at ss and -40 C moves about 1.2% per mV of gate line, and an alpha 10% off moves the shift by about 2 points.
+     - medium
+     - The tool takes the driver's offset and gain at each corner from the driver's netlist and publishes VG through that transfer.
+     - The tolerance runs of attempt 4 (``doc/sizing_tolerance.csv``): on the gate line at alpha 0.2, 10 mV of offset moves the ratio at 0.3 by up to 12.85% and the shift by up to 9 points, and the decade row allows -7.5 to +1.1 mV; on the body line at alpha 0.5 the same offset moves the ratio by up to 5.68% and the row allows -11.7 to +8.8 mV. An alpha 10% off moves the shift by up to 2.3 points. model_ratio_low and model_ratio_high on the line with the driver are open with the driver.

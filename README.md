@@ -39,7 +39,7 @@ make characterise
 make window
 ```
 
-`make characterise` rewrites `design/kit_characterisation.json` in about 80 s. `make window` rewrites `design/pixel.toml`, `design/window.csv`, `doc/sizing_candidates.csv` and `doc/sizing_study.csv` in about 4 minutes on 7 workers. All of them are generated files and are committed.
+`make characterise` rewrites `design/kit_characterisation.json` in about 2 minutes. `make window` rewrites `design/pixel.toml`, `design/window.csv`, `doc/sizing_candidates.csv`, `doc/sizing_study.csv` and `doc/sizing_floor.csv` in about 7 minutes on 7 workers. `make compensation` runs the decade-compensation study and rewrites `doc/sizing_compensation.csv` and `doc/sizing_tolerance.csv`, and `python -m donor_lattice.sizing.standin table` runs its bare-line second simulation into `doc/sizing_standin.csv`. All of them are generated files and are committed.
 
 ## Netlists
 
@@ -57,13 +57,13 @@ This writes `build/netlist/retina_pixel.spice` and `build/netlist/retina_line.sp
 
 The pixel's devices, ports and layout are described in `doc/pixel.rst`, the line's in `doc/line.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`. `make layout` draws both cells with Magic into `build/layout/`.
 
-The benches run under `signoff run` on the extracted line at every corner, and `doc/benches.rst` describes each with its figures. The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` are plain decks, the second with the post script `python -m donor_lattice.benches.bodybias post`. The profile bench `benches/profile.sp` needs the gate biases that the sizing tool published for its corner, which a deck cannot look up, so signoff runs it through `python -m donor_lattice.benches.profile run`. That command writes the corner's biases from `design/window.csv` into the deck's include, runs ngspice through spicelib and prints the figures. Three hand checks run on the extracted line with
+The benches run under `signoff run` on the extracted line at every corner, and `doc/benches.rst` describes each with its figures. The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` are plain decks, the second with the post script `python -m donor_lattice.benches.bodybias post`. The profile bench `benches/profile.sp` needs the gate biases that the sizing tool published for its corner, which a deck cannot look up, so signoff runs it through `python -m donor_lattice.benches.profile run`. That command writes the corner's biases from `design/window.csv` into the deck's include, runs ngspice through spicelib and prints the figures. The photo bench `benches/photo.sp` searches its own gate biases at each corner before it steps the stimulus down a decade, so it runs through `python -m donor_lattice.benches.photo run` as well. Four hand checks run on the extracted line with
 
 ```
 make handcheck
 ```
 
-which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports.
+which extracts the line with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. The last runs the photo bench at tt and 85 C, takes the dark floor again from the table that ngspice printed, failing beyond 0.001 nA, and compares the shift at 0.3 with six separate operating points, failing beyond 0.1 points. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports, and `python -m donor_lattice.benches.photo compare` rewrites `doc/photo.csv` and `doc/decade_compare.csv`, the photo figures and the tool's decade shift against the bench's.
 
 ## Repository layout
 
@@ -72,7 +72,7 @@ which extracts the line with `signoff extract`. It compares the power-down figur
 | `donor_lattice/` | the Python package with the design loaders, the netlist generators (`donor_lattice/generators/`), one module a bench with its post script and hand check (`donor_lattice/benches/`) and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
 | `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which the sizing tool does not write |
-| `benches/` | the ngspice benches that signoff runs (power-down, body bias and profile so far) |
+| `benches/` | the ngspice benches that signoff runs (power-down, body bias, profile and photo so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
 | `doc/` | the pixel and line descriptions (`pixel.rst`, `line.rst`), the bench notes (`benches.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
