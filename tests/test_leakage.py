@@ -1,5 +1,4 @@
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +8,7 @@ from conftest import REPOSITORY
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.sizing import __main__ as command
-from donor_lattice.sizing import corners, geometry, kit, model, standin
+from donor_lattice.sizing import geometry, kit, model, standin
 from donor_lattice.sizing.bareline import BarelineError, line_devices
 from donor_lattice.sizing.model import ModelError, Sizes
 
