@@ -75,12 +75,15 @@ def test_link_sides_of_the_line():
     assert model.LINK_SIDES.tolist() == [1] + [2] * 14 + [3]
 
 
-def test_discharge_of_another_size_fails(data, tmp_path):
-    text = DESIGN.read_text().replace("w_um = 0.42", "w_um = 0.84")
+@pytest.mark.parametrize("old, new, switch", [("w_um = 0.42", "w_um = 0.84", "discharge switch"),
+                                              ("w_um = 2\n", "w_um = 4\n", "emitter switch")])
+def test_switch_of_another_size_fails(data, tmp_path, old, new, switch):
+    text = DESIGN.read_text().replace(old, new)
+    assert text != DESIGN.read_text()
     path = tmp_path / "pixel.toml"
     path.write_text(text)
-    with pytest.raises(ModelError, match="discharge switch"):
-        command.check_discharge(data, design_file.load(path))
+    with pytest.raises(ModelError, match=switch):
+        command.check_switches(data, design_file.load(path))
 
 
 def test_characterisation_of_format_one_fails(tmp_path):
@@ -183,3 +186,10 @@ def test_stand_in_set_point_in_both_sweep_orders(order):
     ratios = 0.6 * np.exp((sets - 3.2) / 0.03)
     assert standin.set_point(sets, ratios, 0.3) == pytest.approx(3.2 + 0.03 * np.log(0.5), abs=1e-4)
     assert standin.set_point(sets, ratios, 50.0) is None
+
+
+@pytest.mark.parametrize("width, shared, area, perimeter", [(20.23, True, 2.93335, 20.52), (0.42, False, 0.1218, 1.42),
+                                                            (2.0, False, 0.58, 4.58)])
+def test_junction_matches_the_extraction(width, shared, area, perimeter):
+    # the areas and perimeters that Magic gave a link finger, the discharge switch and an emitter switch
+    assert geometry.junction(width, shared) == pytest.approx((area, perimeter))

@@ -138,7 +138,7 @@ def solve_command(arguments):
     data = kit.load(arguments.characterisation)
     names = [corner.name for corner in corners.load()]
     template = design_file.load(arguments.template)
-    check_discharge(data, template)
+    check_switches(data, template)
     candidates = solve.search(data, names, workers=arguments.workers)
     chosen = solve.choose(candidates)
     command = "python -m donor_lattice.sizing solve"
@@ -241,13 +241,16 @@ def study(arguments):
     return 0
 
 
-def check_discharge(data, template):
-    """the leakage of the discharge switch is characterised for one size, which must be the design's."""
-    wanted = (template.discharge_device, template.discharge_w, template.discharge_l)
+def check_switches(data, template):
+    """the discharge and emitter switches are characterised for one size each, which must be the design's."""
+    wanted = {"discharge switch": (template.discharge_device, template.discharge_w, template.discharge_l),
+              "emitter switch": (template.switch_device, template.switch_w, template.switch_l)}
     for name in data["corners"]:
-        found = CornerModel(data, name).discharge_size
-        if found != wanted:
-            raise ModelError(f"the characterisation's discharge switch {found} at {name} is not the design's {wanted}")
+        corner = CornerModel(data, name)
+        for switch, found in (("discharge switch", corner.discharge_size), ("emitter switch", corner.switch_size)):
+            if found != wanted[switch]:
+                raise ModelError(f"the characterisation's {switch} {found} at {name} is not the design's "
+                                 f"{wanted[switch]}")
 
 
 # attempt 4: decade compensation
@@ -311,7 +314,7 @@ def compensation(arguments):
     data = kit.load(arguments.characterisation)
     names = [corner.name for corner in corners.load()]
     chosen = design_file.load(arguments.design)
-    check_discharge(data, chosen)
+    check_switches(data, chosen)
     sizes = Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, body_offset(arguments.design))
     scan, kinds = solve.compensation_search(data, names, sizes, workers=arguments.workers)
     command = "python -m donor_lattice.sizing compensation"
@@ -356,7 +359,7 @@ def floor(arguments):
     data = kit.load(arguments.characterisation)
     chosen = design_file.load(arguments.design)
     sizes = Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, body_offset(arguments.design))
-    check_discharge(data, chosen)
+    check_switches(data, chosen)
     rows = []
     for corner in corners.load():
         line = CornerModel(data, corner.name).line(sizes)

@@ -102,12 +102,14 @@ def line_devices(design, photocurrent, lit, isolated, replica=None, switches=Tru
     return "\n".join(lines)
 
 
+def junction_size(width, shared):
+    area, perimeter = geometry.junction(width, shared)
+    return f"ad={number(area)} as={number(area)} pd={number(perimeter)} ps={number(perimeter)}"
+
+
 def switch_devices(design, emitter, rail):
     """The row and column switches of a smoothing emitter, both on, as the pixel draws them."""
-    area = design.switch_w * geometry.SD_STRIPE
-    perimeter = 2 * (design.switch_w + geometry.SD_STRIPE)
-    size = (f"w={number(design.switch_w)} l={number(design.switch_l)} ad={number(area)} as={number(area)} "
-            f"pd={number(perimeter)} ps={number(perimeter)}")
+    size = f"w={number(design.switch_w)} l={number(design.switch_l)} {junction_size(design.switch_w, shared=False)}"
     return [f"xsr{emitter} {emitter} 0 m{emitter} ve {design.switch_device} {size}",
             f"xsc{emitter} m{emitter} 0 {rail} ve {design.switch_device} {size}"]
 
@@ -116,10 +118,7 @@ def link_devices(design, replica=None):
     """Link fingers with the layout's source and drain stripes, so that their junction leakage is in,
     the last pixel's own link with both ends on its base, and a discharge switch, off, on every base."""
     finger = design.link_finger_w
-    area = finger * geometry.SD_STRIPE / 2
-    junction = (f"ad={number(area)} as={number(area)} pd={number(finger + geometry.SD_STRIPE)} "
-                f"ps={number(finger + geometry.SD_STRIPE)}")
-    size = f"w={number(finger)} l={number(design.link_l)} {junction}"
+    size = f"w={number(finger)} l={number(design.link_l)} {junction_size(finger, shared=True)}"
     ends = [(f"b{pixel + 1}", f"b{pixel}") for pixel in range(PIXELS - 1)] + [(f"b{PIXELS - 1}", f"b{PIXELS - 1}")]
     bases = [f"b{pixel}" for pixel in range(PIXELS)]
     if replica:
@@ -129,12 +128,10 @@ def link_devices(design, replica=None):
     for index, (drain, source) in enumerate(ends):
         for finger_index in range(design.link_fingers):
             lines.append(f"xl{index}_{finger_index} {drain} vg {source} vbi {design.link_device} {size}")
-    area = design.discharge_w * geometry.SD_STRIPE
-    perimeter = 2 * (design.discharge_w + geometry.SD_STRIPE)
+    discharge = (f"w={number(design.discharge_w)} l={number(design.discharge_l)} "
+                 f"{junction_size(design.discharge_w, shared=False)}")
     for base in bases:
-        lines.append(f"xd{base} {base} 0 0 0 {design.discharge_device} w={number(design.discharge_w)} "
-                     f"l={number(design.discharge_l)} ad={number(area)} as={number(area)} "
-                     f"pd={number(perimeter)} ps={number(perimeter)}")
+        lines.append(f"xd{base} {base} 0 0 0 {design.discharge_device} {discharge}")
     return lines
 
 

@@ -76,6 +76,14 @@ def finger_width(total_width, fingers):
     return math.floor(total_width / fingers / FINGER_GRID + 0.5) * FINGER_GRID
 
 
+def junction(width, shared):
+    """area in um2 and perimeter in um of one source or drain as the layout draws it: a stripe shared
+    with the next finger in a link, or a stripe of its own in a single device."""
+    if shared:
+        return width * SD_STRIPE / 2, width + SD_STRIPE
+    return width * SD_STRIPE, 2 * (width + SD_STRIPE)
+
+
 def deep_nwell_width(length, fingers):
     return fingers * finger_pitch(length) + 2 * (GUARD_SIDE + HOLE_MARGIN + DEEP_NWELL_MARGIN)
 

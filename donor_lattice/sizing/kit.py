@@ -37,12 +37,12 @@ VMID = np.round(np.arange(-0.30, 0.9001, 0.05), 4)
 VDS_SMALL = 0.005
 VDS_LARGE = 0.06
 VGB_CAP = np.round(np.arange(0.0, 1.2001, 0.1), 4)
+VSB_CAP = np.round(np.arange(-0.30, 0.9001, 0.1), 4)
+CAP_FREQUENCY = 1e3
 
 # junction leakage of the link's source and drain, which reaches down to a gate at 0 V
 VGB_LEAK = np.round(np.arange(-3.3, 1.2001, 0.3), 4)
 DESIGN = REPOSITORY / "design" / "pixel.toml"
-VSB_CAP = np.round(np.arange(-0.30, 0.9001, 0.1), 4)
-CAP_FREQUENCY = 1e3
 
 
 class CharacterisationError(Exception):
@@ -134,10 +134,7 @@ def link_deck(corner, length):
         devices += [f"vdh{name} d{name} mid {vds / 2}", f"vsh{name} mid s{name} {vds / 2}",
                     f"vd{name} d{name} dx{name} 0", f"vs{name} s{name} sx{name} 0",
                     f"x{name} dx{name} g sx{name} 0 {LINK_DEVICE} w={width:g} l={length:g}"]
-    # source and drain drawn as the layout draws them: a stripe shared with the next finger
-    area = width * geometry.SD_STRIPE / 2
-    perimeter = width + geometry.SD_STRIPE
-    junction = f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+    junction = junction_size(width, shared=True)
     return f"""* {LINK_DEVICE} L = {length:g} um channel current, junction leakage and capacitances
 {ngspice.header(kit_library(KIT), corner.process, corner.temp)}
 vg g 0 0
@@ -252,15 +249,18 @@ def shape_of(spread):
 
 # discharge switch, off, with its drain on a base
 
+def junction_size(width, shared):
+    area, perimeter = geometry.junction(width, shared)
+    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
 def discharge_deck(corner, device, width, length):
     vdd = emitter_rail(corner)
-    area = width * geometry.SD_STRIPE
-    perimeter = 2 * (width + geometry.SD_STRIPE)
     return f"""* {device} W = {width:g} um L = {length:g} um off, drain swept over the base range
 {ngspice.header(kit_library(KIT), corner.process, corner.temp)}
 vdrain d 0 {vdd - 0.5}
 vjunction d dj 0
-xjunction dj 0 0 0 {device} w={width:g} l={length:g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}
+xjunction dj 0 0 0 {device} w={width:g} l={length:g} {junction_size(width, shared=False)}
 vchannel d dc 0
 xchannel dc 0 0 0 {device} w={width:g} l={length:g}
 .control
@@ -292,13 +292,11 @@ SWITCH_VDS = 0.005
 
 def switch_deck(corner, device, width, length):
     vdd = emitter_rail(corner)
-    area = width * geometry.SD_STRIPE
-    perimeter = 2 * (width + geometry.SD_STRIPE)
     return f"""* {device} W = {width:g} um L = {length:g} um on, source and body at the supply
 {ngspice.header(kit_library(KIT), corner.process, corner.temp)}
 vsupply s 0 {vdd}
 vdrain d 0 {vdd - SWITCH_VDS}
-xswitch d 0 s s {device} w={width:g} l={length:g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}
+xswitch d 0 s s {device} w={width:g} l={length:g} {junction_size(width, shared=False)}
 .control
 set num_threads=1
 op

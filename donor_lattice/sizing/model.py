@@ -127,8 +127,7 @@ class Phototransistor:
     """one kit phototransistor. The base current is the forward current less the collector
     junction's leakage, gmin across it included, which sets where a dark base rests"""
 
-    def __init__(self, table, vdd):
-        self.vdd = vdd
+    def __init__(self, table):
         self.cell = table["cell"]
         veb = np.array(table["veb"])
         self.log_ie = spline_with_lines(veb, np.log(np.array(table["ie"])))
@@ -238,7 +237,7 @@ class CornerModel:
         self.name = corner_name
         self.temp = float(corner["temp"])
         self.vdd = float(corner["vdd"])
-        self.pnp = {cell: Phototransistor(table, self.vdd) for cell, table in corner["pnp"].items()}
+        self.pnp = {cell: Phototransistor(table) for cell, table in corner["pnp"].items()}
         grids = data["grids"]
         self.links = {float(key): LinkTable(table, grids["vgb"], grids["vmid"], grids["vgb_cap"], grids["vsb_cap"],
                                             grids["vgb_leak"])
@@ -301,14 +300,13 @@ class Line:
                 "discharge junction": self.corner.discharge["junction"](veb)}
 
     def leak(self, veb, vg, vbi, sides=LINK_SIDES):
-        """leakage outside the phototransistors, which the base current model leaves out, and its slope."""
+        """leakage outside the phototransistors, whose own is in their base current, and its slope."""
         veb = np.asarray(veb, dtype=float)
         step = 1e-4
 
         def outside(point):
-            vsb = self.channel_voltage(point, vbi)[0]
-            return (sides * self.sizes.link_w * self.link.leak(vg - vbi, vsb)
-                    + self.corner.discharge["channel"](point) + self.corner.discharge["junction"](point))
+            terms = self.leak_terms(point, vg, vbi, sides)
+            return sum(value for name, value in terms.items() if name != "phototransistor")
 
         return outside(veb), (outside(veb + step) - outside(veb - step)) / (2 * step)
 
