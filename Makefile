@@ -9,6 +9,7 @@ TOOLPY := $(VENV)/bin/python
 HDL21PY := $(HDL21_VENV)/bin/python
 DESIGN ?= design/pixel.toml
 LINE ?= design/line.toml
+BODY_BIAS ?= design/body_bias.toml
 NETLIST_DIR ?= build/netlist
 
 # hdl21 7.0.0 installs on Python 3.7 to 3.12 and the generators need 3.11 (tomllib), so the
@@ -66,9 +67,9 @@ netlist: $(VENV)/.stamp $(HDL21_STATE)
 	@state=$$(cat $(HDL21_STATE)); \
 	case "$$state" in \
 	installed*) \
-	    PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) ;; \
+	    PYTHONPATH=$(CURDIR) $(HDL21PY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) --body-bias $(BODY_BIAS) ;; \
 	failed:*) \
-	    $(TOOLPY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) \
+	    $(TOOLPY) -m donor_lattice.generators $(NETLIST_DIR) --design $(DESIGN) --line $(LINE) --body-bias $(BODY_BIAS) \
 	        --plain "hdl21 not installed, $${state#failed: }" ;; \
 	*) \
 	    echo "netlist: $(HDL21_STATE) holds neither an install nor a failure, remove $(HDL21_VENV)" >&2; \
@@ -79,7 +80,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(VENV)/.stamp
 	mkdir -p build/layout
-	rm -f build/layout/retina_pixel.gds build/layout/retina_line.gds
+	rm -f build/layout/retina_pixel.gds build/layout/retina_line.gds build/layout/body_bias.gds
 	$(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl
 	$(TOOLPY) -m donor_lattice.line tcl $(LINE) build/layout/line_params.tcl
 	$(MAGIC) layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
@@ -87,6 +88,10 @@ layout: $(VENV)/.stamp
 	$(MAGIC) layout/retina_line.tcl > build/layout/retina_line.out 2>&1 < /dev/null || (tail -30 build/layout/retina_line.out; exit 1)
 	@test -f build/layout/retina_line.gds || (echo "layout: build/layout/retina_line.gds was not written"; tail -30 build/layout/retina_line.out; exit 1)
 	@grep "^layout: retina_line is" build/layout/retina_line.out
+	$(TOOLPY) -m donor_lattice.body_bias plan $(BODY_BIAS) build/layout/body_bias_plan.tcl
+	$(MAGIC) layout/body_bias.tcl > build/layout/body_bias.out 2>&1 < /dev/null || (tail -30 build/layout/body_bias.out; exit 1)
+	@test -f build/layout/body_bias.gds || (echo "layout: build/layout/body_bias.gds was not written"; tail -30 build/layout/body_bias.out; exit 1)
+	@grep "^layout: body_bias is" build/layout/body_bias.out
 
 # sizing
 

@@ -179,7 +179,7 @@ hw m2 $pd_bus_y $column(pd) $x_switch_gate 0.38
 vw m2 $x_switch_gate $switch_gate_y $pd_bus_y 0.38
 vw m3 $column(row) $gate_bottom $bottom_y 0.4
 
-source layout/body_bias.tcl
+source layout/line_generator.tcl
 
 # ports
 proc port_at {name layer x y size index} {
