@@ -8,7 +8,8 @@ import numpy as np
 
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
-from donor_lattice import ngspice
+from donor_lattice import benches, ngspice
+from donor_lattice.benches import number
 from donor_lattice.design import REPOSITORY, DesignError, read_length, read_table
 from donor_lattice.generators import line as line_generator
 from donor_lattice.generators import pixel as pixel_generator
@@ -128,33 +129,6 @@ def print_figures(folder):
 
 # hand check: the body line of the whole line against the replica alone
 
-def number(value):
-    return f"{value:.12g}"
-
-
-def line_deck(netlist, kit_library, corner, line):
-    selects = "\n".join(
-        f"vsel{index} SEL_B{index} 0 {0 if index == READ_PIXEL else number(corner.vdd)}\n"
-        f"vdsel{index} DSEL_B{index} 0 {number(corner.vdd) if index == READ_PIXEL else 0}" for index in range(PIXELS))
-    light = f"ipi{READ_PIXEL} PI{READ_PIXEL} VSS {number(STIMULUS)}\nips{READ_PIXEL} PS{READ_PIXEL} VSS {number(STIMULUS)}"
-    ports = " ".join(line_generator.ports(line))
-    return f"""* retina_line active, pixel 7 lit
-{ngspice.header(kit_library, corner.process, corner.temp)}.option rshunt=1e14
-.include {netlist}
-vvdd33 VDD33 0 {number(corner.vdd)}
-vvss VSS 0 0
-vpd PD 0 0
-vrow ROW_B 0 0
-vvg VG 0 {number(corner.vdd)}
-iiref IREF VSS {number(STIMULUS)}
-viso ISO 0 {number(corner.vdd)}
-vsmo SMO 0 {number(corner.vdd)}
-{selects}
-{light}
-xdut {ports} retina_line
-"""
-
-
 def replica_deck(pixel, corner, body, emitter):
     # the replica as the line wires it, with VE where the line's switch leaves it
     return f"""* replica alone
@@ -180,7 +154,7 @@ def hand_check(netlist, corner, folder, pixel, line, offset):
         raise BodyBiasError(f"{netlist}: line netlist not found")
     folder = Path(folder)
     try:
-        whole = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner, line),
+        whole = ngspice.operating_point(benches.active_line_deck(netlist.resolve(), pixel.kit_library, corner, line),
                                         {"body": f"v({BODY})", "replica": "v(iref)", "emitter": "v(ve_sense)"},
                                         folder / "line")
         alone = ngspice.operating_point(replica_deck(pixel, corner, whole["body"], whole["emitter"]),
@@ -343,7 +317,7 @@ def supply_command(arguments):
     for corner in corner_list:
         folder = Path(arguments.folder) / "supply" / corner.name
         try:
-            found = ngspice.operating_point(line_deck(netlist.resolve(), pixel.kit_library, corner, line),
+            found = ngspice.operating_point(benches.active_line_deck(netlist.resolve(), pixel.kit_library, corner, line),
                                             {"body": f"v({BODY})", "replica": "v(iref)"}, folder / "line")
         except ngspice.NgspiceError as error:
             raise BodyBiasError(f"line at {corner.name}: {error}") from None

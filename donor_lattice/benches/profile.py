@@ -3,14 +3,12 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from donor_lattice import benches, ngspice
-from donor_lattice import design as design_file
-from donor_lattice.design import REPOSITORY, DesignError
+from donor_lattice.design import REPOSITORY
 from donor_lattice.sizing import corners
 from donor_lattice.sizing.corners import CornerError
 
@@ -341,27 +339,11 @@ def printed_peak_offset(log):
 
 
 def spice_options(path=CONFIG):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise ProfileError(f"{path}: cannot read the signoff configuration ({error})") from None
-    options = table.get("spice", {}).get("options")
-    if not isinstance(options, str) or not options.strip():
-        raise ProfileError(f"{path}: no [spice] options")
-    return options
+    return benches.spice_options(ProfileError, path)
 
 
 def check_header(corner, folder, design=PIXEL_DESIGN):
-    # the header that signoff writes, with the kit's combined library in place of its includes
-    try:
-        library = design_file.load(design).kit_library
-    except DesignError as error:
-        raise ProfileError(str(error)) from None
-    text = (f"* {corner.name}\n.lib {library} {corner.process}\n"
-            f".option {spice_options()}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    path = Path(folder) / "header.spice"
-    path.write_text(text)
-    return path
+    return benches.check_header(corner, folder, ProfileError, design)
 
 
 def check(netlist, corner_name, folder, window=WINDOW):
