@@ -6,11 +6,13 @@ import sys
 from conftest import CASES, HDL21_PYTHON, REPOSITORY, run_generator
 
 # written by the hdl21 path with
-# make netlist DESIGN=tests/cases/pixel_reference.toml LINE=tests/cases/line_reference.toml NETLIST_DIR=tests/cases/hdl21
+# make netlist DESIGN=tests/cases/pixel_reference.toml LINE=tests/cases/line_reference.toml \
+#     BODY_BIAS=tests/cases/body_bias_reference.toml NETLIST_DIR=tests/cases/hdl21
 REFERENCE = CASES / "hdl21"
 DESIGN = "tests/cases/pixel_reference.toml"
 LINE = "tests/cases/line_reference.toml"
-NETLISTS = ("retina_pixel.spice", "retina_line.spice")
+BODY_BIAS = "tests/cases/body_bias_reference.toml"
+NETLISTS = ("retina_pixel.spice", "retina_line.spice", "body_bias.spice")
 PIP_MISSING = "ERROR: No matching distribution found for hdl21==7.0.0"
 
 
@@ -26,7 +28,7 @@ def make_netlist(folder, *settings, **environment):
     # the tool environment is the one running the tests, so make must leave build/venv alone
     command = ["make", "--no-print-directory", "-o", "build/venv/.stamp", "netlist", f"TOOLPY={sys.executable}",
                f"HDL21_VENV={folder / 'hdl21-venv'}", f"NETLIST_DIR={folder / 'netlist'}",
-               f"DESIGN={DESIGN}", f"LINE={LINE}", *settings]
+               f"DESIGN={DESIGN}", f"LINE={LINE}", f"BODY_BIAS={BODY_BIAS}", *settings]
     return subprocess.run(command, cwd=REPOSITORY, env=merged, capture_output=True, text=True, timeout=600)
 
 
@@ -64,7 +66,7 @@ def test_missing_interpreter_falls_back_to_plain_writer(tmp_path):
 
 
 def test_references_are_hdl21_output(tmp_path):
-    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE)
+    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE, "--body-bias", BODY_BIAS)
     assert run.returncode == 0, run.stderr
 
     if HDL21_PYTHON.exists():
@@ -83,7 +85,8 @@ def test_garbled_state_stops_the_build(tmp_path):
 
 
 def test_plain_option_skips_hdl21(tmp_path):
-    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE, "--plain", "hdl21 not installed, pip failed")
+    run = run_generator(tmp_path, "--design", DESIGN, "--line", LINE, "--body-bias", BODY_BIAS,
+                        "--plain", "hdl21 not installed, pip failed")
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == "netlist: plain SPICE fallback (hdl21 not installed, pip failed)"
     assert netlists(tmp_path) == netlists(REFERENCE)
