@@ -112,11 +112,12 @@ test: $(VENV)/.stamp $(HDL21_STATE)
 	$(TOOLPY) -m pytest -q tests
 
 handcheck: all
-	signoff extract signoff/retina_line.toml retina_line
+	signoff extract signoff/retina_line.toml retina_line body_bias
 	$(TOOLPY) -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
 	$(TOOLPY) -m donor_lattice.benches.bodybias check --netlist build/extracted/retina_line.spice --corner tt
 	$(TOOLPY) -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt
 	$(TOOLPY) -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt_hot
+	$(TOOLPY) -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt
 
 signoff: all
 	signoff run signoff/retina_line.toml
