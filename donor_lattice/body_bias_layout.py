@@ -27,10 +27,14 @@ GRID = 0.005
 
 # rows from the top; each row names the device roles it holds, in order
 ROWS = (
-    ("cell", range(0, 4)),
-    ("cell", range(4, 8)),
-    ("cell", range(8, 12)),
-    ("cell", range(12, 16)),
+    ("cell", range(0, 2)),
+    ("cell", range(2, 4)),
+    ("cell", range(4, 6)),
+    ("cell", range(6, 8)),
+    ("cell", range(8, 10)),
+    ("cell", range(10, 12)),
+    ("cell", range(12, 14)),
+    ("cell", range(14, 16)),
     ("roles", ("follower_tail", "follower_replica", "follower_input", "follower_diode", "follower_output",
                "clamp_tail", "clamp_replica", "clamp_input", "clamp_diode", "clamp_output", "clamp_hold", "clamp")),
     ("roles", ("enable_p", "enable_n", "delay_p", "delay_n", "delay_cap", "discharge_p1", "discharge_p2",

@@ -72,7 +72,7 @@ def test_devices_follow_the_toml(netlist_text, cell):
 
     assert all(device.startswith("sky130_fd_pr__") for device, _, _ in instances.values())
     assert {name: (device, sizes) for name, (device, _, sizes) in instances.items()} == expected
-    assert len(instances) == len(cell_file.devices(cell)) == 440
+    assert len(instances) == len(cell_file.devices(cell)) == 504
 
 
 def test_no_multipliers(netlist_text):

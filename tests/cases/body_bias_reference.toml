@@ -43,7 +43,7 @@ pull_up = {w_um = 5, l_um = 1, count = 20}
 limit = {w_um = 10, l_um = 4, count = 4}
 cell_tail = {w_um = 1, l_um = 4, count = 2}
 cell_input = {w_um = 10, l_um = 20, count = 1}
-cell_mirror = {w_um = 5, l_um = 20, count = 1}
+cell_mirror = {w_um = 5, l_um = 20, count = 2}
 cell_follower = {w_um = 10, l_um = 1, count = 4}
 cell_cap = {w_um = 10, l_um = 10, count = 2}
 # floor of the minimum at the knee
