@@ -1,7 +1,7 @@
 Benches
 =======
 
-Every bench runs under ``signoff run signoff/retina_line.toml`` on the extracted line (``retina_line``, capacitance only, see ``doc/line.rst``) at each of the nine corners of the limits file: tt, ss and ff at -40, 27 and 85 C, 3.3 V. signoff writes the corner's header with the kit library and the ``[spice]`` options of ``signoff/retina_line.toml`` (KLU, ``gmin=1e-15``, design review R5 and T1), runs each corner in a folder of its own with one ngspice thread, and judges the figures that the bench prints against the rows of the limits file. This document has one section a bench. Each figure names the run that made it, and the hand checks that ``make handcheck`` runs are described with their bench.
+Every bench runs under ``signoff run signoff/retina_line.toml`` on the extracted line (``retina_line``, capacitance only, see ``doc/line.rst``), or on the extracted body_bias cell for its own bench, at each of the nine corners of the limits file: tt, ss and ff at -40, 27 and 85 C, 3.3 V. signoff writes the corner's header with the kit library and the ``[spice]`` options of ``signoff/retina_line.toml`` (KLU, ``gmin=1e-15``, design review R5 and T1), runs each corner in a folder of its own with one ngspice thread, and judges the figures that the bench prints against the rows of the limits file. This document has one section a bench. Each figure names the run that made it, and the hand checks that ``make handcheck`` runs are described with their bench.
 
 Power-down bench
 ----------------
@@ -12,6 +12,11 @@ Body-bias bench
 ---------------
 
 ``benches/bodybias.sp`` is a plain deck with six transients, and its post script ``python -m donor_lattice.benches.bodybias post`` prints ``vbi_excess_v``, judged by the project's bodybias row (at most 0.3 V), and the settling and discharge figures. The cases, the per-corner figures of a signoff run (0.034 to 0.109 V) and the hand check at tt are in ``doc/line.rst``, section "Body-bias generator".
+
+body_bias bench
+---------------
+
+``benches/body_bias.sp`` drives the extracted body_bias cell alone, not the line, with ideal sources on its sixteen isolated-base inputs and its replica input and the body line's capacitance as its load. signoff runs it as a command, ``python -m donor_lattice.benches.body_bias run``, because the replica base of each corner comes from ``doc/line_generator.csv``. It prints the transfer, knee, tie, supply, flash, wake-up and power-down figures of the project's bias rows, and ``--mismatch`` runs a short staircase for the 30 mismatch samples at tt. The schedule, the figures at every corner of a signoff run, the mismatch statistics and the hand check with separate operating points are in ``doc/body_bias.rst``.
 
 Profile bench
 -------------

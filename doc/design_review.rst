@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, and the review of the decade and wake-up plan added C1 to C4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, and the runs of the body_bias cell added B6 and B7. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,38 @@ The plan of the retina line was read against the requirement before design work 
      - medium
      - The tool takes the driver's offset and gain at each corner from the driver's netlist and publishes VG through that transfer.
      - The tolerance runs of attempt 4 (``doc/sizing_tolerance.csv``): on the gate line at alpha 0.2, 10 mV of offset moves the ratio at 0.3 by up to 12.85% and the shift by up to 9 points, and the decade row allows -7.5 to +1.1 mV; on the body line at alpha 0.5 the same offset moves the ratio by up to 5.68% and the row allows -11.7 to +8.8 mV. An alpha 10% off moves the shift by up to 2.3 points. model_ratio_low and model_ratio_high on the line with the driver are open with the driver.
+   * - B1
+     - The decade row's margin would be spent twice if the compensation's systematic alpha and offset were budgeted beside the tool's figure. A driver inside every tolerance of the plan read about 17.5% at ff and 85 C.
+     - high
+     - The row is judged on the extracted line with the real cell, so the systematic figures are inside it. Only mismatch has a budget, 3 sigma of the offset at VBI at most 3 mV and of alpha at most 3%, held by the project rows bias_offset_sigma and bias_alpha_sigma (sigma at most 1 mV and 1%).
+     - The body_bias bench's 30 mismatch samples at tt in the signoff run of 2026-12-24 that wrote ``doc/body_bias.csv``: the offset's 3 sigma is 3.16 mV (upper 90% bound 3.83 mV) and alpha's 4.12% (bound 5.00%), both over the budget, and both rows stand on ``signoff/pending`` (``doc/body_bias.rst``, "Mismatch", with the attempts). The photo bench on the line with the cell belongs to the next issue, the compensated line.
+   * - B2
+     - An input device of 5 fF cannot meet the offset budget with the kit's threshold mismatch (about 11.6 mV um for nfet_g5v0d10v5, 12 mV um for pfet_g5v0d10v5).
+     - high
+     - Each amplifier's input pair is two 10/20 um nfet_g5v0d10v5 (200 um2, 0.82 mV sigma each), and the mirrors' devices are doubled. The capacitance that an input puts on its isolated base is measured by the bench.
+     - The bench's input_ff, 125 to 131 fF at the nine corners, and the mismatch samples of B1. Carrying that capacitance in the tool's settling, and the wake-up bench, belong to the next issue.
+   * - B3
+     - The law on the smoothing bases made the smoothing depend on the size of a bright object, because a single lit smoothing base stands above the replica while a uniform field does not.
+     - high
+     - VL is the lowest of the isolated bases PI[15:0], with a knee Vk of 45 mV at 27 C in place of the sharing offset.
+     - The cell's inputs are the isolated bases, and the bench's tie error (all sixteen inputs against one) is within 0.14 mV at every corner. vbi_object_mv on the line with the cell belongs to the next issue, the compensated line.
+   * - B4
+     - The line's dark-to-bright settling after a flash cannot meet 100 us, because the neighbours of a flashed pixel drain only through link current.
+     - high
+     - The cell is held to its own figure, VBI within 4 mV of its final value within 10 us after the lowest input steps from the dark level to the replica base.
+     - The bench's flash_vbi_us in the signoff run of 2026-12-24: 5.7 to 9.8 us at five corners and 10.6 to 11.1 us at ss and ff at -40 C and 27 C, so bias_flash stands on ``signoff/pending``. The flash on the extracted line belongs to the next issue.
+   * - B5
+     - A bench that swept the replica input above the supply and ran a line case at cell level would test neither the real extreme nor the cell.
+     - low
+     - VR sits at each corner's lit level from ``doc/line_generator.csv`` (2.58 to 2.86 V) and at 2.2 V, and VL runs from VR - 100 mV to the corner's dark level. The flash case on the line moves to the line's issue.
+     - The body_bias bench's schedule (``doc/body_bias.rst``, "Bench"), with alpha_range_pct within 1.2% over both staircases at every corner.
+   * - B6
+     - At wake-up the minimum and its floor both start from VDD33 and must slew about a volt before they act, so MIN undershoots the floor by up to 200 mV and VBI rises above the replica base through the string, by up to 140.7 mV (ss, -40 C). VBI settles in 18.7 to 29.2 us against the 10 us of the plan.
+     - high
+     - Partly mended: the floor's tail is four times larger and the amplifiers' outputs carry twice the capacitance, which brought the wake-up time at tt on the extracted cell from 38.8 to 23.5 us. Seven further changes did not help (``doc/body_bias.rst``, "Wake-up"). The next step is to hold the amplifier outputs and the floor's output near their working levels in power-down. The rows bias_wake and bias_excess stand on ``signoff/pending``.
+     - The bench's wake_us and excess_mv at the nine corners in the signoff run of 2026-12-24.
+   * - B7
+     - The offset Voff is 36.1 mV at -40 C and 56.9 to 57.1 mV at 85 C, because both c and Vk come from width ratios in weak to moderate inversion and grow slightly faster than absolute temperature. The 35 to 55 mV of the plan is just wide enough for a purely proportional offset.
+     - medium
+     - None in this cell. The next issue sets Voff against the 0.6 point at ss and -40 C, and the tool carries the cell's offset at each corner from ``doc/body_bias.csv``, so the decade row on the line sees the real offset. bias_offset stands on ``signoff/pending``.
+     - The bench's offset_mv at the nine corners in the signoff run of 2026-12-24.
