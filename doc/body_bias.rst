@@ -377,7 +377,7 @@ The 30 mismatch samples run at tt with fixed seeds (signoff's samples at the typ
      - 5.00%
      - 3%
 
-The bound is 3 sigma times the square root of 29 over the 10% quantile of chi-square with 29 degrees of freedom (19.768). Both miss the budget, and the rows bias_offset_sigma and bias_alpha_sigma (sigma at most 1 mV and 1%) stand on ``signoff/pending``. The amplifiers' mirrors were doubled for the offset, which brought its sigma from 1.095 to 1.055 mV on the extracted cell (1.32 to 1.00 mV on the schematic). On the schematic, with the string's resistors made ideal, the sigma of alpha fell from 1.22% to 0.80%, so the resistor units and the follower's finite gain, which the string loads, share it about equally. Doubling the units of both strings met both budgets on the schematic (0.65% and 0.89 mV, with 27 and 49 units for alpha 0.540), but the flash then took up to 12.7 us and the wake-up up to 47 us, with or without a balancing capacitor across the upper string, so it was not kept. Doubling both the input devices' width and the mirrors brought the offset's sigma to 0.84 mV (26 of 30 samples read), but with the wider input devices MIN rings at tt, and a longer input device (30 or 40 um) is outside the kit's model bins.
+The bound is 3 sigma times the square root of 29 over the 10% quantile of chi-square with 29 degrees of freedom (19.768). CI prints both lines after its signoff run, with ``python -m donor_lattice.benches.body_bias table --csv build/body_bias.csv``, which also writes the transfer table of that run beside the committed one. Both miss the budget, and the rows bias_offset_sigma and bias_alpha_sigma (sigma at most 1 mV and 1%) stand on ``signoff/pending``. The amplifiers' mirrors were doubled for the offset, which brought its sigma from 1.095 to 1.055 mV on the extracted cell (1.32 to 1.00 mV on the schematic). On the schematic, with the string's resistors made ideal, the sigma of alpha fell from 1.22% to 0.80%, so the resistor units and the follower's finite gain, which the string loads, share it about equally. Doubling the units of both strings met both budgets on the schematic (0.65% and 0.89 mV, with 27 and 49 units for alpha 0.540), but the flash then took up to 12.7 us and the wake-up up to 47 us, with or without a balancing capacitor across the upper string, so it was not kept. Doubling both the input devices' width and the mirrors brought the offset's sigma to 0.84 mV (26 of 30 samples read), but with the wider input devices MIN rings at tt, and a longer input device (30 or 40 um) is outside the kit's model bins.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
