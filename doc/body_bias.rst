@@ -53,18 +53,18 @@ Minimum of the isolated bases
 
 Each input has an amplifier of its own: an nfet pair of 10/20 um, with PI[k] on one side and the common node MIN on the other, a tail of two unit currents, a pfet mirror whose every device is two 5/20 um in parallel, stacked two high, and an output O[k] with two 10/10 um nfet capacitors. O[k] drives a pfet follower (four 10/1 um) whose source is MIN. MIN is pulled up by twenty 5/1 um pfets, about 1.3 uA at 27 C, and the followers' drains share a limit of about 2.5 uA to VSS. The amplifier of the lowest input turns its follower on and holds MIN at its input, while every higher input turns its own follower off, so MIN is the lowest input within the amplifiers' offsets, whether one input or all sixteen sit at the lowest level. A common source node of sixteen followers would read n Vt ln 16 below the lowest with sixteen equal inputs, which this avoids.
 
-A floor holds MIN at or above VR - Vk. Its nfet pair compares IREF (two 10/5 um) with MIN (five 10/5 um) on a tail of eight unit currents, and its output turns on a 4/1 um pfet that pulls MIN up. The 5 to 2 width ratio sets Vk, 44.4 mV at tt and 27 C in the bench, and it scales with absolute temperature. A 1 pF MiM capacitor from the floor's output to MIN compensates the loop. In power-down MIN is held at VDD33, and every amplifier output and the floor's output are held high, so each loop starts from a known state.
+A floor holds MIN at or above VR - Vk. Its nfet pair compares IREF (two 10/5 um) with MIN (five 10/5 um) on a tail of eight unit currents, and its output turns on a 4/1 um pfet that pulls MIN up. The 5 to 2 width ratio sets Vk, 44.7 mV at tt and 27 C in the bench, and it scales with absolute temperature. A 1 pF MiM capacitor from the floor's output to MIN compensates the loop. In power-down MIN is held at VDD33, and every amplifier output and the floor's output are held high, so each loop starts from a known state.
 
 Subtractor and follower
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A resistor string runs from VBI through 14 units to the tap TAP and through 25 more units to MIN_TAP, which a pfet switch joins to MIN while ROW_GATE is low. An OTA holds TAP at VR - c. Its nfet pair has twenty 20/5 um devices on TAP against eight on IREF, on a tail of seven 8/4 um devices (56 unit currents), and its 20/20 um pfet mirror drives VBI. The 20 to 8 ratio sets c, about 45.7 mV at 27 C. With TAP held, the string gives
+A resistor string runs from VBI through 14 units to the tap TAP and through 25 more units to MIN_TAP, which a pfet switch joins to MIN while ROW_GATE is low. An OTA holds TAP at VR - c. Its nfet pair has twenty 20/5 um devices on TAP against eight on IREF, on a tail of seven 8/4 um devices (56 unit currents), and its 20/20 um pfet mirror drives VBI. The 20 to 8 ratio sets c, about 46 mV at 27 C. With TAP held, the string gives
 
    VBI = VR - c - (14/25) (MIN - VR + c)
 
 so alpha is set by the ratio of two strings of matched units, and Voff = (1 + 14/25) c - alpha Vk. The ratio is 0.56. The bench reads 0.540 at tt, and the ratio was chosen for that figure. Because MIN is at least VR - Vk, the term is zero below the knee. A 2 pF feed-forward capacitor across the 14 units (two 30/17 um MiM plates) keeps the follower's loop stable into the body line.
 
-The replica follower of the line's present generator stays as it was around this output: the boost (a 4/0.5 um nfet from IREF to VBI, fed while ROW_GATE is low), the clamp, which pulls VBI down once it comes within about 25 mV of the replica base, and two 10/0.5 um nfets that pull VBI to VSS while ROW_GATE is high.
+The replica follower of the line's present generator stays as it was around this output: the boost (a 4/0.5 um nfet with its gate on IREF and its source on VBI, fed from VDD33 while ROW_GATE is low), the clamp, which pulls VBI down once it comes within about 25 mV of the replica base, and two 10/0.5 um nfets that pull VBI to VSS while ROW_GATE is high.
 
 Input devices
 ~~~~~~~~~~~~~
@@ -153,7 +153,7 @@ A step is read over its last 5 us, and the bench fails when VBI or MIN moves mor
      - time from VBI passing 0.3 V to DISCHARGE passing 0.5 V at power-down entry
      - bias_discharge, at least 0
 
-The bench also prints alpha_low (the slope with VR at 2.2 V), offset_vr_mv (VR less VBI with PI7 at VR), knee_mv, input_ff, flash_rise_mv and vbi_low_ns (time from the rise of ROW_GATE to VBI below 0.3 V). The deck puts 1e15 Ohm from every node to ground, because the operating point of the powered-down cell, whose stacked off devices leave nodes on femtoamperes, hits a singular matrix without it. About 900 nets at up to 3.3 V put at most about 3 pA into leakage_na.
+The bench also prints alpha_low (the slope with VR at 2.2 V), offset_vr_mv (VR less VBI with PI7 at VR), knee_mv, input_ff, flash_rise_mv and vbi_low_ns (time from the rise of ROW_GATE to VBI below 0.3 V). The deck puts 1e15 Ohm from every node to ground, because the operating point of the powered-down cell, whose stacked off devices leave nodes on femtoamperes, hits a singular matrix without it. About 1000 nets at up to 3.3 V put at most about 3 pA into leakage_na.
 
 Results
 -------
