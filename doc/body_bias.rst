@@ -382,7 +382,7 @@ The bound is 3 sigma times the square root of 29 over the 10% quantile of chi-sq
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-``python -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt`` (run by ``make handcheck``) runs the bench on the extracted cell and then takes separate operating points with each input on its own source: the offset with PI7 100 mV below VR, alpha from PI7 at VR + 100 and VR + 200 mV, and the tie from all sixteen inputs at VR + 100 mV against PI7 alone. On 2026-12-24 on commit c89ef9a it gave:
+``python -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt`` (run by ``make handcheck``) runs the bench on the extracted cell and then takes separate operating points with each input on its own source and the same node shunts: the offset with PI7 100 mV below VR, alpha from PI7 at VR + 100 and VR + 200 mV, the tie from all sixteen inputs at VR + 100 mV against PI7 alone, the supply current with PI7 at VR, and the pull-down current with VBI held at 0.3 V and ROW_GATE at the level that it had on the bench as VBI passed 0.3 V (2.37 V, because the row gate's 100 ns ramp is not over by then). On 2026-12-24, with the cell of commit c89ef9a, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -403,5 +403,13 @@ Second simulation
      - -0.045 mV
      - -0.453 mV
      - 0.5 mV
+   * - supply current
+     - 11.916 uA
+     - 11.916 uA
+     - 10%
+   * - pull-down at 0.3 V
+     - 1.508 mA
+     - 1.794 mA
+     - 25%
 
-The offset and alpha agree to the fourth digit. The tie differs by 0.41 mV, because sixteen equal amplifiers share MIN according to their history in the transient, while the operating point shares it evenly. The tolerance of 0.5 mV is a quarter of the tie row, so it catches a tie of the wrong sign or twice the row, but not a factor of 2 on a figure this small.
+The offset and alpha agree to the fourth digit. The tie differs by 0.41 mV, because sixteen equal amplifiers share MIN according to their history in the transient, while the operating point shares it evenly. The tolerance of 0.5 mV is a quarter of the tie row, so it catches a tie of the wrong sign or twice the row, but not a factor of 2 on a figure this small. The bench's pull-down is 16% below the operating point's, a difference that was not taken apart. The wake-up, flash, excess, knee, leakage and input capacitance figures are not simulated a second way. The knee agrees with the offsets of the same run by hand: offset_vr_mv less alpha times the knee gives 70.60 - 0.540 x 44.66 = 46.48 mV against the offset of 46.47 mV at tt.

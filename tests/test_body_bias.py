@@ -235,7 +235,7 @@ def test_larger_departure_wins_with_its_sign(spot, low, expected):
 
 # second simulation
 
-HAND = {"offset_mv": 45.0, "alpha_meas": 0.54, "tie_mv": 0.2}
+HAND = {"offset_mv": 45.0, "alpha_meas": 0.54, "tie_mv": 0.2, "supply_ua": 11.9, "pulldown_ma": 1.5}
 
 
 def test_equal_figures_agree():
@@ -253,7 +253,24 @@ def test_difference_either_side_of_its_limit(name, sign):
         body_bias.compare(beyond, HAND)
 
 
-@pytest.mark.parametrize("name, bench", [("offset_mv", 90.0), ("tie_mv", 0.4)])
+@pytest.mark.parametrize("name", list(body_bias.CHECK_SHARES))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_share_either_side_of_its_limit(name, sign):
+    share = body_bias.CHECK_SHARES[name]
+    inside = dict(HAND, **{name: HAND[name] * (1 + sign * 0.99 * share)})
+    assert abs(body_bias.compare(inside, HAND)[name]) < share
+    beyond = dict(HAND, **{name: HAND[name] * (1 + sign * 1.01 * share)})
+    with pytest.raises(BodyBiasError, match=name):
+        body_bias.compare(beyond, HAND)
+
+
+def test_share_needs_a_positive_operating_point():
+    with pytest.raises(BodyBiasError, match="not a positive"):
+        body_bias.compare(dict(HAND), dict(HAND, pulldown_ma=-1.5))
+
+
+@pytest.mark.parametrize("name, bench", [("offset_mv", 90.0), ("tie_mv", 0.4), ("supply_ua", 23.8),
+                                         ("pulldown_ma", 0.75)])
 def test_gross_disagreement_fails(name, bench):
     hand = dict(HAND, tie_mv=-0.4)
     with pytest.raises(BodyBiasError, match=name):
@@ -391,6 +408,17 @@ def test_excess_over_wake_and_flash(wake, flash):
         step = body_bias.step_named(steps, name)
         waves["vbi"][middle(waves, step)] = step.replica + peak
     assert body_bias.excess(waves, steps) == pytest.approx(max(wake, flash))
+
+
+def test_row_gate_where_the_body_line_passes_0v3():
+    steps = body_bias.schedule(REPLICA, DARK, VDD)
+    waves = staircase_waves(steps)
+    entry = body_bias.step_named(steps, "entry")
+    after = np.clip((waves["time"] - entry.start) / 4e-6, 0.0, 1.0)
+    waves["vbi"] = np.where(waves["time"] < entry.start, 2.6, 2.6 * (1 - after))
+    waves["row_gate"] = VDD * np.clip((waves["time"] - entry.start) / 8e-6, 0.0, 1.0)
+    # VBI passes 0.3 V at 4 us * 2.3 / 2.6 into the step, while the gate is still rising
+    assert body_bias.entry_gate(waves, steps) == pytest.approx(VDD * 0.5 * 2.3 / 2.6, rel=1e-3)
 
 
 # body line surgery

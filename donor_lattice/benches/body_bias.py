@@ -81,6 +81,10 @@ DISCHARGE_START = 0.5
 CHECK_OFFSET = 2e-3
 CHECK_ALPHA = 0.01
 CHECK_TIE = 0.5e-3
+CHECK_SUPPLY = 0.1
+# the bench's pull-down was 16% below the operating point's at tt with the row gate at the same level.
+# the difference was not taken apart, and 25% still fails a factor of 2
+CHECK_PULLDOWN = 0.25
 
 # upper 90% bound of sigma from n samples: sqrt((n - 1) / chi2 quantile at 10% with n - 1 degrees)
 CHI2_10 = {29: 19.768}
@@ -443,6 +447,13 @@ def entry_figures(waves, steps):
     return low - entry.start, start - low, current
 
 
+def entry_gate(waves, steps):
+    """ROW_GATE as VBI passes BODY_LOW at power-down entry."""
+    entry = step_named(steps, "entry")
+    low = crossing(waves["time"], waves["vbi"], BODY_LOW, entry.start, falling=True)
+    return float(np.interp(low, waves["time"], waves["row_gate"]))
+
+
 def figures(folder, steps, dark, temp):
     path = Path(folder) / RAW
     waves = read_raw(path)
@@ -548,27 +559,34 @@ def sigma_bound(values):
 
 # second simulation: separate operating points of the extracted cell at one corner
 
-def point_deck(header, netlist, replica, inputs, vdd):
-    lines = ["body_bias at one operating point", f".include {header}", f".include {netlist}",
-             f"vvdd VDD33 0 {benches.number(vdd)}", "vvss VSS 0 0", "vrow ROW_GATE 0 0",
+def point_deck(header, netlist, replica, inputs, vdd, row_gate=0.0, body=None):
+    """One operating point; body forces VBI through the source vforce instead of leaving it free."""
+    # the same node shunts as benches/body_bias.sp, without which the powered-down cell has no operating point
+    lines = ["body_bias at one operating point", f".include {header}", f".include {netlist}", ".option rshunt=1e15",
+             f"vvdd VDD33 0 {benches.number(vdd)}", "vvss VSS 0 0", f"vrow ROW_GATE 0 {benches.number(row_gate)}",
              f"vref IREF 0 {benches.number(replica)}"]
     lines += [f"vpi{index} PI{index} 0 {benches.number(level)}" for index, level in enumerate(inputs)]
-    lines += ["cload VBI 0 1p",
+    lines += ["cload VBI 0 1p" if body is None else f"vforce VBI 0 {benches.number(body)}",
               "xdut VDD33 VSS ROW_GATE IREF " + " ".join(f"PI{index}" for index in range(INPUTS))
               + " VBI DISCHARGE body_bias"]
     return "\n".join(lines) + "\n"
 
 
-def point(header, netlist, replica, inputs, vdd, folder):
+def point(header, netlist, replica, inputs, vdd, folder, row_gate=0.0, body=None):
+    measures = {"vbi": "v(vbi)", "minimum": "v(xdut.min)", "supply": "i(vvdd)"}
+    if body is not None:
+        measures["force"] = "i(vforce)"
     try:
-        return ngspice.operating_point(point_deck(header, netlist, replica, inputs, vdd),
-                                       {"vbi": "v(vbi)", "minimum": "v(xdut.min)"}, folder)
+        return ngspice.operating_point(point_deck(header, netlist, replica, inputs, vdd, row_gate, body),
+                                       measures, folder)
     except ngspice.NgspiceError as error:
         raise BodyBiasError(f"operating point in {folder}: {error}") from None
 
 
-def second_simulation(header, netlist, replica, dark, vdd, folder):
-    """Offset, alpha and the tie from separate operating points, each input its own source."""
+def second_simulation(header, netlist, replica, dark, vdd, folder, gate):
+    """Offset, alpha, the tie, the supply current and the pull-down from separate operating points,
+    each input its own source. The pull-down is taken with VBI held at 0.3 V and ROW_GATE at gate, the
+    level that it had on the bench when VBI passed 0.3 V, because the bench's row gate is still rising then."""
     folder = Path(folder)
 
     def spot(offset):
@@ -576,11 +594,14 @@ def second_simulation(header, netlist, replica, dark, vdd, folder):
         inputs[LOW_INPUT] = replica + offset
         return point(header, netlist, replica, inputs, vdd, folder / f"spot{offset:+.3f}")
 
-    below, level, upper = spot(-0.1), spot(0.1), spot(0.2)
+    below, at_replica, level, upper = spot(-0.1), spot(0.0), spot(0.1), spot(0.2)
     tied = point(header, netlist, replica, [replica + 0.1] * INPUTS, vdd, folder / "tied+0.100")
+    entry = point(header, netlist, replica, [replica] * INPUTS, vdd, folder / "entry", row_gate=gate, body=BODY_LOW)
     return {"offset_mv": 1e3 * (replica - below["vbi"]),
             "alpha_meas": -(upper["vbi"] - level["vbi"]) / 0.1,
-            "tie_mv": 1e3 * (tied["minimum"] - level["minimum"])}
+            "tie_mv": 1e3 * (tied["minimum"] - level["minimum"]),
+            "supply_ua": -1e6 * at_replica["supply"],
+            "pulldown_ma": -1e3 * entry["force"]}
 
 
 def bench_points(folder, steps):
@@ -590,23 +611,33 @@ def bench_points(folder, steps):
     spot_min = {round(offset, 6): value for offset, _, value in transfer(waves, steps, "spot", "min")}
     tied_min = {round(offset, 6): value for offset, _, value in transfer(waves, steps, "tied", "min")}
     replica = step_named(steps, "wake").replica
+    at_replica = step_named(steps, "spot+0.0000")
     return {"offset_mv": 1e3 * (replica - spot[-0.1][1]),
             "alpha_meas": -(spot[0.2][1] - spot[0.1][1]) / 0.1,
-            "tie_mv": 1e3 * (tied_min[0.1] - spot_min[0.1])}
+            "tie_mv": 1e3 * (tied_min[0.1] - spot_min[0.1]),
+            "supply_ua": -1e6 * mean(waves, "supply", at_replica.end - READ, at_replica.end),
+            "pulldown_ma": 1e3 * entry_figures(waves, steps)[2],
+            "gate_v": entry_gate(waves, steps)}
 
 
+# the supply and the pull-down are compared as shares of the operating point's figure
 CHECK_LIMITS = {"offset_mv": 1e3 * CHECK_OFFSET, "alpha_meas": CHECK_ALPHA, "tie_mv": 1e3 * CHECK_TIE}
+CHECK_SHARES = {"supply_ua": CHECK_SUPPLY, "pulldown_ma": CHECK_PULLDOWN}
 
 
-def compare(bench, hand, limits=CHECK_LIMITS):
-    """Differences of the bench's figures against the second simulation; any beyond its limit fails."""
+def compare(bench, hand, limits=CHECK_LIMITS, shares=CHECK_SHARES):
+    """Differences of the bench's figures against the second simulation, absolute for limits and as a share
+    of the operating point's figure for shares; any beyond its limit fails."""
     differences = {}
-    for name, limit in limits.items():
+    for name, limit in {**limits, **shares}.items():
         values = (bench.get(name), hand.get(name))
         if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
                for value in values):
             raise BodyBiasError(f"{name} must be a finite number in both, got {values[0]!r} and {values[1]!r}")
-        differences[name] = values[0] - values[1]
+        if name in shares and not values[1] > 0:
+            raise BodyBiasError(f"{name} from operating points is {values[1]:.6g}, not a positive figure")
+        difference = values[0] - values[1]
+        differences[name] = difference / values[1] if name in shares else difference
         if abs(differences[name]) > limit:
             raise BodyBiasError(f"{name} is {values[0]:.6g} on the bench and {values[1]:.6g} from operating points, "
                                 f"{abs(differences[name]):.3g} apart, beyond {limit:g}")
@@ -627,7 +658,7 @@ def check(netlist, corner_name, folder):
     steps, dark = run(folder / "bench", corner.name, header, netlist, corner.vdd)
     bench = bench_points(folder / "bench", steps)
     replica = step_named(steps, "wake").replica
-    hand = second_simulation(header, netlist, replica, dark, corner.vdd, folder / "points")
+    hand = second_simulation(header, netlist, replica, dark, corner.vdd, folder / "points", bench["gate_v"])
     return corner, bench, hand, compare(bench, hand)
 
 
@@ -773,9 +804,12 @@ def check_command(arguments):
     corner, bench, hand, differences = check(arguments.netlist, arguments.corner, arguments.folder)
     print(f"body_bias at {corner.name} ({corner.process}, {corner.temp:g} C), {arguments.netlist}")
     for name, label in (("offset_mv", "offset below the knee, mV"), ("alpha_meas", "alpha, 0.1 to 0.2 V above VR"),
-                        ("tie_mv", "tie at 0.1 V above VR, mV")):
+                        ("tie_mv", "tie at 0.1 V above VR, mV"), ("supply_ua", "supply at VR, uA"),
+                        ("pulldown_ma", "pull-down at 0.3 V, mA")):
+        limit = CHECK_LIMITS.get(name, CHECK_SHARES.get(name))
+        kind = "share" if name in CHECK_SHARES else "difference"
         print(f"{label:34s} bench {bench[name]:.6g}, operating points {hand[name]:.6g}, "
-              f"difference {differences[name]:.3g} within {CHECK_LIMITS[name]:g}")
+              f"{kind} {differences[name]:.3g} within {limit:g}")
     return 0
 
 
