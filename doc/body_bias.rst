@@ -412,4 +412,4 @@ Second simulation
      - 1.794 mA
      - 25%
 
-The offset and alpha agree to the fourth digit. The tie differs by 0.41 mV, because sixteen equal amplifiers share MIN according to their history in the transient, while the operating point shares it evenly. The tolerance of 0.5 mV is a quarter of the tie row, so it catches a tie of the wrong sign or twice the row, but not a factor of 2 on a figure this small. The bench's pull-down is 16% below the operating point's, a difference that was not taken apart. The wake-up, flash, excess, knee, leakage and input capacitance figures are not simulated a second way. The knee agrees with the offsets of the same run by hand: offset_vr_mv less alpha times the knee gives 70.60 - 0.540 x 44.66 = 46.48 mV against the offset of 46.47 mV at tt.
+The offset and alpha agree to the fourth digit. The tie differs by 0.41 mV, because sixteen equal amplifiers share MIN according to their history in the transient, while the operating point shares it evenly. The tolerance of 0.5 mV is a quarter of the tie row, so it catches a tie of the wrong sign or twice the row, but not a factor of 2 on a figure this small. The bench's pull-down is 16% below the operating point's, a difference that was not taken apart. The wake-up, flash, excess, knee, leakage and input capacitance figures are not simulated a second way. The knee is consistent with the offsets of the same run: offset_vr_mv less alpha times the knee gives 70.60 - 0.540 x 44.66 = 46.48 mV against the offset of 46.47 mV at tt.

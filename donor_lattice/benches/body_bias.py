@@ -519,7 +519,7 @@ def report(result):
 
 
 def read_report(path):
-    """The figures that a run printed, name by name; a garbled or repeated line fails."""
+    """The figures that a run printed, name by name; any other line, a garbled value or a repeated name fails."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -527,9 +527,11 @@ def read_report(path):
         raise BodyBiasError(f"{path}: report not found") from None
     found = {}
     for line in text.splitlines():
+        if not line.strip():
+            continue
         match = FIGURE.match(line)
         if not match:
-            continue
+            raise BodyBiasError(f"{path}: unparsed line '{line.strip()}'")
         name, value = match.groups()
         try:
             number = float(value)

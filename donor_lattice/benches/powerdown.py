@@ -8,7 +8,7 @@ from pathlib import Path
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
 from donor_lattice import benches, ngspice, wells
-from donor_lattice.benches import bodybias
+from donor_lattice.benches import bodybias, number
 from donor_lattice.design import REPOSITORY, DesignError
 from donor_lattice.generators import line as line_generator
 from donor_lattice.generators.pixel import instance_line
@@ -44,10 +44,6 @@ REFERENCE = 20e-9
 
 class PowerdownError(Exception):
     pass
-
-
-def number(value):
-    return f"{value:.12g}"
 
 
 def load_designs(pixel_path=PIXEL_DESIGN, line_path=LINE_DESIGN):
