@@ -98,10 +98,13 @@ layout: $(VENV)/.stamp
 characterise: $(VENV)/.stamp
 	$(TOOLPY) -m donor_lattice.sizing characterise --workers 4
 
+# solve writes design/window.csv for the uncompensated line, and publish writes it
+# again through the body_bias cell's transfer, so publish must stay last
 window: $(VENV)/.stamp
 	$(TOOLPY) -m donor_lattice.sizing solve --workers 7
 	$(TOOLPY) -m donor_lattice.sizing study --workers 7
 	$(TOOLPY) -m donor_lattice.sizing floor
+	$(TOOLPY) -m donor_lattice.sizing publish --workers 4
 
 compensation: $(VENV)/.stamp
 	$(TOOLPY) -m donor_lattice.sizing compensation --workers 7

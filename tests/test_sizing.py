@@ -1,6 +1,7 @@
 import csv
 import json
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -10,7 +11,7 @@ from conftest import CASES, REPOSITORY
 
 from donor_lattice import design as design_file
 from donor_lattice.sizing import __main__ as command
-from donor_lattice.sizing import corners, kit, model, solve
+from donor_lattice.sizing import corners, kit, model, solve, transfer
 from donor_lattice.sizing.model import Sizes
 
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -98,12 +99,15 @@ def test_line_profile_is_mirrored(data, chosen):
 
 
 def test_committed_window_follows_the_model(data, chosen):
+    # the window is published through the body_bias cell's transfer, with its offset lowered
     rows = window_rows()
     assert set(rows) == {corner.name for corner in corners.load()}
-    line = model.CornerModel(data, "tt").line(chosen)
+    cell = transfer.load(names=["tt"])["tt"]
+    sizes = replace(chosen, compensate=model.COMPENSATE_ISOLATED, line_offset=cell.offset - float(rows["tt"]["offset_v"]))
+    line = model.CornerModel(data, "tt", cell).line(sizes)
     for target, column in ((0.3, "vg_r30_v"), (0.6, "vg_r60_v")):
         assert line.gate_for_ratio(target) == pytest.approx(float(rows["tt"][column]), abs=5e-4)
-    assert line.vbi == pytest.approx(float(rows["tt"]["vbi_v"]), abs=5e-4)
+    assert line.body_line(line.stimulus()) == pytest.approx(float(rows["tt"]["vbi_v"]), abs=5e-4)
 
 
 def test_window_meets_the_gate_limit_at_every_corner():

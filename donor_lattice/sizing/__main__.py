@@ -11,8 +11,9 @@ from pathlib import Path
 
 from donor_lattice import design as design_file
 from donor_lattice.design import REPOSITORY
-from donor_lattice.sizing import corners, kit, solve
-from donor_lattice.sizing.model import FOLLOW_BODY, FOLLOW_BOTH, FOLLOW_NONE, CornerModel, ModelError, Sizes
+from donor_lattice.sizing import corners, kit, solve, transfer
+from donor_lattice.sizing.model import (COMPENSATE_ISOLATED, FOLLOW_BODY, FOLLOW_BOTH, FOLLOW_NONE, CornerModel,
+                                        STIMULUS, ModelError, Sizes)
 
 DESIGN = REPOSITORY / "design" / "pixel.toml"
 WINDOW = REPOSITORY / "design" / "window.csv"
@@ -45,7 +46,8 @@ def figure(value, digits):
 def window_rows(candidate):
     rows = []
     for corner in candidate.corners:
-        rows.append([corner.name, figure(corner.vbi, 4), figure(candidate.sizes.offset, 3)]
+        offset = candidate.sizes.offset if corner.offset is None else corner.offset
+        rows.append([corner.name, figure(corner.vbi, 4), figure(offset, 5)]
                     + [figure(corner.gates.get(target), 4) for target in solve.TARGETS]
                     + [figure(corner.shifts.get(target), 1) for target in solve.TARGETS]
                     + [figure(corner.fpn, 2)]
@@ -154,7 +156,7 @@ def solve_command(arguments):
     print(f"pnp = {sizes.pnp_count}")
     print(f"link_w_um = {sizes.link_w:.2f}")
     print(f"link_l_um = {sizes.link_l:g}")
-    print(f"fingers = {chosen.fingers}")
+    print(f"fingers = {chosen.link_fingers}")
     print(f"offset_v = {sizes.offset:g}")
     print(f"vg_r60_worst_v = {chosen.gate_high[0]:.4f}")
     print(f"shift_worst_pct = {chosen.shift[0]:.1f}  # {chosen.shift[1]}")
@@ -350,6 +352,46 @@ def compensation(arguments):
     return 0
 
 
+def publish(arguments):
+    started = time.time()
+    data = kit.load(arguments.characterisation)
+    names = [corner.name for corner in corners.load()]
+    chosen = design_file.load(arguments.design)
+    check_switches(data, chosen)
+    transfers = transfer.load(arguments.transfer, names)
+    sizes = Sizes(chosen.pnp_cell, chosen.pnp_count, chosen.link_w, chosen.link_l, body_offset(arguments.design),
+                  compensate=COMPENSATE_ISOLATED)
+    fingers = solve.fingers_for(chosen.link_l, chosen.link_w)
+    if fingers != chosen.link_fingers:
+        raise design_file.DesignError(f"{relative(arguments.design)}: {chosen.link_fingers} fingers, "
+                                      f"the tool would draw {fingers}")
+
+    for name, cell in transfers.items():
+        print(f"transfer {name}: alpha = {cell.alpha:.4f}, offset_mv = {1e3 * cell.offset:.2f}, "
+              f"knee_mv = {1e3 * cell.knee:.2f}, input_ff = {1e15 * cell.input_capacitance:.1f}")
+    lowering, gate = solve.offset_lowering(data, sizes, transfers)
+    print(f"offset_lowering_mv = {1e3 * lowering:.3f}")
+    print(f"vg_r60_{solve.OFFSET_CORNER}_v = {gate:.4f}")
+    sizes = replace(sizes, line_offset=lowering)
+    published = solve.publish(data, sizes, fingers, transfers, names, workers=arguments.workers)
+    command = "python -m donor_lattice.sizing publish"
+    write_window(published, arguments.window, command)
+
+    # the law at 20 nA on pixel 7, with the bases it was taken from
+    for corner in published.corners:
+        line = CornerModel(data, corner.name, transfers[corner.name]).line(sizes)
+        stimulus = line.stimulus()
+        gates = " ".join(f"{figure(corner.gates[target], 4)}" for target in solve.TARGETS)
+        shifts = " ".join(f"{corner.shifts[target]:+.2f}" for target in solve.TARGETS)
+        print(f"{corner.name}: VR = {line.replica_base:.6f} V, VL = {line.lowest_isolated_base(stimulus):.6f} V, "
+              f"VBI = {line.body_line(stimulus):.6f} V, Voff = {1e3 * line.offset:.3f} mV, "
+              f"VBI at 2 nA = {line.body_line(line.stimulus(STIMULUS / 10)):.6f} V")
+        print(f"{corner.name}: VG at 0.15 0.3 0.45 0.6 = {gates} V, shift = {shifts} %")
+    print(f"window = {relative(arguments.window)}")
+    print(f"publish_s = {time.time() - started:.1f}")
+    return 0
+
+
 FLOOR_COLUMNS = ("corner", "vbi_v", "dark_veb_v", "dark_floor_na", "phototransistor_pa", "link_pa",
                  "discharge_channel_pa", "discharge_junction_pa", "phototransistor_share", "link_share",
                  "discharge_channel_share", "discharge_junction_share")
@@ -410,6 +452,14 @@ def parser():
     command.add_argument("--tolerance", type=Path, default=TOLERANCE)
     command.add_argument("--workers", type=int, default=4)
     command.set_defaults(run=compensation)
+
+    command = commands.add_parser("publish", help="the window table through the body_bias cell's transfer")
+    command.add_argument("--characterisation", type=Path, default=kit.CHARACTERISATION)
+    command.add_argument("--design", type=Path, default=DESIGN)
+    command.add_argument("--transfer", type=Path, default=transfer.TABLE)
+    command.add_argument("--window", type=Path, default=WINDOW)
+    command.add_argument("--workers", type=int, default=4)
+    command.set_defaults(run=publish)
 
     command = commands.add_parser("floor", help="the dark floor and its leakage terms at every corner")
     command.add_argument("--characterisation", type=Path, default=kit.CHARACTERISATION)

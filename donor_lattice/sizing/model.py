@@ -13,7 +13,7 @@ LIT = 7
 STIMULUS = 20e-9
 GATE_MAX = 3.3
 FOLLOW_NONE, FOLLOW_BODY, FOLLOW_BOTH = "none", "body", "body+gate"
-COMPENSATE_GATE, COMPENSATE_BODY = "gate", "body"
+COMPENSATE_GATE, COMPENSATE_BODY, COMPENSATE_ISOLATED = "gate", "body", "isolated"
 
 # link sides, source or drain, on each smoothing base: one at pixel 0, two inside the line,
 # and three at pixel 15, whose own link has both ends on its base. The replica's dummy link has both
@@ -25,6 +25,15 @@ RAIL_MARGIN = 0.01
 
 # a smoothing emitter reaches the rail through the row switch and the column switch
 EMITTER_SWITCHES = 2
+
+# the driven line of the gate and body modes moves by this share of its step, at first, and later by
+# the share that the map's measured gain calls for
+LOOP_RELAXATION = 0.5
+LOOP_SOLVES = 300
+
+# a line solve scatters by about 1 uV with the path that reached it, so the loop stops at ten times
+# that. At 0.1 uV it cycled between two solves for ever (design review D3)
+LOOP_TOLERANCE = 1e-5
 
 
 class ModelError(Exception):
@@ -223,18 +232,20 @@ class Sizes:
     offset: float
     reference_current: float = STIMULUS
     # decade compensation: the gate line (or the body line) falls by alpha times the rise of the
-    # lowest smoothing base over the replica base
+    # lowest smoothing base over the replica base. "isolated" takes the body_bias cell's transfer of
+    # the corner instead of alpha and offset, and line_offset then lowers the cell's offset
     alpha: float = 0.0
     compensate: str = "gate"
     line_offset: float = 0.0
 
 
 class CornerModel:
-    def __init__(self, data, corner_name):
+    def __init__(self, data, corner_name, transfer=None):
         if corner_name not in data["corners"]:
             raise ModelError(f"the characterisation has no corner {corner_name}")
         corner = data["corners"][corner_name]
         self.name = corner_name
+        self.transfer = transfer
         self.temp = float(corner["temp"])
         self.vdd = float(corner["vdd"])
         self.pnp = {cell: Phototransistor(table) for cell, table in corner["pnp"].items()}
@@ -262,18 +273,27 @@ class Line:
     def __init__(self, corner, sizes, switches=True):
         if sizes.pnp_cell not in corner.pnp:
             raise ModelError(f"phototransistor {sizes.pnp_cell} is not characterised")
-        if sizes.compensate not in (COMPENSATE_GATE, COMPENSATE_BODY):
+        if sizes.compensate not in (COMPENSATE_GATE, COMPENSATE_BODY, COMPENSATE_ISOLATED):
             raise ModelError(f"unknown compensated line {sizes.compensate!r}")
+        self.transfer = None
+        self.offset = sizes.offset
+        if sizes.compensate == COMPENSATE_ISOLATED:
+            if corner.transfer is None:
+                raise ModelError(f"{corner.name}: the isolated-base compensation needs the body_bias cell's transfer")
+            self.transfer = corner.transfer
+            self.offset = self.transfer.offset - sizes.line_offset
         self.corner = corner
         self.sizes = sizes
         self.pnp = corner.pnp[sizes.pnp_cell]
         self.link = corner.link(sizes.link_l)
         self.count = sizes.pnp_count
         self.emitter_resistance = corner.emitter_resistance if switches else 0.0
+        self.input_capacitance = 0.0 if self.transfer is None else self.transfer.input_capacitance
         self.replica_veb = self.base_for_current(sizes.reference_current, REPLICA_SIDES, GATE_MAX,
-                                                 corner.vdd - 0.6 - sizes.offset)
+                                                 corner.vdd - 0.6 - self.offset)
         # the replica's emitter has the pixels' two switches too, so its base sits their drop lower
-        self.vbi = corner.vdd - self.drop(self.replica_veb) - self.replica_veb - sizes.offset
+        self.replica_base = corner.vdd - self.drop(self.replica_veb) - self.replica_veb
+        self.vbi = self.replica_base - self.offset
         self._cache = {}
         self._solutions = {}
 
@@ -319,9 +339,9 @@ class Line:
             raise ModelError(f"{self.corner.name}: no base voltage carries {current:.3g} A with its leakage")
         return brentq(balance, low, high, xtol=1e-9)
 
-    def dark_base(self, vg=0.0):
+    def dark_base(self, vg=0.0, vbi=None):
         """emitter-base voltage of a dark base inside the line with its links off."""
-        return self.base_for_current(0.0, 2, vg, self.vbi)
+        return self.base_for_current(0.0, 2, vg, self.vbi if vbi is None else vbi)
 
     # operating point
 
@@ -418,25 +438,49 @@ class Line:
             known[round(float(point), 9)] = veb
         return veb
 
-    def operating(self, vg, photo, iterations=60):
-        """emitter-base voltages, gate line and body line at the set gate bias vg. With the
-        compensation, the driven line follows the lowest base, found by repeated solves."""
+    def lowest_isolated_base(self, photo):
+        """VL, the isolated base of the brightest pixel, below its emitter by the switches' drop."""
+        veb = self.isolated_veb(float(np.max(photo)))
+        return self.corner.vdd - float(self.drop(veb)) - veb
+
+    def body_line(self, photo):
+        """VBI that the body_bias cell drives for this stimulus."""
+        return self.transfer.body_line(self.replica_base, self.lowest_isolated_base(photo), self.sizes.line_offset)
+
+    def operating(self, vg, photo, iterations=LOOP_SOLVES):
+        """emitter-base voltages, gate line and body line at the set gate bias vg. The body_bias
+        cell's VBI needs no loop, because the isolated bases take no current from the line. The
+        gate and body modes follow the lowest smoothing base, found by repeated, damped solves."""
         photo = np.asarray(photo, dtype=float)
         sizes = self.sizes
+        if self.transfer is not None:
+            body = self.body_line(photo)
+            return self.solve(vg, photo, body), vg, body
         if sizes.alpha == 0 and sizes.line_offset == 0:
             return self.solve(vg, photo), vg, self.vbi
-        gate, body = vg, self.vbi
+        gate_driven = sizes.compensate == COMPENSATE_GATE
+        driven = vg if gate_driven else self.vbi
+        relaxation = LOOP_RELAXATION
+        previous = None
         for _ in range(iterations):
+            gate, body = (driven, self.vbi) if gate_driven else (vg, driven)
             veb = self.solve(gate, photo, body)
             rise = self.replica_veb - float(np.max(veb))
-            if sizes.compensate == COMPENSATE_GATE:
-                wanted = (min(vg - sizes.alpha * rise + sizes.line_offset, self.corner.vdd - RAIL_MARGIN), self.vbi)
+            if gate_driven:
+                wanted = min(vg - sizes.alpha * rise + sizes.line_offset, self.corner.vdd - RAIL_MARGIN)
             else:
-                wanted = (vg, self.vbi - sizes.alpha * rise + sizes.line_offset)
-            if abs(wanted[0] - gate) < 1e-7 and abs(wanted[1] - body) < 1e-7:
-                return self.solve(wanted[0], photo, wanted[1]), wanted[0], wanted[1]
-            gate, body = wanted
-        raise ModelError(f"{self.corner.name}: the compensated line did not settle at VG = {vg:.4f} V")
+                wanted = self.vbi - sizes.alpha * rise + sizes.line_offset
+            if abs(wanted - driven) < LOOP_TOLERANCE:
+                return veb, gate, body
+            # the map's gain g from the last two solves; a step of 1 / (1 - g) of the
+            # difference lands on the fixed point of a linear map
+            if previous is not None and abs(driven - previous[0]) > LOOP_TOLERANCE:
+                gain = (wanted - previous[1]) / (driven - previous[0])
+                relaxation = min(1.0, max(1.0 / 16, 1.0 / (1.0 - min(gain, 0.0))))
+            previous = (driven, wanted)
+            driven = driven + relaxation * (wanted - driven)
+        raise ModelError(f"{self.corner.name}: the compensated line did not settle at VG = {vg:.4f} V "
+                         f"within {iterations} solves")
 
     def emitter_currents(self, vg, photo):
         veb = self.operating(vg, photo)[0]
@@ -487,6 +531,10 @@ class Line:
 
     def isolated_veb(self, current=STIMULUS):
         return self.pnp.veb_for_base_current(current / self.count)
+
+    def isolated_capacitance(self, veb):
+        """isolated base node, its phototransistors and the body_bias cell's input device."""
+        return self.count * self.pnp.capacitance(veb) + self.input_capacitance
 
     def edge_response(self, vg, current=STIMULUS, lit=LIT):
         currents, _ = self.emitter_currents(vg, self.stimulus(current, lit))
@@ -539,7 +587,7 @@ class Line:
             residual, _ = self.residual(veb, vg, photo, vbi)
             # current into a base raises it and lowers its emitter-base voltage
             dveb = -residual / self.base_capacitance(veb, vg, vbi)
-            disolated = -(self.count * self.pnp.ib(isolated) - current) / (self.count * self.pnp.capacitance(isolated))
+            disolated = -(self.count * self.pnp.ib(isolated) - current) / self.isolated_capacitance(isolated)
             return np.append(dveb, disolated)
 
         def jacobian(_, state):
@@ -548,7 +596,7 @@ class Line:
             full = np.zeros((len(state), len(state)))
             full[:-1, :-1] = -matrix / self.base_capacitance(veb, vg, vbi)[:, None]
             isolated = state[-1]
-            full[-1, -1] = -self.count * self.pnp.dib(isolated) / (self.count * self.pnp.capacitance(isolated))
+            full[-1, -1] = -self.count * self.pnp.dib(isolated) / self.isolated_capacitance(isolated)
             return full
 
         times = np.concatenate([[0.0], np.geomspace(1e-9, horizon, 4000)])

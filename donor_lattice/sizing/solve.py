@@ -1,11 +1,11 @@
 import math
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
 from donor_lattice.sizing import geometry
-from donor_lattice.sizing.model import CornerModel, ModelError, Sizes
+from donor_lattice.sizing.model import COMPENSATE_ISOLATED, CornerModel, ModelError, Sizes
 
 TARGETS = (0.15, 0.3, 0.45, 0.6)
 BINDING = (0.3, 0.45, 0.6)
@@ -45,6 +45,7 @@ class CornerResult:
     gate_coefficient: float = None
     beta: float = None
     dark_floor: float = None
+    offset: float = None
 
 
 @dataclass
@@ -138,22 +139,24 @@ def width_for_window(data, pnp_cell, count, length, offset, corner_names, low=No
 
 # one candidate
 
-def evaluate_corner(data, name, sizes, wakeup=True):
-    line = CornerModel(data, name).line(sizes)
-    result = CornerResult(name, line.vbi, {target: line.gate_for_ratio(target) for target in TARGETS})
+def evaluate_corner(data, name, sizes, wakeup=True, transfer=None):
+    line = CornerModel(data, name, transfer).line(sizes)
+    result = CornerResult(name, line.vbi, {target: line.gate_for_ratio(target) for target in TARGETS},
+                          offset=line.offset)
     for target, gate in result.gates.items():
         if gate is not None:
             result.shifts[target] = line.decade_shift(gate, target)
     low = result.gates.get(0.3)
     if low is not None:
         result.fpn = line.fixed_pattern(low, BETA_SIGMA[sizes.pnp_cell])
-        middle = line.solve(low, line.stimulus())
+        middle, gate, body = line.operating(low, line.stimulus())
+        result.vbi = body
         veb = middle[7:9].mean()
-        vsb = line.channel_voltage(veb, line.vbi)[0]
-        result.source_coefficient = line.link.source_coefficient(low - line.vbi, vsb, line.corner.temp)
-        result.gate_coefficient = line.link.gate_coefficient(low - line.vbi, vsb, line.corner.temp)
+        vsb = line.channel_voltage(veb, body)[0]
+        result.source_coefficient = line.link.source_coefficient(gate - body, vsb, line.corner.temp)
+        result.gate_coefficient = line.link.gate_coefficient(gate - body, vsb, line.corner.temp)
         result.beta = float(line.pnp.beta_plus_one(line.isolated_veb()) - 1)
-    result.dark_floor = float(line.count * line.pnp.ie(line.dark_base()))
+    result.dark_floor = float(line.count * line.pnp.ie(line.dark_base(vbi=result.vbi)))
     if wakeup:
         for target in (0.3, 0.6):
             if result.gates.get(target) is not None:
@@ -169,11 +172,15 @@ def evaluate(data, sizes, fingers, corner_names, wakeup=True):
         except ModelError as error:
             candidate.misses.append(f"{name}: {error}")
             continue
-        candidate.corners.append(corner)
-        for target in TARGETS:
-            if corner.gates[target] is None:
-                candidate.misses.append(f"{name}: ratio {target} is not reached at 3.3 V")
+        add_corner(candidate, corner)
     return candidate
+
+
+def add_corner(candidate, corner):
+    candidate.corners.append(corner)
+    for target in TARGETS:
+        if corner.gates[target] is None:
+            candidate.misses.append(f"{corner.name}: ratio {target} is not reached at 3.3 V")
 
 
 def size_and_evaluate(arguments):
@@ -267,3 +274,59 @@ def choose(candidates):
     if not settled:
         return min(feasible, key=lambda candidate: candidate.settle[0])
     return min(settled, key=lambda candidate: (candidate.shift[0], candidate.sizes.link_w * candidate.sizes.link_l))
+
+
+# the body_bias cell's transfer
+
+OFFSET_CORNER = "ss_cold"
+LOWERING_STEP = 0.005
+
+
+def lowering_for_limit(gate_of, largest, limit=GATE_LIMIT, step=LOWERING_STEP):
+    """least lowering d of the cell's offset, at most largest, with gate_of(d) at or below limit.
+    gate_of falls as d grows and gives None where the ratio is not reached."""
+    def excess(lowering):
+        gate = gate_of(lowering)
+        return math.inf if gate is None else gate - limit
+
+    if excess(0.0) <= 0:
+        return 0.0
+    low = 0.0
+    while True:
+        high = min(low + step, largest)
+        if excess(high) <= 0:
+            break
+        if high >= largest:
+            raise SolveError(f"lowering the offset by up to {1e3 * largest:.2f} mV leaves the 0.6 point "
+                             f"above {limit} V")
+        low = high
+    return brentq(lambda value: min(excess(value), 1.0), low, high, xtol=1e-7)
+
+
+def offset_lowering(data, sizes, transfers, name=OFFSET_CORNER):
+    """lowering of the cell's offset at every corner that brings the 0.6 point at name back to
+    GATE_LIMIT, zero where it already lies at or below it, with the 0.6 point that results."""
+    corner = CornerModel(data, name, transfers[name])
+
+    def gate_of(lowering):
+        return corner.line(replace(sizes, compensate=COMPENSATE_ISOLATED, line_offset=lowering)).gate_for_ratio(0.6)
+
+    lowering = lowering_for_limit(gate_of, transfers[name].offset)
+    return lowering, gate_of(lowering)
+
+
+def publish_corner(job):
+    data, name, sizes, transfer = job
+    return evaluate_corner(data, name, sizes, transfer=transfer)
+
+
+def publish(data, sizes, fingers, transfers, corner_names, workers=4):
+    """every corner through the cell's transfer, failing if any corner misses a target."""
+    candidate = Candidate(sizes, fingers)
+    jobs = [(data, name, sizes, transfers[name]) for name in corner_names]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for corner in pool.map(publish_corner, jobs):
+            add_corner(candidate, corner)
+    if candidate.misses:
+        raise SolveError("the transfer misses a target: " + "; ".join(candidate.misses))
+    return candidate
