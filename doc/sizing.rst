@@ -18,6 +18,8 @@ The sizing tool (``donor_lattice.sizing``) picks the phototransistor count, the 
      - ``doc/sizing_floor.csv``
    * - ``python -m donor_lattice.sizing compensation``
      - ``doc/sizing_compensation.csv``, ``doc/sizing_tolerance.csv``
+   * - ``python -m donor_lattice.sizing publish``
+     - ``design/window.csv`` through the body_bias cell's transfer, in place of the solve's
    * - ``python -m donor_lattice.sizing.standin table``
      - ``doc/sizing_standin.csv``
    * - ``python -m donor_lattice.sizing.compare``
@@ -73,7 +75,7 @@ The offset is never below 50 mV, because a pixel seven times brighter than the r
 
 The solve that generated the committed files chose 15 phototransistors a side, a link of 423.99 um in 21 fingers of 20.19 um (424.83 um before the tool carried the emitter switches, whose drop lowers VBI) at L = 1 um, and an offset of 50 mV. All 90 candidates are in ``doc/sizing_candidates.csv``.
 
-``design/window.csv`` holds one row for each corner.
+``design/window.csv`` holds one row for each corner. The solve writes it for the line with a fixed offset, and ``publish`` writes it again through the body_bias cell's transfer (section "Compensated body line through the body_bias cell" below), which is the committed table. ``make window`` runs ``publish`` last.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,7 @@ The solve that generated the committed files chose 15 phototransistors a side, a
    * - column
      - content
    * - ``vbi_v``, ``offset_v``
-     - body line in V, and its offset below the replica base at 20 nA
+     - body line in V with pixel 7 lit at 20 nA, and the offset in V below the replica base (for ``publish``, the cell's Voff less the lowering)
    * - ``vg_r15_v`` to ``vg_r60_v``
      - gate biases in V for ratios of 0.15, 0.3, 0.45 and 0.6 at 20 nA
    * - ``shift_r15_pct`` to ``shift_r60_pct``
@@ -92,8 +94,10 @@ The solve that generated the committed files chose 15 phototransistors a side, a
      - wake-up settling of the bare line to 1% in us
    * - ``m_r30``, ``kappa_r30``, ``beta_20na``
      - source and gate coefficients of the link at the 0.3 point, and beta at 20 nA
+   * - ``dark_floor_na``
+     - emitter current of a dark smoothing base in nA with its links off, at the body line of ``vbi_v``
 
-The 0.6 point lands at exactly 3.25 V at ss and -40 C, which is where the width was solved, and between 3.12 and 3.22 V at the other corners. The predicted fixed pattern is 3.50% to 3.95%, and the settling 44 to 64 us. The decade shift is 4.0% to 29.0%, at its worst at ff and 85 C at the 0.3 point, so it misses the 15% row. The dark floor (section "Dark floor" below) raised the hot corners' shift by 6 to 8 points, and the emitter switches (section "Model") lowered the shifts by up to 3.8 points and the link width from 424.83 to 423.99 um.
+In the solve's table the 0.6 point lands at exactly 3.25 V at ss and -40 C, which is where the width was solved, and between 3.12 and 3.22 V at the other corners. The predicted fixed pattern is 3.50% to 3.95%, and the settling 44 to 64 us. The decade shift is 4.0% to 29.0%, at its worst at ff and 85 C at the 0.3 point, so it misses the 15% row. The dark floor (section "Dark floor" below) raised the hot corners' shift by 6 to 8 points, and the emitter switches (section "Model") lowered the shifts by up to 3.8 points and the link width from 424.83 to 423.99 um.
 
 Dark floor
 ----------
@@ -189,9 +193,9 @@ Link length is the only one of these knobs that moved the shift towards the row.
 Decade compensation, attempt 4
 ------------------------------
 
-The brightest smoothing base of the line is its lowest, and it rises over the replica base by about Vt ln(14) when the light falls a decade. A driven line that falls by a fraction alpha of that rise lowers the link conductance as the light falls: the gate line by 14^(-kappa alpha), the body line by 14^(-(1 - kappa) alpha) to first order. The tool carries both (``Sizes.alpha`` and ``Sizes.compensate``). At each operating point it solves the line, takes the rise of the lowest base over the replica base, moves the driven line and solves again until the line moves by less than 0.1 uV. A driven gate line stops 10 mV below the emitter supply (design review C3). VG is the set value at the pin, which the tool searches and would publish, and the settling holds the driven line at its final value, as it holds VG and VBI. The replica stays at 20 nA, so its base is the fixed reference of the rise. The dark floor and the emitter switches are in.
+The brightest smoothing base of the line is its lowest, and it rises over the replica base by about Vt ln(14) when the light falls a decade. A driven line that falls by a fraction alpha of that rise lowers the link conductance as the light falls: the gate line by 14^(-kappa alpha), the body line by 14^(-(1 - kappa) alpha) to first order. The tool carries both (``Sizes.alpha`` and ``Sizes.compensate``). At each operating point it solves the line, takes the rise of the lowest base over the replica base, moves the driven line part of the way to the value that the rise asks for and solves again, until that value lies within 10 uV of the line (at most 300 solves). The first move is half the way, and each later one is 1/(1 - g) of it, where g is the slope of that value against the line, measured over the last two solves, so a loop whose slope lies near -1 no longer swings. A line solve scatters by about 1 uV with the path that reached it, which is why the limit is 10 uV. The first version of the loop took full steps with a limit of 0.1 uV, and at a few points it cycled between two solves until its 60 solves ran out (design review D3). A driven gate line stops 10 mV below the emitter supply (design review C3). VG is the set value at the pin, which the tool searches and would publish, and the settling holds the driven line at its final value, as it holds VG and VBI. The replica stays at 20 nA, so its base is the fixed reference of the rise. The dark floor and the emitter switches are in.
 
-``python -m donor_lattice.sizing compensation`` searched in two stages, which took 866 s on 5 workers:
+``python -m donor_lattice.sizing compensation`` searched in two stages, which took 769 s on 4 worker processes in the run that wrote the committed tables:
 
 #. alpha from 0 to 0.8 in steps of 0.05 on each line, with the committed cell, count, link length and offset, and the link width solved again so that the 0.6 point stays at or below 3.25 V at every corner;
 #. W3p40L3p40 at 10, 15 and 20 a side and W0p68L0p68 at 15, 30 and 60 a side, at the best alpha of each line and its two neighbours.
@@ -258,7 +262,7 @@ A candidate counts when the 0.6 point is at or below 3.25 V, the fixed pattern a
      - 75.5 us
      - over the settling target
 
-The best candidate drives the body line at alpha 0.5 with a link of 520.17/1 um in 21 fingers. Its largest shift is 11.3% (ff, 85 C, 0.3), 3.7 points inside the row, and its fixed pattern 3.94%. The gate line's best is alpha 0.2 at 14.0%. Both need a wider link than the committed one, because at 20 nA the lit base already stands above the replica base, so the driven line sits below its uncompensated value at the 0.6 point (the gate line 8 to 11 mV below VG), and the wider link settles more slowly. The fixed-point loop did not settle within its 60 solves on the gate line at alpha 0.55 and 0.75 (ss and 85 C), at two corners of alpha 0.8 and at one corner of one W0p68L0p68 candidate, all far from the best alpha. Those candidates carry the reason in their miss column and count as failed. The stretch row (0.15) is not met by any candidate that meets the other targets: the body line at alpha 0.5 reaches -16.5% to +15.5%.
+The best candidate drives the body line at alpha 0.5 with a link of 520.17/1 um in 21 fingers. Its largest shift is 11.3% (ff, 85 C, 0.3), 3.7 points inside the row, and its fixed pattern 3.94%. The gate line's best is alpha 0.2 at 14.0%. Both need a wider link than the committed one, because at 20 nA the lit base already stands above the replica base, so the driven line sits below its uncompensated value at the 0.6 point (the gate line 8 to 11 mV below VG), and the wider link settles more slowly. Every candidate reaches every corner with the damped loop. The four that ran out of the first loop's solves lie far from the best alpha: the gate line at alpha 0.55, 0.75 and 0.8 (31.0%, 41.6% and 44.1%, ss and 27 C) and sixty W0p68L0p68 a side on the gate line at alpha 0.25 (17.7%, ff and 85 C). The stretch row (0.15) is not met by any candidate that meets the other targets: the body line at alpha 0.5 reaches -16.5% to +15.5%.
 
 The second stage found nothing better. Ten W3p40L3p40 a side shift least (9.2% on the gate line at alpha 0.25, 9.3% on the body line at alpha 0.55) but miss the fixed-pattern target with 4.85%, twenty a side settle in 85 to 91 us, and W0p68L0p68 misses the fixed-pattern target at every count (4.56% at 60 a side, 9.26% at 15), so the committed cell and count stay.
 
@@ -324,19 +328,19 @@ With the gate-line stand-in limited to 3.29 V, the 0.6 point at ss and -40 C is 
      - -0.57%
      - -12.12% (ss, 27 C)
    * - alpha 10% low
-     - +0.51%
+     - +0.50%
      - 16.04% (ff, 85 C)
      - +0.58%
      - 13.62% (ff, 85 C)
    * - offset +10 mV
-     - +12.85%
+     - +12.86%
      - 23.04% (ff, 85 C)
      - +5.68%
      - 15.50% (ff, 85 C)
    * - offset -10 mV
      - -12.35%
-     - -17.34% (ss, 27 C)
-     - -5.56%
+     - -17.35% (ss, 27 C)
+     - -5.57%
      - -14.27% (ss, 27 C)
 
 Offset is the driver's hard figure. On the gate line the shift moves by about 0.9 points per mV at ff and 85 C, so the decade row allows -7.5 to +1.1 mV there and at ss and 27 C, and the ratio moves by 1.3% per mV at -40 C. On the body line the shift moves by about 0.43 points per mV, and the row allows -11.7 to +8.8 mV. An alpha 10% low costs the gate line the row at ff and 85 C (16.04%), and the body line keeps it (13.62%). The model_ratio rows allow 25% against the +8.65% that the extracted line already shows at ss and -40 C, so they allow about 13 mV of gate-line offset and about 29 mV of body-line offset. The tool-to-bench differences of the photo bench (up to 3.4 points, ``doc/decade_compare.csv``) come on top of these margins.
@@ -379,6 +383,217 @@ Attempt 4 meets the decade row in the tool and in its second simulation, with a 
 
 The input range takes the lit bases at -40 C and a 3.0 V supply (2.29 V) down to 2.2 V, and the dark level from the tool's dark base (``doc/sizing_floor.csv``). The driver's own offset and gain must come from a simulation of its netlist at each corner, and the tool must then publish VG through that transfer (C4).
 
+Compensated body line through the body_bias cell
+-------------------------------------------------
+
+The body line of the line is driven by the body_bias cell (``doc/body_bias.rst``), whose transfer is
+
+   VBI = VR - Voff - alpha max(0, VL - VR + Vk)
+
+VR is the replica base at 20 nA, and VL is the lowest isolated base. The tool takes VL from the largest photocurrent of the stimulus, because an isolated base depends on its own photocurrent alone and takes no current from the line. Each isolated emitter sits behind the same two switches as a smoothing emitter, so VL lies below its emitter by their drop, as VR does. VBI is therefore known before the line is solved, and every operating point takes a single line solve (``Sizes.compensate = "isolated"``). alpha, Voff, Vk and the capacitance that the cell's input device puts on each isolated base are read at each corner from ``doc/body_bias.csv`` (``alpha_meas``, ``offset_mv``, ``knee_mv`` and ``input_ff``), and the tool stops on a missing file, corner or column or on a value that is not a finite number. The input capacitance, 125 to 131 fF, is added to the isolated base in the wake-up integration. ``python -m donor_lattice.sizing publish`` writes ``design/window.csv`` this way (design review C4) with the sizes of ``design/pixel.toml``: 15 W3p40L3p40 a side and a link of 423.99/1 um in 21 fingers. No size is solved again.
+
+At 20 nA the isolated base and the replica base carry the same current, and VL lies within 0.1 mV of VR at every corner, so the knee alone lowers VBI by alpha Vk (19.1 to 28.2 mV). With the cell's offset the body line would then stand 56.0 mV below VR at ss and -40 C, where the solve put the 0.6 point at exactly 3.25 V with 50 mV. ``publish`` therefore lowers Voff at every corner by one amount, the least that brings the 0.6 point at ss and -40 C back to 3.25 V, found by a root search. The lowering is zero when the 0.6 point already lies at or below 3.25 V. Here it is 5.997 mV, and the 0.6 point is 3.2500 V. The forced runs of the law on the extracted line needed 3.2543 V there with the line generator's 39.95 mV as Voff. The cell's 36.27 mV is already 3.7 mV lower, so the extracted line may need less lowering than the tool, and the profile bench on the line with the cell decides it.
+
+.. list-table:: Transfer of the body_bias cell (``doc/body_bias.csv``) and the published body line, pixel 7 at 20 nA
+   :header-rows: 1
+
+   * - corner
+     - alpha
+     - Voff of the cell, mV
+     - Vk, mV
+     - input, fF
+     - published Voff, mV
+     - VR, V
+     - VBI, V
+   * - tt, -40 C
+     - 0.5407
+     - 36.18
+     - 35.89
+     - 130.2
+     - 30.18
+     - 2.58878
+     - 2.53919
+   * - tt, 27 C
+     - 0.5402
+     - 46.47
+     - 44.66
+     - 127.0
+     - 40.47
+     - 2.72693
+     - 2.66233
+   * - tt, 85 C
+     - 0.5385
+     - 56.87
+     - 51.94
+     - 125.6
+     - 50.87
+     - 2.84963
+     - 2.77076
+   * - ss, -40 C
+     - 0.5428
+     - 36.27
+     - 36.34
+     - 130.6
+     - 30.27
+     - 2.58485
+     - 2.53485
+   * - ss, 27 C
+     - 0.5420
+     - 46.62
+     - 44.92
+     - 127.4
+     - 40.62
+     - 2.72145
+     - 2.65648
+   * - ss, 85 C
+     - 0.5402
+     - 57.11
+     - 52.15
+     - 126.1
+     - 51.11
+     - 2.84266
+     - 2.76334
+   * - ff, -40 C
+     - 0.5382
+     - 36.08
+     - 35.56
+     - 129.9
+     - 30.08
+     - 2.59221
+     - 2.54299
+   * - ff, 27 C
+     - 0.5382
+     - 46.34
+     - 44.48
+     - 126.7
+     - 40.35
+     - 2.73167
+     - 2.66738
+   * - ff, 85 C
+     - 0.5365
+     - 56.86
+     - 51.78
+     - 125.4
+     - 50.86
+     - 2.85559
+     - 2.77691
+
+At tt and 27 C ``publish`` prints VR = 2.726931 V and VL = 2.726931 V, so VL - VR + Vk = 44.656 mV, the term is 0.54016 x 44.656 = 24.121 mV, and VR - 40.475 mV - 24.121 mV = 2.662335 V, which is the VBI that the tool prints. ``tests/test_transfer.py`` holds this point.
+
+The gate biases and shifts below are from the ``publish`` run that wrote the committed ``design/window.csv`` (12 s on 4 worker processes), beside the solve's window for the line with a fixed offset of 50 mV. At -40 C the body line sits where the solve had it, and the gate biases agree within 0.5 mV. At 27 and 85 C the cell's offset and its knee both grow with absolute temperature, where the solve's offset stayed at 50 mV, so VBI stands 14.3 to 29.4 mV lower and the gate biases rise by 6.6 to 14.9 mV.
+
+.. list-table:: Gate biases in V for the ratios 0.15, 0.3, 0.45 and 0.6, through the cell / solve's window
+   :header-rows: 1
+
+   * - corner
+     - 0.15
+     - 0.3
+     - 0.45
+     - 0.6
+   * - tt, -40 C
+     - 3.1018 / 3.1020
+     - 3.1455 / 3.1457
+     - 3.1817 / 3.1818
+     - 3.2186 / 3.2187
+   * - tt, 27 C
+     - 3.0420 / 3.0350
+     - 3.0974 / 3.0905
+     - 3.1437 / 3.1369
+     - 3.1912 / 3.1846
+   * - tt, 85 C
+     - 2.9913 / 2.9767
+     - 3.0569 / 3.0426
+     - 3.1117 / 3.0977
+     - 3.1678 / 3.1542
+   * - ss, -40 C
+     - 3.1329 / 3.1329
+     - 3.1765 / 3.1765
+     - 3.2128 / 3.2128
+     - 3.2500 / 3.2500
+   * - ss, 27 C
+     - 3.0722 / 3.0650
+     - 3.1275 / 3.1204
+     - 3.1741 / 3.1671
+     - 3.2220 / 3.2152
+   * - ss, 85 C
+     - 3.0208 / 3.0059
+     - 3.0862 / 3.0717
+     - 3.1413 / 3.1271
+     - 3.1979 / 3.1842
+   * - ff, -40 C
+     - 3.0706 / 3.0710
+     - 3.1145 / 3.1148
+     - 3.1505 / 3.1509
+     - 3.1872 / 3.1876
+   * - ff, 27 C
+     - 3.0116 / 3.0047
+     - 3.0671 / 3.0604
+     - 3.1132 / 3.1066
+     - 3.1605 / 3.1539
+   * - ff, 85 C
+     - 2.9615 / 2.9470
+     - 3.0274 / 3.0132
+     - 3.0819 / 3.0680
+     - 3.1377 / 3.1241
+
+.. list-table:: Decade shift in %, through the cell / solve's window
+   :header-rows: 1
+
+   * - corner
+     - 0.15
+     - 0.3
+     - 0.45
+     - 0.6
+   * - tt, -40 C
+     - -7.3 / +20.5
+     - -3.6 / +15.1
+     - -2.2 / +10.4
+     - -1.6 / +6.7
+   * - tt, 27 C
+     - -13.0 / +15.3
+     - -7.1 / +11.9
+     - -4.5 / +8.3
+     - -3.1 / +5.3
+   * - tt, 85 C
+     - +6.3 / +36.7
+     - +5.4 / +25.6
+     - +5.6 / +19.0
+     - +5.4 / +14.1
+   * - ss, -40 C
+     - -11.9 / +16.1
+     - -7.0 / +12.2
+     - -4.5 / +8.5
+     - -3.1 / +5.5
+   * - ss, 27 C
+     - -18.2 / +10.2
+     - -10.9 / +8.6
+     - -7.0 / +6.2
+     - -4.8 / +4.0
+   * - ss, 85 C
+     - +0.0 / +30.4
+     - +1.0 / +21.8
+     - +2.7 / +16.7
+     - +3.7 / +12.7
+   * - ff, -40 C
+     - -3.3 / +24.2
+     - -0.8 / +17.6
+     - -0.2 / +12.0
+     - -0.3 / +7.7
+   * - ff, 27 C
+     - -8.7 / +19.5
+     - -4.0 / +14.7
+     - -2.4 / +10.1
+     - -1.7 / +6.5
+   * - ff, 85 C
+     - +11.9 / +41.9
+     - +9.1 / +29.0
+     - +8.0 / +21.1
+     - +7.0 / +15.3
+
+At 0.3, 0.45 and 0.6 the shift lies between -10.87% (ss, 27 C, 0.3) and +9.07% (ff, 85 C, 0.3), 4.1 points inside the row at its worst. The forced law on the extracted line at alpha 0.54 gave -11.52% and +11.70% at those two points, so the tool stands 0.65 points above the forced figure at ss and 27 C and 2.63 points below it at ff and 85 C, inside the 3 points within which the photo bench must agree with the tool. At 0.15 the shift reaches -18.22% (ss, 27 C) and +11.93% (ff, 85 C), so the stretch row is still missed at ss and 27 C. The photo bench on the line with the cell judges the row.
+
+The cell's law needs no loop. The gate and body modes of attempt 4 keep theirs, damped as described there, and ``python -m donor_lattice.sizing compensation`` was run again with it and rewrote ``doc/sizing_compensation.csv`` and ``doc/sizing_tolerance.csv``. No candidate fails for want of convergence now, and the best candidate of each line is unchanged. Outside the four candidates that failed before, the link widths moved by at most 0.21 um, the shifts by at most 0.1 points and the tolerance figures by at most 0.01.
+
 Wake-up settling
 ----------------
 
@@ -410,12 +625,12 @@ This follows the paper's equation (8), with the capacitance and current taken as
      - 59.0
      - 58.8
 
-The bare-line figures come from ``python -m donor_lattice.sizing.bareline wakeup design/pixel.toml --offset 0.05 --gate G`` at the tool's gate bias from ``design/window.csv``, run for 1 ms at the 0.3 point and 250 us at the 0.6 point. Runs of 2 ms at the same points stopped between 0.29 and 1.8 ms with "timestep too small" on the gate or body source, so the shorter runs were used. Their last 10% was flat to 0.1%. The two agree within 2.5%, well inside the 25% that the model_settle row allows on the extracted line, but the bare line starts from ideal VG and VBI, as the tool does, so this comparison does not test the body-line and gate-line terms.
+The bare-line figures come from ``python -m donor_lattice.sizing.bareline wakeup design/pixel.toml --offset 0.05 --gate G`` at the tool's gate bias from the solve's ``design/window.csv`` of that time, run for 1 ms at the 0.3 point and 250 us at the 0.6 point. Runs of 2 ms at the same points stopped between 0.29 and 1.8 ms with "timestep too small" on the gate or body source, so the shorter runs were used. Their last 10% was flat to 0.1%. The two agree within 2.5%, well inside the 25% that the model_settle row allows on the extracted line, but the bare line starts from ideal VG and VBI, as the tool does, so this comparison does not test the body-line and gate-line terms.
 
 Body-bias generator
 -------------------
 
-VBI is the replica base minus the offset. The replica is fifteen W3p40L3p40 phototransistors held at IREF = 20 nA and loaded like a pixel base. VBI therefore follows the lit level over temperature by the replica base itself: 2.536 V at ss and -40 C, 2.679 V at tt and 27 C, and 2.808 V at ff and 85 C (``design/window.csv``). It follows the emitter supply one to one, because the replica's emitter-base voltage does not depend on it. A supply of 3.0 V lowers VBI by 0.3 V.
+VBI is the replica base minus the offset. The replica is fifteen W3p40L3p40 phototransistors held at IREF = 20 nA and loaded like a pixel base. VBI therefore follows the lit level over temperature by the replica base itself: 2.536 V at ss and -40 C, 2.679 V at tt and 27 C, and 2.808 V at ff and 85 C (the solve's window before the tool carried the emitter switches). It follows the emitter supply one to one, because the replica's emitter-base voltage does not depend on it. A supply of 3.0 V lowers VBI by 0.3 V.
 
 .. list-table:: Load and drive of the body line, chosen link, 15 links
    :header-rows: 1
