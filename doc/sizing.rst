@@ -386,7 +386,7 @@ The input range takes the lit bases at -40 C and a 3.0 V supply (2.29 V) down to
 Compensated body line through the body_bias cell
 -------------------------------------------------
 
-The body line of the line is driven by the body_bias cell (``doc/body_bias.rst``), whose transfer is
+The body line VBI is driven by the body_bias cell (``doc/body_bias.rst``), whose transfer is
 
    VBI = VR - Voff - alpha max(0, VL - VR + Vk)
 
@@ -480,7 +480,7 @@ At 20 nA the isolated base and the replica base carry the same current, and VL l
 
 At tt and 27 C ``publish`` prints VR = 2.726931 V and VL = 2.726931 V, so VL - VR + Vk = 44.656 mV, the term is 0.54016 x 44.656 = 24.121 mV, and VR - 40.475 mV - 24.121 mV = 2.662335 V, which is the VBI that the tool prints. ``tests/test_transfer.py`` holds this point.
 
-The gate biases and shifts below are from the ``publish`` run that wrote the committed ``design/window.csv`` (12 s on 4 worker processes), beside the solve's window for the line with a fixed offset of 50 mV. At -40 C the body line sits where the solve had it, and the gate biases agree within 0.5 mV. At 27 and 85 C the cell's offset and its knee both grow with absolute temperature, where the solve's offset stayed at 50 mV, so VBI stands 14.3 to 29.4 mV lower and the gate biases rise by 6.6 to 14.9 mV.
+The gate biases and shifts below are from the ``publish`` run that wrote the committed ``design/window.csv`` (10 s on 4 worker processes), beside the solve's window for the line with a fixed offset of 50 mV. At -40 C the body line sits where the solve had it, and the gate biases agree within 0.5 mV. At 27 and 85 C the cell's offset and its knee both grow with absolute temperature, where the solve's offset stayed at 50 mV, so VBI stands 14.3 to 29.4 mV lower and the gate biases rise by 6.6 to 14.9 mV.
 
 .. list-table:: Gate biases in V for the ratios 0.15, 0.3, 0.45 and 0.6, through the cell / solve's window
    :header-rows: 1
