@@ -1,5 +1,6 @@
 """Placement and routing of the body_bias cell, written as Magic commands for layout/body_bias.tcl."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,7 +24,16 @@ TRACK_WIDTH = 0.5
 CHANNEL_MARGIN = 1.5
 RISER_CLEAR = 0.9
 LINK_PITCH = 1.0
+LINK_WIDTH = 0.4
+VIA_PAD = 0.5
 GRID = 0.005
+TOP = 0.0
+
+# port columns run left to right in this order, followed by PI0 to PI15
+SIDE_PORTS = ("IREF", "ROW_GATE", "DISCHARGE", "VBI", "VDD33", "VSS")
+
+# VBI takes the pull-down current at power-down entry, and VDD33 and VSS feed the cell
+PORT_WIDTH = {"VBI": 1.0, "VDD33": 1.0, "VSS": 1.0}
 
 # rows from the top; each row names the device roles it holds, in order
 ROWS = (
@@ -248,9 +258,41 @@ def crossings(row):
     return [snap(lo + 0.5 * index) for index in range(count + 1)]
 
 
-def route(rows, channels, forced):
+def port_order(ports):
+    """Port columns from left to right: the side ports, then the inputs by index."""
+    missing = [net for net in SIDE_PORTS if net not in ports]
+    if missing:
+        raise DesignError(f"layout: ports missing from the cell: {' '.join(missing)}")
+    inputs = [net for net in ports if re.fullmatch(r"PI\d+", net)]
+    stray = [net for net in ports if net not in SIDE_PORTS and net not in inputs]
+    if stray:
+        raise DesignError(f"layout: no column place for ports {' '.join(stray)}")
+    return [*SIDE_PORTS, *sorted(inputs, key=lambda net: int(net[2:]))]
+
+
+def column_width(net):
+    return PORT_WIDTH.get(net, LINK_WIDTH)
+
+
+def column_positions(nets, start):
+    """Column centres at LINK_PITCH, widened so that a wide column keeps the same
+    spacing to its neighbours' via pads."""
+    result = {}
+    previous = None
+    for net in nets:
+        if previous is None:
+            x = start
+        else:
+            x = result[previous] + (max(column_width(previous), VIA_PAD) + max(column_width(net), VIA_PAD)) / 2.0 \
+                + LINK_PITCH - VIA_PAD
+        result[net] = snap(x)
+        previous = net
+    return result
+
+
+def route(rows, channels, forced, ports):
     """Spans of every net in every channel, local jumpers across one row and the
-    columns at the right edge for the nets that span more."""
+    columns at the right edge for the nets that span more and for the ports."""
     spans = {}
     riser_x = {channel.name: [] for channel in channels}
     for row_index, row in enumerate(rows):
@@ -271,10 +313,10 @@ def route(rows, channels, forced):
     global_nets = []
     for net in sorted(where):
         names = set(where[net])
-        if len(names) == 1 and net not in forced:
+        if len(names) == 1 and net not in forced and net not in ports:
             continue
         row_index = next((r for r in range(len(rows)) if len(names) == 2 and row_channels(channels, r) == names), None)
-        if row_index is None or net in forced:
+        if row_index is None or net in forced or net in ports:
             global_nets.append(net)
             continue
         centre = sum(sum(spans[(name, net)]) / 2.0 for name in names) / len(names)
@@ -291,7 +333,8 @@ def route(rows, channels, forced):
             global_nets.append(net)
 
     right = max(p.x + p.half_w for row in rows for p in row)
-    link_x = {net: snap(right + 2.0 + LINK_PITCH * index) for index, net in enumerate(global_nets)}
+    columns = [net for net in global_nets if net not in ports] + [net for net in ports if net in where]
+    link_x = column_positions(columns, right + 2.0)
     for (name, net), (lo, hi) in list(spans.items()):
         if net in link_x:
             spans[(name, net)] = (lo, max(hi, link_x[net]))
@@ -316,9 +359,12 @@ def route(rows, channels, forced):
 def layout_plan(cell):
     rows, straps = place(cell)
     channels = channels_of(rows)
-    ports = cell_file.ports(cell)
+    ports = port_order(cell_file.ports(cell))
     forced = {net for device in cell_file.capacitor_devices(cell) for net in device.nets}
-    link_x, jumpers = route(rows, channels, forced)
+    link_x, jumpers = route(rows, channels, forced, ports)
+    for net in ports:
+        if not net_channels(channels, net):
+            raise DesignError(f"layout: port {net} has no track")
     heights = [max(p.half_h for p in row) * 2.0 for row in rows]
 
     # from the top down: gate0, row 0, band0, row 1, gate1, row 2 ...
@@ -331,7 +377,7 @@ def layout_plan(cell):
             below = 2 * int(channel.name[4:]) + 1
         if below < len(rows):
             sequence.append(("row", below))
-    y = 0.0
+    y = TOP
     row_y = {}
     for kind, item in sequence:
         if kind == "channel":
@@ -383,17 +429,24 @@ def plan_lines(cell):
     for net, (x, row_index) in jumpers.items():
         lines.append(f"link {x} {' '.join(str(track_y(c, net)) for c in net_channels(channels, net))}")
     for net, x in link_x.items():
-        lines.append(f"link {x} {' '.join(str(track_y(c, net)) for c in net_channels(channels, net))}")
+        if net not in ports:
+            lines.append(f"link {x} {' '.join(str(track_y(c, net)) for c in net_channels(channels, net))}")
 
-    # capacitors in a column below the rows, right of the link columns, each joined
-    # to its nets' columns at its own height
-    x_cap = max(link_x.values()) + 4.0
+    # port columns up to the top edge
+    for net in port_order(ports):
+        lines.append(f"port_column {link_x[net]} {column_width(net)} {TOP}"
+                     f" {' '.join(str(track_y(c, net)) for c in net_channels(channels, net))}")
+
+    # capacitors in a column below the rows, right of their nets' columns, each joined
+    # to those columns at its own height. Columns further right end above the capacitors
+    capacitor_nets = [net for device in cell_file.capacitor_devices(cell) for net in device.nets]
+    for net in capacitor_nets:
+        if net not in link_x:
+            raise DesignError(f"layout: capacitor net {net} has no column at the right edge")
+    x_cap = max(link_x[net] + column_width(net) / 2.0 for net in capacitor_nets) + 3.8
     y_cap = bottom - 8.0
     for device in cell_file.capacitor_devices(cell):
         top, low = device.nets
-        for net in (top, low):
-            if net not in link_x:
-                raise DesignError(f"layout: capacitor net {net} has no column at the right edge")
         half = device.w / 2.0 + 0.93
         xc = snap(x_cap + half)
         yc = snap(y_cap - device.l / 2.0 - 0.5)
@@ -402,10 +455,9 @@ def plan_lines(cell):
                      f" {min(track_y(c, low) for c in net_channels(channels, low))}")
         y_cap = yc - device.l / 2.0 - 8.0
 
-    # port labels on the tracks' left ends
+    # pins on the top edge, numbered in the cell's port order
     for index, net in enumerate(ports, start=1):
-        channel = net_channels(channels, net)[0]
-        lines.append(f"port_label {net} {snap(channel.tracks[net][1] + 1.0)} {track_y(channel, net)} {index}")
+        lines.append(f"port_pin {net} {link_x[net]} {TOP} {column_width(net)} {index}")
     return lines
 
 

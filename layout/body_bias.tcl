@@ -58,8 +58,30 @@ proc place_mim {device instance x y w l x_top x_bottom y_top_track y_bottom_trac
     vw m4 $x_strip $y_low [expr {$y - $l / 2.0 + 2.0}] 0.5
 }
 
-proc port_label {name x y index} {
-    pin $name m4 $x $y $index
+# a wide column takes one via3 across its width, which magic cuts into several
+proc column_via {x y width} {
+    if {$width <= 0.5} {
+        v3 $x $y
+        return
+    }
+    set h [expr {$width / 2.0}]
+    r m3 [expr {$x - $h}] [expr {$y - 0.25}] [expr {$x + $h}] [expr {$y + 0.25}]
+    r m4 [expr {$x - $h}] [expr {$y - 0.25}] [expr {$x + $h}] [expr {$y + 0.25}]
+    r via3 [expr {$x - $h + 0.09}] [expr {$y - 0.16}] [expr {$x + $h - 0.09}] [expr {$y + 0.16}]
+}
+
+proc port_column {x width y_top args} {
+    foreach y $args {
+        column_via $x $y $width
+    }
+    vw m3 $x [tcl::mathfunc::min {*}$args] $y_top $width
+}
+
+proc port_pin {name x y width index} {
+    global bias_pin bias_ports
+    pin $name m3 $x [expr {$y - 0.1}] $index
+    set bias_pin($name) [list $x $y $width]
+    lappend bias_ports $name
 }
 
 load body_bias -force
@@ -67,6 +89,18 @@ select top cell
 source build/layout/body_bias_plan.tcl
 
 select top cell
-puts "layout: body_bias is [expr {[lindex [box values] 2] / 200.0 - [lindex [box values] 0] / 200.0}] x [expr {[lindex [box values] 3] / 200.0 - [lindex [box values] 1] / 200.0}] um"
+set bias_bbox [lmap value [box values] {format %.3f [expr {$value / 200.0}]}]
+lassign $bias_bbox x1 y1 x2 y2
+puts "layout: body_bias is [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um"
+
+# pin places and outline for the line, in um of the cell's own coordinates
+set frame [open build/layout/body_bias_frame.tcl w]
+puts $frame "# written by layout/body_bias.tcl for layout/retina_line.tcl"
+foreach name $bias_ports {
+    puts $frame "set bias_pin($name) {$bias_pin($name)}"
+}
+puts $frame "set bias_bbox {$bias_bbox}"
+close $frame
+
 write_views body_bias
 quit -noprompt
