@@ -74,7 +74,41 @@ The offset budget of design review B1 leaves 3 mV (3 sigma) at VBI for the whole
 Layout
 ------
 
-``layout/body_bias.tcl`` draws the cell from the placement that ``python -m donor_lattice.body_bias plan`` writes: eight rows of two input cells, a row for the follower and the clamp, a row for the reference, the sequencing, the floor and the small devices, and a row of resistor strings, with every net routed in metal channels between the rows. The cell measures 834.7 by 393.8 um and holds 504 transistors, 51 resistor units and three MiM plates.
+``layout/body_bias.tcl`` draws the cell from the placement that ``python -m donor_lattice.body_bias plan`` writes: eight rows of two input cells, a row for the follower and the clamp, a row for the reference, the sequencing, the floor and the small devices, and a row of resistor strings, with every net routed in metal4 channels between the rows. The cell measures 835.2 by 412.3 um and holds 504 transistors, 51 resistor units and three MiM plates.
+
+Every port is reached from the top edge of the cell. Right of the rows, each port has a metal3 column that is joined by via3 to every metal4 track of its net and runs up past the top channel to the top edge, where the port's pin is drawn on metal3. The columns of the internal nets that span several channels stand to the left of the port columns. The MiM plates lie below the rows at the right, under the input columns, which end at their lowest tracks. VBI, VDD33 and VSS have 1 um columns, because VBI sinks up to 2 mA for a few hundred ns at power-down entry, and a wide column meets each of its tracks through a via3 two cuts wide. The other columns are 0.4 um wide on a 1 um pitch.
+
+``layout/body_bias.tcl`` also writes ``build/layout/body_bias_frame.tcl`` for the line, with the centre and width of every pin (``bias_pin``) and the outline of the cell (``bias_bbox``) in um of the cell's own coordinates. From ``make layout`` on commit e7eeb46, the outline runs from -0.055 to 835.190 um in x and from -412.280 to 0 um in y, and every pin lies on y = 0 at these places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - x (um)
+     - width (um)
+   * - IREF
+     - 795.78
+     - 0.4
+   * - ROW_GATE
+     - 796.78
+     - 0.4
+   * - DISCHARGE
+     - 797.78
+     - 0.4
+   * - VBI
+     - 799.03
+     - 1.0
+   * - VDD33
+     - 800.53
+     - 1.0
+   * - VSS
+     - 802.03
+     - 1.0
+   * - PI0 to PI15
+     - 803.28 to 818.28, 1 um apart in index order
+     - 0.4
+
+Each input's track runs from its amplifier to the right edge, which puts 450 to 790 um of metal4 beside other tracks on every input. In the extraction of ``signoff run signoff/retina_line.toml --only drc,lvs,pex`` on commit e7eeb46, the wiring capacitance of PI0 to PI15 rose from about 12 fF to between 83 and 197 fF. An input couples by up to 40 fF to a neighbouring input, each odd input by 38 fF to ENABLE and each even input by 65 fF to MIN. The tt bench on that cell (``signoff sim signoff/retina_line.toml body_bias --corner tt --out build/pins_tt``) read input_ff as 212 fF and excess_mv as 47.7 mV, against 127 fF and 23.0 mV before the columns were added, and moved every other figure by 2% or less. The results below are from the cell before the columns were added.
 
 Bench
 -----
