@@ -80,17 +80,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(VENV)/.stamp
 	mkdir -p build/layout
-	rm -f build/layout/retina_pixel.gds build/layout/retina_line.gds build/layout/body_bias.gds
+	rm -f build/layout/retina_pixel.gds build/layout/retina_pixel_end.gds build/layout/retina_line.gds build/layout/body_bias.gds
 	$(TOOLPY) -m donor_lattice.design tcl $(DESIGN) build/layout/pixel_params.tcl
 	$(TOOLPY) -m donor_lattice.line tcl $(LINE) build/layout/line_params.tcl
-	$(MAGIC) layout/retina_pixel.tcl > build/layout/retina_pixel.out 2>&1 < /dev/null || (tail -30 build/layout/retina_pixel.out; exit 1)
-	@test -f build/layout/retina_pixel.gds || (echo "layout: build/layout/retina_pixel.gds was not written"; tail -30 build/layout/retina_pixel.out; exit 1)
-	$(MAGIC) layout/retina_line.tcl > build/layout/retina_line.out 2>&1 < /dev/null || (tail -30 build/layout/retina_line.out; exit 1)
-	@test -f build/layout/retina_line.gds || (echo "layout: build/layout/retina_line.gds was not written"; tail -30 build/layout/retina_line.out; exit 1)
-	@grep "^layout: retina_line is" build/layout/retina_line.out
 	$(TOOLPY) -m donor_lattice.body_bias plan $(BODY_BIAS) build/layout/body_bias_plan.tcl
-	$(MAGIC) layout/body_bias.tcl > build/layout/body_bias.out 2>&1 < /dev/null || (tail -30 build/layout/body_bias.out; exit 1)
-	@test -f build/layout/body_bias.gds || (echo "layout: build/layout/body_bias.gds was not written"; tail -30 build/layout/body_bias.out; exit 1)
+	@for cell in retina_pixel retina_pixel_end body_bias retina_line; do \
+	    echo "$(MAGIC) layout/$$cell.tcl"; \
+	    $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.out 2>&1 < /dev/null || { tail -30 build/layout/$$cell.out; exit 1; }; \
+	    test -f build/layout/$$cell.gds || { echo "layout: build/layout/$$cell.gds was not written"; tail -30 build/layout/$$cell.out; exit 1; }; \
+	done
+	@grep "^layout: retina_line is" build/layout/retina_line.out
 	@grep "^layout: body_bias is" build/layout/body_bias.out
 
 # sizing

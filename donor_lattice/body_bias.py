@@ -156,8 +156,12 @@ class BodyBias:
             return self.source.as_posix()
 
 
+def port_names(inputs):
+    return ("VDD33", "VSS", "ROW_GATE", "IREF", *(f"PI{k}" for k in range(inputs)), "VBI", "DISCHARGE")
+
+
 def ports(cell):
-    return ("VDD33", "VSS", "ROW_GATE", "IREF", *(f"PI{k}" for k in range(cell.inputs)), "VBI", "DISCHARGE")
+    return port_names(cell.inputs)
 
 
 def read_size(table, role, source):

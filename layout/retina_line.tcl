@@ -13,14 +13,18 @@ proc pixel_x {index} {
     return [expr {$index * $pitch}]
 }
 
+source build/layout/body_bias_frame.tcl
 gds read build/layout/retina_pixel.gds
+gds read build/layout/retina_pixel_end.gds
+gds read build/layout/body_bias.gds
 load retina_line
 
-# pixels, and the replica of the body-bias generator beside the last
+# pixels, the last without its link, and the replica of the body-bias cell beside them
 for {set index 0} {$index <= $line_pixels} {incr index} {
+    # the last pixel's lowest shape lies above its origin, so every cell is placed by its origin
     set x [format %.3fum [pixel_x $index]]
-    box values $x 0um $x 0um
-    select cell [getcell retina_pixel]
+    set name [expr {$index == $line_pixels - 1 ? "retina_pixel_end" : "retina_pixel"}]
+    select cell [getcell $name child 0 0 parent $x 0um]
     if {$index < $line_pixels} { identify xpixel$index } else { identify xreplica }
     select clear
 }
@@ -31,10 +35,13 @@ for {set index 0} {$index < $line_pixels - 1} {incr index} {
     hw m4 $y_ps [expr {[pixel_x [expr {$index + 1}]] - $pixel_next_gap - 0.1}] [expr {[pixel_x [expr {$index + 1}]] + 0.1}] 0.8
 }
 
-# the last link and the replica's dummy link have both ends on their own base
-foreach index [list [expr {$line_pixels - 1}] $line_pixels] {
-    set x [pixel_x $index]
-    hw m4 $y_ps [expr {$x + $pixel_ps_end - 0.1}] [expr {$x + $pixel_ps_next_start + 0.1}] 0.8
+# the replica's dummy link has both ends on its own base
+set x [pixel_x $line_pixels]
+hw m4 $y_ps [expr {$x + $pixel_ps_end - 0.1}] [expr {$x + $pixel_ps_next_start + 0.1}] 0.8
+
+# gate and body rails across the last pixel, which has no link
+foreach name {VG VBI} {
+    hw m4 $pixel_rail($name) [pixel_x [expr {$line_pixels - 1}]] [pixel_x $line_pixels] 0.8
 }
 
 # emitter rail strap on m5, fed from the switch at the middle
@@ -179,7 +186,7 @@ hw m2 $pd_bus_y $column(pd) $x_switch_gate 0.38
 vw m2 $x_switch_gate $switch_gate_y $pd_bus_y 0.38
 vw m3 $column(row) $gate_bottom $bottom_y 0.4
 
-source layout/line_generator.tcl
+source layout/line_bias.tcl
 
 # ports
 proc port_at {name layer x y size index} {
@@ -223,8 +230,9 @@ for {set k 0} {$k < $line_pixels} {incr k} {
 }
 
 # inner nets that a bench probes
+set x_probe [expr {[pixel_x $line_pixels] + $pitch + 1.0}]
 foreach {name rail} {VBI VBI DISCHARGE PD} {
-    um_box [expr {$bias_right - 0.1}] [expr {$pixel_rail($rail) - 0.1}] [expr {$bias_right + 0.1}] [expr {$pixel_rail($rail) + 0.1}]
+    um_box [expr {$x_probe - 0.1}] [expr {$pixel_rail($rail) - 0.1}] [expr {$x_probe + 0.1}] [expr {$pixel_rail($rail) + 0.1}]
     label $name c m4
 }
 

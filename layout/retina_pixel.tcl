@@ -1,6 +1,10 @@
 source build/layout/pixel_params.tcl
 source layout/draw.tcl
 
+# layout/retina_pixel_end.tcl sets end to draw the last pixel of the line, which has no link
+if {![info exists end]} { set end 0 }
+set cell [expr {$end ? "retina_pixel_end" : "retina_pixel"}]
+
 set pitch 39.5
 set center [expr {$pitch / 2.0}]
 
@@ -25,7 +29,7 @@ set riser_space 0.8
 # that joins it to the base of the next pixel
 set next_gap 0.4
 
-load retina_pixel -force
+load $cell -force
 select top cell
 
 # link in its isolated p-well
@@ -49,8 +53,10 @@ if {$pnp_count < 2 * $columns} {
 set ring [expr {$hole_margin + $dnw_margin + $nwell_margin}]
 
 set link_y [expr {$ring}]
-place_device $link_device xlink [expr {$center - $pwell_half_w}] $link_y \
-    [list w $finger_w l $link_l nf $link_fingers guard 1 full_metal 1]
+if {!$end} {
+    place_device $link_device xlink [expr {$center - $pwell_half_w}] $link_y \
+        [list w $finger_w l $link_l nf $link_fingers guard 1 full_metal 1]
+}
 set link_cy [expr {$link_y + $pwell_h / 2.0}]
 set diff_top [expr {$link_cy + $finger_w / 2.0}]
 
@@ -58,18 +64,20 @@ set hole [list [expr {$center - $pwell_half_w - $hole_margin}] [expr {$link_y - 
     [expr {$center + $pwell_half_w + $hole_margin}] [expr {$link_y + $pwell_h + $hole_margin}]]
 lassign [grow $hole $dnw_margin] dnw_x1 dnw_y1 dnw_x2 dnw_y2
 lassign [grow $hole [expr {$dnw_margin + $nwell_margin}]] nw_x1 nw_y1 nw_x2 nw_y2
-r nwell $nw_x1 $nw_y1 $nw_x2 $nw_y2
-erase_rect nwell {*}$hole
-r pwell {*}$hole
-r dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 set link_top [expr {$nw_y2}]
-
-# ring tap to VDD33
 set tap_y [expr {[lindex $hole 3] + ($dnw_margin + $nwell_margin) / 2.0}]
-ntap_strip [expr {$center - 3.0}] [expr {$center + 3.0}] $tap_y
-set side_offset [expr {$hole_margin + ($dnw_margin + $nwell_margin) / 2.0}]
-foreach x [list [expr {[lindex $hole 0] - $side_offset + $hole_margin}] [expr {[lindex $hole 2] + $side_offset - $hole_margin}]] {
-    ntap_column $x [expr {[lindex $hole 1] + 1.0}] [expr {[lindex $hole 3] - 1.0}]
+if {!$end} {
+    r nwell $nw_x1 $nw_y1 $nw_x2 $nw_y2
+    erase_rect nwell {*}$hole
+    r pwell {*}$hole
+    r dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+
+    # ring tap to VDD33
+    ntap_strip [expr {$center - 3.0}] [expr {$center + 3.0}] $tap_y
+    set side_offset [expr {$hole_margin + ($dnw_margin + $nwell_margin) / 2.0}]
+    foreach x [list [expr {[lindex $hole 0] - $side_offset + $hole_margin}] [expr {[lindex $hole 2] + $side_offset - $hole_margin}]] {
+        ntap_column $x [expr {[lindex $hole 1] + 1.0}] [expr {[lindex $hole 3] - 1.0}]
+    }
 }
 
 set stripes {}
@@ -79,19 +87,21 @@ for {set i 0} {$i <= $link_fingers} {incr i} {
 
 # gates joined above the diffusion
 set gate_y1 [expr {$diff_top + 0.16}]
-r m1 [expr {[lindex $stripes 0] + 0.145}] $gate_y1 [expr {[lindex $stripes end] - 0.145}] [expr {$gate_y1 + 0.23}]
-
-# sources and drains on two m2 bars
 set source_y [expr {$diff_top - 1.0}]
 set drain_y [expr {$diff_top - 2.0}]
-for {set i 0} {$i <= $link_fingers} {incr i} {
-    set x [lindex $stripes $i]
-    if {$i % 2 == 0} { v1 $x $source_y } else { v1 $x $drain_y }
+if {!$end} {
+    r m1 [expr {[lindex $stripes 0] + 0.145}] $gate_y1 [expr {[lindex $stripes end] - 0.145}] [expr {$gate_y1 + 0.23}]
+
+    # sources and drains on two m2 bars
+    for {set i 0} {$i <= $link_fingers} {incr i} {
+        set x [lindex $stripes $i]
+        if {$i % 2 == 0} { v1 $x $source_y } else { v1 $x $drain_y }
+    }
+    set even_last [lindex $stripes [expr {2 * ($link_fingers / 2)}]]
+    set odd_last [lindex $stripes [expr {$link_fingers % 2 == 1 ? $link_fingers : $link_fingers - 1}]]
+    hw m2 $source_y [lindex $stripes 0] $even_last 0.38
+    hw m2 $drain_y [lindex $stripes 1] $odd_last 0.38
 }
-set even_last [lindex $stripes [expr {2 * ($link_fingers / 2)}]]
-set odd_last [lindex $stripes [expr {$link_fingers % 2 == 1 ? $link_fingers : $link_fingers - 1}]]
-hw m2 $source_y [lindex $stripes 0] $even_last 0.38
-hw m2 $drain_y [lindex $stripes 1] $odd_last 0.38
 
 # rails across the pitch
 set rail_names {VBI VG PS VSS VDD33 PD ROW_B VE SMO ISO}
@@ -109,20 +119,23 @@ set x_drain [lindex $stripes end]
 if {$link_fingers % 2 == 0} { set x_drain [lindex $stripes end-1] }
 set ps_end [expr {max(10.0, $x_source + 0.25)}]
 set ps_next_start [expr {min(29.0, $x_drain - 0.25)}]
+# the last pixel leaves the gate and body rails to the line
 foreach name $rail_names {
     if {$name eq "PS"} {
         hw m4 $rail(PS) 0 $ps_end 0.8
-        hw m4 $rail(PS) $ps_next_start [expr {$pitch - $next_gap}] 0.8
-    } else {
+        if {!$end} { hw m4 $rail(PS) $ps_next_start [expr {$pitch - $next_gap}] 0.8 }
+    } elseif {!$end || $name ni {VG VBI}} {
         hw m4 $rail($name) 0 $pitch 0.8
     }
 }
 
 # link to rails
-v2 $x_source $source_y
-riser $x_source $source_y $rail(PS)
-v2 $x_drain $drain_y
-riser $x_drain $drain_y $rail(PS_NEXT)
+if {!$end} {
+    v2 $x_source $source_y
+    riser $x_source $source_y $rail(PS)
+    v2 $x_drain $drain_y
+    riser $x_drain $drain_y $rail(PS_NEXT)
+}
 
 # a link shorter than 1.31 um puts its first gate too close to the source
 # riser, so the gate riser takes the first gate that clears both outer risers
@@ -138,20 +151,22 @@ if {$x_gate eq {}} {
     error "layout: no gate of the $link_fingers-finger link clears the source and drain risers by $riser_space um"
 }
 set gate_via_y [expr {$gate_y1 + 0.19}]
-r m1 [expr {$x_gate - 0.19}] $gate_y1 [expr {$x_gate + 0.19}] [expr {$gate_y1 + 0.38}]
-v1 $x_gate $gate_via_y
-v2 $x_gate $gate_via_y
-riser $x_gate $gate_via_y $rail(VG)
-
 set guard_x [expr {$center - $pwell_half_w + 0.325}]
 # short fingers put the body contact at the foot of the guard ring
 set body_y [expr {max($diff_top - 5.0, $link_y + 1.0)}]
-mc $guard_x $body_y
-v1 $guard_x $body_y
 set x_body [expr {$guard_x - 1.0}]
-hw m2 $body_y $guard_x $x_body 0.38
-v2 $x_body $body_y
-riser $x_body $body_y $rail(VBI)
+if {!$end} {
+    r m1 [expr {$x_gate - 0.19}] $gate_y1 [expr {$x_gate + 0.19}] [expr {$gate_y1 + 0.38}]
+    v1 $x_gate $gate_via_y
+    v2 $x_gate $gate_via_y
+    riser $x_gate $gate_via_y $rail(VG)
+
+    mc $guard_x $body_y
+    v1 $guard_x $body_y
+    hw m2 $body_y $guard_x $x_body 0.38
+    v2 $x_body $body_y
+    riser $x_body $body_y $rail(VBI)
+}
 
 # the tap riser moves along the strip when a link riser comes closer than 0.8 um
 set link_risers [list $x_source $x_drain $x_gate $x_body]
@@ -166,9 +181,11 @@ if {[clearance $x_tap $link_risers] < $riser_space} {
         }
     }
 }
-v1 $x_tap $tap_y
-v2 $x_tap $tap_y
-riser $x_tap $tap_y $rail(VDD33)
+if {!$end} {
+    v1 $x_tap $tap_y
+    v2 $x_tap $tap_y
+    riser $x_tap $tap_y $rail(VDD33)
+}
 
 # switch row
 set switch_y [expr {$rail([lindex $rail_names end]) + $switch_gap}]
@@ -340,6 +357,7 @@ vw m3 $xs(di) $bar(DSEL_B) $cell_top 0.4
 
 # ports
 set order {VDD33 VE VSS VG VBI PD ROW_B SEL_B DSEL_B ISO SMO PI PS PS_NEXT}
+if {$end} { set order {VDD33 VE VSS PD ROW_B SEL_B DSEL_B ISO SMO PI PS} }
 set where(SEL_B) [list m3 $xs(si) [expr {$cell_top - 0.3}]]
 set where(DSEL_B) [list m3 $xs(di) [expr {$cell_top - 0.3}]]
 set where(PI) [list m2 [expr {$array_x + 1.125}] $base_bar(PI)]
@@ -353,6 +371,11 @@ foreach name $order {
     lassign $where($name) layer x y
     pin $name $layer $x $y $index
     incr index
+}
+
+if {$end} {
+    write_views $cell
+    return
 }
 
 # the frame that the line generator reads: rails, port places and the

@@ -12,7 +12,7 @@ REFERENCE = CASES / "hdl21"
 DESIGN = "tests/cases/pixel_reference.toml"
 LINE = "tests/cases/line_reference.toml"
 BODY_BIAS = "tests/cases/body_bias_reference.toml"
-NETLISTS = ("retina_pixel.spice", "retina_line.spice", "body_bias.spice")
+NETLISTS = ("retina_pixel.spice", "retina_pixel_end.spice", "retina_line.spice", "body_bias.spice")
 PIP_MISSING = "ERROR: No matching distribution found for hdl21==7.0.0"
 
 

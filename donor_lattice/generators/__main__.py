@@ -5,7 +5,7 @@ from pathlib import Path
 from donor_lattice import design as design_file
 from donor_lattice import body_bias as body_bias_file
 from donor_lattice import line as line_file
-from donor_lattice.generators import body_bias, line, pixel
+from donor_lattice.generators import line, pixel
 
 
 def main():
@@ -22,8 +22,7 @@ def main():
         design = design_file.load(arguments.design)
         line_design = line_file.load(arguments.line)
         cell = body_bias_file.load(arguments.body_bias)
-        line.build(design, line_design, arguments.folder, plain=arguments.plain)
-        body_bias.build(cell, arguments.folder, plain=arguments.plain)
+        line.build(design, line_design, cell, arguments.folder, plain=arguments.plain)
     except (design_file.DesignError, pixel.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,2 @@
+set end 1
+source layout/retina_pixel.tcl
