@@ -107,19 +107,35 @@ alter ips7 dc=20n
 dc vcolumn 6 8 1 vpoint 0 4 1
 write photo_bright.raw v(point) v(column) v(vg) i(viso) i(vsmo)
 
-* the same biases at 2 nA
+* a wide object, pixels 5 to 9 at 20 nA, against pixel 7 alone, at the 0.45 set-point
+alter vpoint dc=2
+alter vcolumn dc=7
+op
+write photo_one.raw v(xdut.vbi) v(iref)
+alter ipi5 dc=20n
+alter ips5 dc=20n
+alter ipi6 dc=20n
+alter ips6 dc=20n
+alter ipi8 dc=20n
+alter ips8 dc=20n
+alter ipi9 dc=20n
+alter ips9 dc=20n
+op
+write photo_five.raw v(xdut.vbi) v(iref)
+
+* the same biases at 2 nA, pixel 7 alone
+alter ipi5 dc=0
+alter ips5 dc=0
+alter ipi6 dc=0
+alter ips6 dc=0
+alter ipi8 dc=0
+alter ips8 dc=0
+alter ipi9 dc=0
+alter ips9 dc=0
 alter ipi7 dc=2n
 alter ips7 dc=2n
 dc vcolumn 6 8 1 vpoint 0 4 1
 write photo_dim.raw v(point) v(column) v(vg) i(viso) i(vsmo)
-
-* dark line with the gate at 0 V, every column
-alter ipi7 dc=0
-alter ips7 dc=0
-alter vpoint dc=5
-dc vcolumn 0 15 1
-write photo_dark.raw v(point) v(column) v(vg) i(viso) i(vsmo)
-print v(column) i(vsmo)
 quit
 .endc
 

@@ -91,11 +91,11 @@ ipi15 PI15 VSS 20n
 ips15 PS15 VSS 20n
 
 * deep n-well junctions
-* extraction writes no well diodes, so those of the 16 pixels and the replica are added at their drawn size,
+* extraction writes no well diodes, so those of the 15 pixels with a link and the replica are added at their drawn size,
 * area in um2 and perim in um: the p-well hole, 30.89 x 24.57 um, to the deep n-well, and the deep n-well,
 * 33.09 x 26.77 um, to the substrate. the kit puts about 1e-12 Ohm in series with their anodes, which leaves a
 * node that only transistors hold without a well-defined operating point, so every anode sits on VSS. the
-* generator pulls VBI to VSS in power-down, so the p-well junctions see the same bias
+* body-bias cell pulls VBI to VSS in power-down, so the p-well junctions see the same bias
 xpw0 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
 xpw1 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
 xpw2 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
@@ -112,7 +112,6 @@ xpw12 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=
 xpw13 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
 xpw14 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
 xpw15 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
-xpw16 VSS VDD33 sky130_fd_pr__model__parasitic__diode_pw2dn area=758.9673 perim=110.9200
 xps0 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
 xps1 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
 xps2 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
@@ -129,7 +128,6 @@ xps12 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=
 xps13 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
 xps14 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
 xps15 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
-xps16 VSS VDD33 sky130_fd_pr__model__parasitic__diode_ps2dn area=885.8193 perim=119.7200
 
 xdut VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_B4 SEL_B5 SEL_B6 SEL_B7 SEL_B8 SEL_B9 SEL_B10 SEL_B11 SEL_B12 SEL_B13 SEL_B14 SEL_B15 DSEL_B0 DSEL_B1 DSEL_B2 DSEL_B3 DSEL_B4 DSEL_B5 DSEL_B6 DSEL_B7 DSEL_B8 DSEL_B9 DSEL_B10 DSEL_B11 DSEL_B12 DSEL_B13 DSEL_B14 DSEL_B15 PI0 PI1 PI2 PI3 PI4 PI5 PI6 PI7 PI8 PI9 PI10 PI11 PI12 PI13 PI14 PI15 PS0 PS1 PS2 PS3 PS4 PS5 PS6 PS7 PS8 PS9 PS10 PS11 PS12 PS13 PS14 PS15 retina_line
 

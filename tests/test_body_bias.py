@@ -336,13 +336,13 @@ def test_report_refuses_nan():
 
 # replica level
 
-def generator_table(path, *rows):
+def replica_table(path, *rows):
     path.write_text("# written by the test\ncorner,process,temp_c,replica_v\n" + "".join(row + "\n" for row in rows))
     return path
 
 
 def test_replica_level_of_a_corner(tmp_path):
-    table = generator_table(tmp_path / "table.csv", "tt,tt,27,2.7269", "ss,ss,27,2.7214")
+    table = replica_table(tmp_path / "table.csv", "tt,tt,27,2.7269", "ss,ss,27,2.7214")
     assert body_bias.replica_level("ss", table) == 2.7214
 
 
@@ -350,10 +350,10 @@ def test_replica_level_of_a_corner(tmp_path):
                                   ("ss,ss,27,abc",), ("ss,ss,27,1.9",), ("ss,ss,27,3.4",), ("ss,ss,27,nan",)])
 def test_replica_level_refuses(tmp_path, rows):
     with pytest.raises(BodyBiasError):
-        body_bias.replica_level("ss", generator_table(tmp_path / "table.csv", *rows))
+        body_bias.replica_level("ss", replica_table(tmp_path / "table.csv", *rows))
 
 
-def test_missing_generator_table_fails(tmp_path):
+def test_missing_replica_table_fails(tmp_path):
     with pytest.raises(BodyBiasError, match="not found"):
         body_bias.replica_level("tt", tmp_path / "none.csv")
 

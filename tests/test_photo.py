@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES, save_sweep
 
+from donor_lattice import ngspice
 from donor_lattice.benches import photo
 from donor_lattice.benches.photo import PhotoError
 from donor_lattice.sizing import corners
@@ -369,12 +370,66 @@ def test_deck_gate_table_covers_every_point():
     assert values[1::2] == [f"vg{index}" for index in range(photo.TABLE_SIZE)]
 
 
-def test_deck_sweeps_the_set_points_and_the_dark_case():
+def test_deck_sweeps_the_set_points_and_the_object():
     control = control_of(photo.read_deck())
     last = len(photo.TARGETS)
     assert re.findall(r"^dc vcolumn 6 8 1 vpoint (\d+) (\d+) 1$", control, re.M) == [("0", str(last))] * 2
+    one, five = control.index("write photo_one.raw"), control.index("write photo_five.raw")
+    lit = re.findall(r"^alter ip[is](\d+) dc=20n$", control[one:five], re.M)
+    assert sorted(set(int(pixel) for pixel in lit)) == [5, 6, 8, 9] and len(lit) == 8
+    assert f"\nalter vpoint dc={photo.TARGETS.index(0.45) + 1}\n" in control[:one]
+    assert "photo_dark.raw" not in control
+
+
+def test_dark_deck_reads_every_column_at_0_v():
+    text = photo.read_deck()
+    control = control_of(photo.dark_deck(text))
+    assert photo.dark_deck(text).startswith(text.partition("\n.control")[0].rstrip())
     assert f"\nalter vpoint dc={photo.DARK_POINT}\ndc vcolumn 0 15 1\n" in control
+    assert "alter ipi" not in control
     assert photo.final_points(GATES)[photo.DARK_POINT] == 0.0
+
+
+def write_level(path, body, replica):
+    # an operating point written by ngspice itself, with the body line inside an instance as in the line
+    deck = f"""* levels
+vsupply vdd33 0 3.3
+.subckt box a
+vbody vbi 0 {body}
+rload a vbi 1k
+.ends box
+xdut out box
+vreplica iref 0 {replica}
+.control
+op
+write {path.name} v(xdut.vbi) v(iref)
+quit
+.endc
+.end
+"""
+    ngspice.run(deck, path.parent, path.stem)
+
+
+@pytest.mark.parametrize("one, five", [(2.6563, 2.6570), (2.6570, 2.6563)])
+def test_object_levels_in_both_orders(tmp_path, one, five):
+    write_level(tmp_path / "photo_one.raw", one, 2.7269)
+    write_level(tmp_path / "photo_five.raw", five, 2.7269)
+    levels = photo.object_levels(tmp_path)
+    assert 1e3 * (levels["five"] - levels["one"]) == pytest.approx(1e3 * (five - one))
+
+
+@pytest.mark.parametrize("body", [2.7270, 2.7269 - 0.3001])
+def test_object_level_off_the_cell_fails(tmp_path, body):
+    write_level(tmp_path / "photo_one.raw", body, 2.7269)
+    write_level(tmp_path / "photo_five.raw", 2.6563, 2.7269)
+    with pytest.raises(PhotoError, match="no operating point of the cell"):
+        photo.object_levels(tmp_path)
+
+
+def test_missing_object_run_fails(tmp_path):
+    write_level(tmp_path / "photo_one.raw", 2.6563, 2.7269)
+    with pytest.raises(PhotoError, match="ngspice wrote no"):
+        photo.object_levels(tmp_path)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -96,12 +96,12 @@ def test_bench_diodes_are_the_drawn_wells(designs):
     assert (hole.width, hole.height) == pytest.approx((30.89, 24.57))
     assert (deep.width, deep.height) == pytest.approx((33.09, 26.77))
 
-    # the replica has the wells of a pixel, and VBI sits at VSS in power-down
+    # the replica has the wells of a pixel, the last pixel has none, and VBI sits at VSS in power-down
     found = DIODE.findall(powerdown.BENCH.read_text())
     expected = {powerdown.PW2DN: ("VSS", hole), powerdown.PS2DN: ("VSS", deep)}
     for model, (anode, well) in expected.items():
         rows = [row for row in found if row[2] == model]
-        assert len(rows) == line.pixels + 1
+        assert len(rows) == powerdown.wells_count(line) == line.pixels
         for row in rows:
             assert row[:2] == (anode, "VDD33")
             assert float(row[3]) == pytest.approx(well.area, abs=1e-3)

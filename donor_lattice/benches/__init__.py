@@ -1,9 +1,11 @@
 """The Python side of the benches, one module a bench: post scripts, hand checks and command lines."""
 
 import os
+import re
 import tomllib
 from pathlib import Path
 
+from donor_lattice import body_bias as body_bias_file
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.design import REPOSITORY, DesignError
@@ -11,6 +13,7 @@ from donor_lattice.generators import line as line_generator
 
 CONFIG = REPOSITORY / "signoff" / "retina_line.toml"
 PIXEL_DESIGN = REPOSITORY / "design" / "pixel.toml"
+BODY_BIAS_DESIGN = REPOSITORY / "design" / "body_bias.toml"
 LINE_PIXELS = 16
 READ_PIXEL = 7
 STIMULUS = 20e-9
@@ -98,3 +101,85 @@ def check_header(corner, folder, error, design=PIXEL_DESIGN):
     path = Path(folder) / "header.spice"
     path.write_text(text)
     return path
+
+
+# operating point of the line with the body_bias cell
+
+# the divider string of the body_bias cell has false solutions hundreds of volts up, where the
+# resistors' voltage coefficients turn negative, and its reference has a state without current that
+# only the start-up pulse leaves. gmin stepping on the line lands on both, so every DC bench first
+# wakes its own circuit from power-down in a transient and sets the cell's named nets to where it ends
+WAKE_EDGE = 5e-6
+WAKE_LENGTH = 60e-6
+WAKE_STEP = 0.2e-6
+WAKE_LIMIT = 0.5
+POWER_DOWN = re.compile(r"^vpd PD 0 0$", re.MULTILINE)
+FLAT_NET = re.compile(r"\bxbias_([A-Za-z0-9_]+)(?=[\s)]|$)", re.MULTILINE)
+
+
+def cell_nets(netlist_text, error, design=BODY_BIAS_DESIGN):
+    """ngspice names of the named nets of the line's body_bias cell, flat when extracted, nested in the schematic."""
+    flat = sorted({name.lower() for name in FLAT_NET.findall(netlist_text) if not name.lower().startswith("net_")})
+    if flat:
+        return [f"xdut.xbias_{name}" for name in flat]
+    if re.search(r"^\s*xbias\s", netlist_text, re.MULTILINE | re.IGNORECASE):
+        try:
+            cell = body_bias_file.load(design)
+        except DesignError as problem:
+            raise error(str(problem)) from None
+        return [f"xdut.xbias.{name.lower()}" for name in body_bias_file.internal_nets(cell)]
+    raise error("the line netlist has no body_bias cell xbias")
+
+
+def settled_nodeset(circuit, netlist, vdd, folder, error, setting=()):
+    """A .nodeset line of the body line, the bases and the cell's named nets at the end of a
+    wake-up of circuit, a bench's deck before its control block with PD held by 'vpd PD 0 0', after
+    the control lines of setting (the light and gate of the case that the nodeset serves)."""
+    path = Path(netlist)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise error(f"{path}: line netlist not found") from None
+    bases = [f"{side}{index}" for side in ("pi", "ps") for index in range(LINE_PIXELS)]
+    nets = ["xdut.vbi", "iref", "xdut.row_gate", "xdut.discharge"] + bases + cell_nets(text, error)
+    if len(POWER_DOWN.findall(circuit)) != 1:
+        raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
+    level = vdd if isinstance(vdd, str) else number(vdd)
+    wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
+    vectors = " ".join(f"v({net})" for net in nets)
+    control = [".control", "set num_threads=1", *setting, f"save {vectors}",
+               f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} uic",
+               f"write wake.raw {vectors}", "quit", ".endc", ".end"]
+    folder = Path(folder)
+    (folder / "wake.raw").unlink(missing_ok=True)
+    try:
+        ngspice.run(wake.rstrip() + "\n" + "\n".join(control), folder, "wake")
+        waves = ngspice.read(folder / "wake.raw", nets)
+    except ngspice.NgspiceError as problem:
+        raise error(f"wake-up before the operating point: {problem}") from None
+    values = {net: float(waves[net].ravel()[-1]) for net in nets}
+    below = values["iref"] - values["xdut.vbi"]
+    if not 0 < below < WAKE_LIMIT:
+        raise error(f"after the wake-up VBI sits {1e3 * below:.1f} mV below the replica base, outside 0 to "
+                    f"{1e3 * WAKE_LIMIT:g} mV, so the cell did not start")
+    return ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in values.items())
+
+
+# the isolated base of a pixel with no photocurrent
+
+def dark_deck(header):
+    lines = ["dark isolated base, fifteen phototransistors with the emitter on the supply", f".include {header}",
+             "ve e 0 {vdd}"]
+    lines += [f"xq{index} 0 base e sky130_fd_pr__pnp_05v5_W3p40L3p40" for index in range(15)]
+    return "\n".join(lines) + "\n"
+
+
+def dark_level(header, folder, error):
+    """The isolated base with no photocurrent, from an operating point of a bare pixel's fifteen devices."""
+    try:
+        value = ngspice.operating_point(dark_deck(header), {"dark": "v(base)"}, Path(folder) / "dark")["dark"]
+    except ngspice.NgspiceError as problem:
+        raise error(f"the dark level failed: {problem}") from None
+    if not 2.5 < value < 3.3:
+        raise error(f"the dark base sits at {value:.4f} V, outside 2.5 to 3.3 V")
+    return value

@@ -5,11 +5,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from donor_lattice import body_bias as body_bias_file
 from donor_lattice import design as design_file
 from donor_lattice import line as line_file
 from donor_lattice import benches, ngspice, wells
-from donor_lattice.benches import bodybias, number
+from donor_lattice.benches import number
 from donor_lattice.design import REPOSITORY, DesignError
+from donor_lattice.generators import body_bias as body_bias_generator
 from donor_lattice.generators import line as line_generator
 from donor_lattice.generators.pixel import instance_line
 from donor_lattice.sizing import corners
@@ -18,6 +20,7 @@ from donor_lattice.sizing.corners import CornerError
 BENCH = REPOSITORY / "benches" / "powerdown.sp"
 PIXEL_DESIGN = REPOSITORY / "design" / "pixel.toml"
 LINE_DESIGN = REPOSITORY / "design" / "line.toml"
+BODY_BIAS_DESIGN = REPOSITORY / "design" / "body_bias.toml"
 SWITCH_TABLE = REPOSITORY / "doc" / "line_switch.csv"
 DEFAULT_FOLDER = REPOSITORY / "build" / "powerdown"
 CELL = "retina_line"
@@ -276,9 +279,18 @@ vvss VSS 0 0
     return solve(deck, {"vdd33": "-i(vvdd33)"}, folder, f"deep n-well junctions at {corner.name}")["vdd33"]
 
 
-def generator(pixel, line, corner, folder, reference):
-    deck = bodybias.generator_deck(pixel, line, corner, reference, active=False)
-    return solve(deck, {"generator": "-i(vvdd33)"}, folder, f"body-bias generator at {corner.name}")["generator"]
+def body_bias_cell(pixel, corner, folder):
+    # in power-down the lit bases sit near VSS, and so does the replica base on its discharge switch
+    cell = body_bias_file.load(BODY_BIAS_DESIGN)
+    ports = " ".join(body_bias_file.ports(cell))
+    deck = f"""* body_bias cell, row gate off, its inputs at VSS
+{ngspice.header(pixel.kit_library, corner.process, corner.temp)}{body_bias_generator.plain_netlist(cell)}
+xbias {ports} {body_bias_file.CELL}
+vvdd33 VDD33 0 {number(corner.vdd)}
+vvss VSS 0 0
+vgate ROW_GATE 0 {number(corner.vdd)}
+""" + "\n".join(f"v{net.lower()} {net} 0 0" for net in body_bias_file.ports(cell) if net.startswith(("PI", "IREF"))) + "\n"
+    return solve(deck, {"cell": "-i(vvdd33)"}, folder, f"body_bias cell at {corner.name}")["cell"]
 
 
 def replica_isolated(pixel, corner, folder, emitter):
@@ -374,9 +386,9 @@ def hand_check(netlist, corner, folder, pixel, line):
 
     terms = Terms(
         switch=switch_off(pixel, line, corner, folder / "switch", drain=full.ve) * 1e9,
-        junctions=junctions(pixel, pixels + 1, corner, folder / "junctions") * 1e9,
+        junctions=junctions(pixel, wells_count(line), corner, folder / "junctions") * 1e9,
         gate=row_gate(pixel, line, corner, folder / "gate") * 1e9,
-        generator=generator(pixel, line, corner, folder / "generator", 0.0) * 1e9,
+        generator=body_bias_cell(pixel, corner, folder / "body_bias") * 1e9,
         isolated=replica_isolated(pixel, corner, folder / "isolated", full.replica_emitter) * 1e9,
         rows=row_switches(pixel, corner, full.emitters, folder / "rows") * 1e9,
         reference=REFERENCE * 1e9,
@@ -385,15 +397,20 @@ def hand_check(netlist, corner, folder, pixel, line):
     return full, terms
 
 
-def check_table(netlist, corner, full, terms, resistance):
-    wells_count = len(full.emitters) // 2
+def wells_count(line):
+    # every pixel but the last has a link in its deep n-well, and so does the replica
+    return line.pixels
+
+
+def check_table(netlist, corner, full, terms, resistance, wells):
+    switches = len(full.emitters)
     rows = [
         (f"(a) power-down switch off, VE at {full.ve:.4f} V", terms.switch, "VDD33, back into ISO and SMO"),
-        (f"(b) deep n-well junctions, {wells_count} wells", terms.junctions, "VDD33"),
+        (f"(b) deep n-well junctions, {wells} wells", terms.junctions, "VDD33"),
         ("(c) row gate, PD high and ROW_B low", terms.gate, "VDD33"),
-        ("(d) body-bias generator, row gate off", terms.generator, "VDD33"),
+        ("(d) body_bias cell, row gate off", terms.generator, "VDD33"),
         ("(e) replica's isolated half, base on VDD33", terms.isolated, "VDD33"),
-        (f"(f) {2 * wells_count} row switches into the emitters", terms.rows, "ISO and SMO"),
+        (f"(f) {switches} row switches into the emitters", terms.rows, "ISO and SMO"),
         ("(g) replica reference", terms.reference, "IREF"),
         (f"(h) node shunts of {resistance:g} Ohm" if resistance else "(h) node shunts, none in the bench",
          terms.shunt, "every pin"),
@@ -435,7 +452,7 @@ def check_command(arguments):
     corner = corners.by_name(arguments.corner, arguments.limits)
     folder = arguments.folder / f"check_{corner.name}"
     full, terms = hand_check(arguments.netlist, corner, folder, pixel, line)
-    print(check_table(arguments.netlist, corner, full, terms, bench_shunt(read_bench()[1])))
+    print(check_table(arguments.netlist, corner, full, terms, bench_shunt(read_bench()[1]), wells_count(line)))
     difference = compare(full.ipd, terms.total)
     print(f"hand sum within {100 * AGREEMENT:g}% of ipd_na ({100 * difference:+.1f}%)")
     return 0
