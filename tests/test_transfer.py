@@ -105,7 +105,7 @@ def test_lowest_isolated_base_follows_the_brightest_pixel(data, transfers, brigh
 
 
 def test_body_line_at_tt_against_the_worked_law(data, transfers):
-    # pixel 7 at 20 nA with the published lowering, as worked out in doc/sizing.rst from the
+    # pixel 7 at 20 nA with the published offset, as worked out in doc/sizing.rst from the
     # printed VR and VL
     lowering = transfers["tt"].offset - float(window_rows()[1]["tt"]["offset_v"])
     line = model.CornerModel(data, "tt", transfers["tt"]).line(isolated_sizes(lowering))
@@ -113,7 +113,7 @@ def test_body_line_at_tt_against_the_worked_law(data, transfers):
     assert line.replica_base == pytest.approx(2.726931, abs=1e-6)
     assert line.lowest_isolated_base(stimulus) == pytest.approx(2.726931, abs=1e-6)
     worked = 2.726931 - (0.046472 - lowering) - 0.540161 * max(0.0, 2.726931 - 2.726931 + 0.0446559)
-    assert worked == pytest.approx(2.662335, abs=1e-5)
+    assert worked == pytest.approx(2.656335, abs=1e-5)
     assert line.body_line(stimulus) == pytest.approx(worked, abs=1e-5)
     _, gate, body = line.operating(3.1, stimulus)
     assert (gate, body) == (3.1, line.body_line(stimulus))

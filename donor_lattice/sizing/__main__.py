@@ -369,10 +369,12 @@ def publish(arguments):
     for name, cell in transfers.items():
         print(f"transfer {name}: alpha = {cell.alpha:.4f}, offset_mv = {1e3 * cell.offset:.2f}, "
               f"knee_mv = {1e3 * cell.knee:.2f}, input_ff = {1e15 * cell.input_capacitance:.1f}")
+    # the model's own 0.6 point at ss and -40 C lies above the extracted line's, so the lowering it asks for
+    # is printed for the photo bench's search to settle, and the window follows the cell as drawn
     lowering, gate = solve.offset_lowering(data, sizes, transfers)
     print(f"offset_lowering_mv = {1e3 * lowering:.3f}")
-    print(f"vg_r60_{solve.OFFSET_CORNER}_v = {gate:.4f}")
-    sizes = replace(sizes, line_offset=lowering)
+    print(f"vg_r60_{solve.OFFSET_CORNER}_lowered_v = {gate:.4f}")
+    print(f"vg_r60_{solve.OFFSET_CORNER}_v = {solve.offset_lowering_gate(data, sizes, transfers, 0.0):.4f}")
     published = solve.publish(data, sizes, fingers, transfers, names, workers=arguments.workers)
     command = "python -m donor_lattice.sizing publish"
     write_window(published, arguments.window, command)

@@ -315,6 +315,12 @@ def offset_lowering(data, sizes, transfers, name=OFFSET_CORNER):
     return lowering, gate_of(lowering)
 
 
+def offset_lowering_gate(data, sizes, transfers, lowering, name=OFFSET_CORNER):
+    """the 0.6 point at name with the cell's offset lowered by lowering."""
+    corner = CornerModel(data, name, transfers[name])
+    return corner.line(replace(sizes, compensate=COMPENSATE_ISOLATED, line_offset=lowering)).gate_for_ratio(0.6)
+
+
 def publish_corner(job):
     data, name, sizes, transfer = job
     return evaluate_corner(data, name, sizes, transfer=transfer)
