@@ -1,7 +1,7 @@
 flash of pixel 7 on the active retina_line, from dark to 20 nA, at the 0.3 and the 0.6 gate biases
 
-* the corner's header, the extracted line, the gate bias vg, the flash time and the bases' initial
-* conditions at the dark level, which no operating point reaches in time
+* the corner's header, the extracted line, the gate bias vg, the flash time and the isolated bases held
+* at their dark level in the powered-down operating point, a level that no run reaches in time
 .include flash_setup.inc
 
 * supplies and controls
@@ -91,7 +91,7 @@ xdut VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL
 
 .control
 set num_threads=1
-tran 20n 260u uic
+tran 20n 120u
 write flash.raw v(xdut.vbi) v(iref) v(pi7) v(ps6) v(ps7) i(viso) i(vsmo)
 quit
 .endc

@@ -101,11 +101,20 @@ xdut VDD33 VSS VG IREF PD ROW_B VE_SENSE ISO SMO SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL
 .control
 set num_threads=1
 
-* pixel 7 lit at 20 nA, columns 6 to 8 from the rail down through the four biases
+* pixel 7 lit at 20 nA, columns 6 to 8 from the rail down through the four biases. Each column
+* is a sweep of its own, because the step back to the rail with a column change needs gmin stepping,
+* which lands on false operating points of the body_bias cell at 85 C
 alter ipi7 dc=20n
 alter ips7 dc=20n
-dc vcolumn 6 8 1 vpoint 0 4 1
-write photo_bright.raw v(point) v(column) v(vg) i(viso) i(vsmo)
+alter vcolumn dc=6
+dc vpoint 0 4 1
+write photo_bright_6.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
+alter vcolumn dc=7
+dc vpoint 0 4 1
+write photo_bright_7.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
+alter vcolumn dc=8
+dc vpoint 0 4 1
+write photo_bright_8.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
 
 * a wide object, pixels 5 to 9 at 20 nA, against pixel 7 alone, at the 0.45 set-point
 alter vpoint dc=2
@@ -134,8 +143,15 @@ alter ipi9 dc=0
 alter ips9 dc=0
 alter ipi7 dc=2n
 alter ips7 dc=2n
-dc vcolumn 6 8 1 vpoint 0 4 1
-write photo_dim.raw v(point) v(column) v(vg) i(viso) i(vsmo)
+alter vcolumn dc=6
+dc vpoint 0 4 1
+write photo_dim_6.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
+alter vcolumn dc=7
+dc vpoint 0 4 1
+write photo_dim_7.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
+alter vcolumn dc=8
+dc vpoint 0 4 1
+write photo_dim_8.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
 quit
 .endc
 

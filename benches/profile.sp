@@ -101,7 +101,7 @@ set num_threads=1
 alter ipi7 dc=20n
 alter ips7 dc=20n
 dc vcolumn 6 8 1 vpoint 0 12 1
-write profile_lit7.raw v(point) v(column) v(vg) i(viso) i(vsmo)
+write profile_lit7.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
 
 * pixel 3 lit, then pixel 12, every column at the 0.45 bias
 alter ipi7 dc=0
@@ -110,14 +110,14 @@ alter vpoint dc=13
 alter ipi3 dc=20n
 alter ips3 dc=20n
 dc vcolumn 0 15 1
-write profile_lit3.raw v(point) v(column) v(vg) i(viso) i(vsmo)
+write profile_lit3.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
 print v(column) i(vsmo)
 alter ipi3 dc=0
 alter ips3 dc=0
 alter ipi12 dc=20n
 alter ips12 dc=20n
 dc vcolumn 0 15 1
-write profile_lit12.raw v(point) v(column) v(vg) i(viso) i(vsmo)
+write profile_lit12.raw v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)
 print v(column) i(vsmo)
 quit
 .endc

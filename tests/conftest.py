@@ -51,5 +51,9 @@ def save_sweep(path, rows, isolated, skip=()):
         if name not in skip:
             raw.add_trace(Trace(name, np.asarray(values, dtype=np.float64)))
     raw.add_trace(Trace("i(viso)", np.full(len(rows), isolated)))
+    # a body line 70 mV below the replica base, as the body_bias cell holds it
+    if "v(xdut.vbi)" not in skip:
+        raw.add_trace(Trace("v(xdut.vbi)", np.full(len(rows), 2.6563)))
+    raw.add_trace(Trace("v(iref)", np.full(len(rows), 2.7269)))
     raw.save(str(path))
 

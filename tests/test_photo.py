@@ -64,10 +64,16 @@ def save(path, rows, skip=()):
     save_sweep(path, rows, CENTRE, skip)
 
 
+def save_columns(folder, name, rows, skip=()):
+    # the bench sweeps each column on its own
+    for column in photo.COLUMNS:
+        save(folder / f"photo_{name}_{column}.raw", [row for row in rows if row[1] == column], skip)
+
+
 def write_final(folder, biases=None, points=photo.DARK_POINT, dark_gate=0.0, skip=()):
     biases = photo.final_points(GATES) if biases is None else biases
-    save(folder / "photo_bright.raw", sweep_rows(bright_ratios()[:points], biases), skip)
-    save(folder / "photo_dim.raw", sweep_rows(dim_ratios(QUIET_SHIFTS)[:points], biases), skip)
+    save_columns(folder, "bright", sweep_rows(bright_ratios()[:points], biases), skip)
+    save_columns(folder, "dim", sweep_rows(dim_ratios(QUIET_SHIFTS)[:points], biases), skip)
     dark = [(photo.DARK_POINT, column, dark_gate, current) for column, current in enumerate(quiet_dark())]
     save(folder / "photo_dark.raw", dark, skip)
 
@@ -199,7 +205,7 @@ def test_quiet_raw_files(tmp_path):
     assert photo.figures(bright, dim, dark, GATES)["shift_r45_signed_pct"] == near(11.0)
 
 
-@pytest.mark.parametrize("name", ["photo_bright.raw", "photo_dim.raw", "photo_dark.raw"])
+@pytest.mark.parametrize("name", ["photo_bright_6.raw", "photo_dim_8.raw", "photo_dark.raw"])
 def test_missing_raw_fails(tmp_path, name):
     write_final(tmp_path)
     (tmp_path / name).unlink()
@@ -209,7 +215,7 @@ def test_missing_raw_fails(tmp_path, name):
 
 def test_garbled_raw_fails(tmp_path):
     write_final(tmp_path)
-    (tmp_path / "photo_dim.raw").write_text("Title: garbled\nNo. Variables: x\n")
+    (tmp_path / "photo_dim_7.raw").write_text("Title: garbled\nNo. Variables: x\n")
     with pytest.raises(PhotoError, match="cannot read|has no trace"):
         photo.read_final(tmp_path, GATES)
 
@@ -244,14 +250,14 @@ def test_search_point_off_its_grid_bias_fails(tmp_path):
     grid = photo.search_grid(2.92)
     gates = list(grid)
     gates[5] -= 2e-3
-    save(tmp_path / "photo_search.raw", sweep_rows(rising(grid), gates))
+    save_columns(tmp_path, "search", sweep_rows(rising(grid), gates))
     with pytest.raises(PhotoError, match="point 5 sat at"):
         photo.read_search(tmp_path, grid)
 
 
 def test_search_reads_back_its_grid(tmp_path):
     grid = photo.search_grid(2.92)
-    save(tmp_path / "photo_search.raw", sweep_rows(rising(grid), grid))
+    save_columns(tmp_path, "search", sweep_rows(rising(grid), grid))
     gates, ratios = photo.read_search(tmp_path, grid)
     assert gates == [near(gate) for gate in grid]
     assert ratios == [pytest.approx(ratio, rel=1e-5) for ratio in rising(grid)]
@@ -373,7 +379,8 @@ def test_deck_gate_table_covers_every_point():
 def test_deck_sweeps_the_set_points_and_the_object():
     control = control_of(photo.read_deck())
     last = len(photo.TARGETS)
-    assert re.findall(r"^dc vcolumn 6 8 1 vpoint (\d+) (\d+) 1$", control, re.M) == [("0", str(last))] * 2
+    assert re.findall(r"^alter vcolumn dc=(\d)\ndc vpoint (\d+) (\d+) 1$", control, re.M) == \
+        [(str(column), "0", str(last)) for column in photo.COLUMNS] * 2
     one, five = control.index("write photo_one.raw"), control.index("write photo_five.raw")
     lit = re.findall(r"^alter ip[is](\d+) dc=20n$", control[one:five], re.M)
     assert sorted(set(int(pixel) for pixel in lit)) == [5, 6, 8, 9] and len(lit) == 8
@@ -385,8 +392,8 @@ def test_dark_deck_reads_every_column_at_0_v():
     text = photo.read_deck()
     control = control_of(photo.dark_deck(text))
     assert photo.dark_deck(text).startswith(text.partition("\n.control")[0].rstrip())
-    assert f"\nalter vpoint dc={photo.DARK_POINT}\ndc vcolumn 0 15 1\n" in control
-    assert "alter ipi" not in control
+    assert f"\nalter vpoint dc={photo.DARK_POINT}\nalter ipi7 dc=10p\ndc vcolumn 0 15 1\n" in control
+    assert "alter ips" not in control
     assert photo.final_points(GATES)[photo.DARK_POINT] == 0.0
 
 
@@ -452,8 +459,8 @@ def test_search_deck_sweeps_its_grid():
     assert deck.startswith(text.partition("\n.control")[0].rstrip())
     assert deck.count(".control") == 1 and "photo_bright.raw" not in deck
     assert "alter ipi7 dc=20n" in control and "alter ips7 dc=20n" in control
-    assert f"\ndc vcolumn 6 8 1 vpoint 0 {len(grid) - 1} 1\n" in control
-    assert "\nwrite photo_search.raw " in control
+    for column in photo.COLUMNS:
+        assert f"\nalter vcolumn dc={column}\ndc vpoint 0 {len(grid) - 1} 1\nwrite photo_search_{column}.raw " in control
 
 
 def test_operating_point_deck_lights_pixel_7_bright_then_dim():
@@ -556,3 +563,20 @@ def test_run_command_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert photo.main(["run"]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_false_operating_point_of_the_cell_fails(tmp_path):
+    write_final(tmp_path)
+    path = tmp_path / "photo_dim_7.raw"
+    rows = [row for row in sweep_rows(dim_ratios(QUIET_SHIFTS), photo.final_points(GATES)) if row[1] == 7]
+    from spicelib import RawWrite, Trace
+    raw = RawWrite(plot_name="Transient Analysis", fastacces=False)
+    raw.add_trace(Trace("time", np.arange(len(rows), dtype=np.float64)))
+    for name, values in zip(("v(point)", "v(column)", "v(vg)", "i(vsmo)"), zip(*rows)):
+        raw.add_trace(Trace(name, np.asarray(values, dtype=np.float64)))
+    raw.add_trace(Trace("i(viso)", np.full(len(rows), CENTRE)))
+    raw.add_trace(Trace("v(xdut.vbi)", np.full(len(rows), -0.6577)))
+    raw.add_trace(Trace("v(iref)", np.full(len(rows), 2.7269)))
+    raw.save(str(path))
+    with pytest.raises(PhotoError, match="operating point is not the cell's"):
+        photo.read_final(tmp_path, GATES)

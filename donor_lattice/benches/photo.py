@@ -20,6 +20,7 @@ WINDOW = REPOSITORY / "design" / "window.csv"
 SETUP = "photo_setup.inc"
 NAME = "photo"
 SEARCH_NAME = "photo_search"
+WRITTEN = "v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)"
 DARK_NAME = "photo_dark"
 DEFAULT_FOLDER = REPOSITORY / "build" / "photo"
 RUNS = REPOSITORY / "build" / "signoff" / "retina_line" / "spec" / "photo"
@@ -119,7 +120,7 @@ def dark_deck(text):
     """The bench's circuit with the line dark and the gate at 0 V, every column read."""
     circuit = text.partition("\n.control")[0]
     lines = [".control", "set num_threads=1", *DARK_SETTING, f"dc vcolumn 0 {PIXELS - 1} 1",
-             "write photo_dark.raw v(point) v(column) v(vg) i(viso) i(vsmo)", "print v(column) i(vsmo)", "quit",
+             f"write photo_dark.raw {WRITTEN}", "print v(column) i(vsmo)", "quit",
              ".endc", "", ".end"]
     return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
 
@@ -127,9 +128,11 @@ def dark_deck(text):
 def search_deck(text, grid):
     """The bench's circuit with pixel 7 lit at 20 nA and the grid swept from the rail down."""
     circuit = text.partition("\n.control")[0]
-    lines = [".control", "set num_threads=1", f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n",
-             f"dc vcolumn {COLUMNS[0]} {COLUMNS[-1]} 1 vpoint 0 {len(grid) - 1} 1",
-             "write photo_search.raw v(point) v(column) v(vg) i(viso) i(vsmo)", "quit", ".endc", "", ".end"]
+    lines = [".control", "set num_threads=1", f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n"]
+    for column in COLUMNS:
+        lines += [f"alter vcolumn dc={column}", f"dc vpoint 0 {len(grid) - 1} 1",
+                  f"write photo_search_{column}.raw {WRITTEN}"]
+    lines += ["quit", ".endc", "", ".end"]
     return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
 
 
@@ -147,12 +150,20 @@ def run_ngspice(text, folder, name, corner, header, netlist, points, note, raws,
 
 # raw files
 
-def read_points(path, expected_points, expected_columns):
+def read_points(paths, expected_points, expected_columns):
+    """Currents by point and column from one raw file or from one a column, joined."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
     try:
-        waves = profile.read_raw(path)
-        return profile.points(waves, path, expected_points, expected_columns)
+        parts = [profile.read_raw(path) for path in paths]
+        waves = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+        return profile.points(waves, paths[0] if len(paths) == 1 else paths[0].parent, expected_points,
+                              expected_columns)
     except ProfileError as error:
         raise PhotoError(str(error)) from None
+
+
+def column_raws(folder, name):
+    return [Path(folder) / f"photo_{name}_{column}.raw" for column in COLUMNS]
 
 
 def ratio_of(currents, point):
@@ -198,8 +209,8 @@ def crossing(gates, ratios, target):
 
 
 def read_search(folder, grid):
-    path = Path(folder) / "photo_search.raw"
-    currents, gates = read_points(path, range(len(grid)), COLUMNS)
+    path = Path(folder) / "photo_search_*.raw"
+    currents, gates = read_points(column_raws(folder, "search"), range(len(grid)), COLUMNS)
     for point, gate in enumerate(grid):
         if abs(gates[point] - gate) > 1e-6:
             raise PhotoError(f"{path}: point {point} sat at {gates[point]:.6g} V, not at {gate:g} V")
@@ -224,8 +235,8 @@ def read_final(folder, gates):
     expected = final_points(gates)
     sets = {}
     for name in ("bright", "dim"):
-        path = folder / f"photo_{name}.raw"
-        currents, seen = read_points(path, range(len(TARGETS) + 1), COLUMNS)
+        path = folder / f"photo_{name}_*.raw"
+        currents, seen = read_points(column_raws(folder, name), range(len(TARGETS) + 1), COLUMNS)
         for point in range(len(TARGETS) + 1):
             if abs(seen[point] - expected[point]) > 1e-6:
                 raise PhotoError(f"{path}: point {point} sat at {seen[point]:.6g} V, not at {expected[point]:.6g} V")
@@ -350,7 +361,7 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
     nodeset = wake_nodeset(text, folder, corner, header, netlist, grid)
 
     run_ngspice(search_deck(text, grid), folder, SEARCH_NAME, corner, header, netlist, grid,
-                "the search grid", ["photo_search.raw"], nodeset)
+                "the search grid", [f"photo_search_{column}.raw" for column in COLUMNS], nodeset)
     grid, ratios = read_search(folder, grid)
     gates, slopes = {}, {}
     for target in TARGETS:
@@ -358,8 +369,9 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
 
     for attempt in range(1, SEARCH_RUNS + 1):
         run_ngspice(text, folder, NAME, corner, header, netlist, final_points(gates),
-                    f"set-point run {attempt}", ["photo_bright.raw", "photo_dim.raw", "photo_one.raw",
-                                                 "photo_five.raw"], nodeset)
+                    f"set-point run {attempt}", [f"photo_{name}_{column}.raw" for name in ("bright", "dim")
+                                                 for column in COLUMNS] + ["photo_one.raw", "photo_five.raw"],
+                    nodeset)
         if attempt == 1:
             dark_nodeset = wake_nodeset(text, folder, corner, header, netlist, final_points(gates), DARK_SETTING)
             run_ngspice(dark_deck(text), folder, DARK_NAME, corner, header, netlist, final_points(gates),
