@@ -5,6 +5,11 @@ import re
 import tomllib
 from pathlib import Path
 
+import math
+
+import numpy as np
+from spicelib import RawRead, RawWrite, Trace
+
 from donor_lattice import body_bias as body_bias_file
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
@@ -131,39 +136,47 @@ def cell_nets(netlist_text, error, design=BODY_BIAS_DESIGN):
     raise error("the line netlist has no body_bias cell xbias")
 
 
-def settled_nodeset(circuit, netlist, vdd, folder, error, setting=()):
-    """A .nodeset line of the body line, the bases and the cell's named nets at the end of a
-    wake-up of circuit, a bench's deck before its control block with PD held by 'vpd PD 0 0', after
-    the control lines of setting (the light and gate of the case that the nodeset serves)."""
+def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
+    """Every node voltage at the end of a wake-up of circuit, a bench's deck before its control block with
+    PD held by 'vpd PD 0 0', after the control lines of setting (the light and gate of the case)."""
     path = Path(netlist)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise error(f"{path}: line netlist not found") from None
-    bases = [f"{side}{index}" for side in ("pi", "ps") for index in range(LINE_PIXELS)]
-    nets = ["xdut.vbi", "iref", "xdut.row_gate", "xdut.discharge"] + bases + cell_nets(text, error)
+    if not path.is_file():
+        raise error(f"{path}: line netlist not found")
     if len(POWER_DOWN.findall(circuit)) != 1:
         raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
     level = vdd if isinstance(vdd, str) else number(vdd)
     wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
-    vectors = " ".join(f"v({net})" for net in nets)
-    control = [".control", "set num_threads=1", *setting, f"save {vectors}",
-               f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} uic",
-               f"write wake.raw {vectors}", "quit", ".endc", ".end"]
+    control = [".control", "set num_threads=1", *setting, f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} uic",
+               "write wake.raw all", "quit", ".endc", ".end"]
     folder = Path(folder)
     (folder / "wake.raw").unlink(missing_ok=True)
     try:
         ngspice.run(wake.rstrip() + "\n" + "\n".join(control), folder, "wake")
-        waves = ngspice.read(folder / "wake.raw", nets)
+        raw = RawRead(str(folder / "wake.raw"), verbose=False)
+        values = {}
+        for name in raw.get_trace_names():
+            key = name.lower()
+            if key.startswith("v(") and "#" not in key:
+                values[key[2:-1]] = float(np.real(raw.get_wave(name))[-1])
     except ngspice.NgspiceError as problem:
         raise error(f"wake-up before the operating point: {problem}") from None
-    values = {net: float(waves[net].ravel()[-1]) for net in nets}
+    except Exception as problem:
+        raise error(f"cannot read {folder / 'wake.raw'}: {problem}") from None
+    for net in ("xdut.vbi", "iref"):
+        if net not in values or not math.isfinite(values[net]):
+            raise error(f"the wake-up wrote no {net}")
     below = values["iref"] - values["xdut.vbi"]
     if not 0 < below < WAKE_LIMIT:
         raise error(f"after the wake-up VBI sits {1e3 * below:.1f} mV below the replica base, outside 0 to "
                     f"{1e3 * WAKE_LIMIT:g} mV, so the cell did not start")
-    return ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in values.items())
+    cell_nets(path.read_text(errors="replace"), error)
+    return values
 
+
+def settled_nodeset(circuit, netlist, vdd, folder, error, setting=()):
+    """A .nodeset line of every node at the end of a wake-up of circuit (see wake_nodes)."""
+    values = wake_nodes(circuit, netlist, vdd, folder, error, setting)
+    return ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in values.items())
 
 # the isolated base of a pixel with no photocurrent
 
@@ -183,3 +196,69 @@ def dark_level(header, folder, error):
     if not 2.5 < value < 3.3:
         raise error(f"the dark base sits at {value:.4f} V, outside 2.5 to 3.3 V")
     return value
+
+
+# points of a DC sweep that gmin stepping left on a false operating point of the body_bias cell, each
+# solved again from the bench's nodeset; the sweep's next point is found again by continuation, so the
+# false ones stand alone
+
+SWEEP_TRACES = ("point", "column", "vg", "viso", "vsmo", "xdut.vbi", "iref")
+SWEEP_VECTORS = "v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)"
+BODY_BELOW_LIMIT = 0.5
+
+
+def false_points(waves, limit=BODY_BELOW_LIMIT):
+    """Indices at which VBI is not between 0 and limit below the replica base."""
+    below = np.asarray(waves["iref"], dtype=float) - np.asarray(waves["xdut.vbi"], dtype=float)
+    return [int(index) for index in np.nonzero(~((below > 0) & (below < limit)))[0]]
+
+
+def repair_sweep(path, circuit, folder, setting, error, setup, vdd="{vdd}"):
+    """Solve the false points of the sweep written to path once more, each as an operating point of circuit
+    set to every node of a wake-up at that point, with the control lines of setting and the point's own
+    point and column, and write the sweep back. setup names the include of the circuit in folder, whose
+    nodeset is replaced. Returns the number of points solved again; a point that stays false fails."""
+    path = Path(path)
+    folder = Path(folder)
+    try:
+        waves = {name: np.real(wave).ravel().astype(float) for name, wave in ngspice.read(path, SWEEP_TRACES).items()}
+    except ngspice.NgspiceError as problem:
+        raise error(str(problem)) from None
+    bad = false_points(waves)
+    if not bad:
+        return 0
+    base = (folder / setup).read_text()
+    base = base.split("\n.nodeset", 1)[0].rstrip("\n") + "\n"
+    for order, index in enumerate(bad):
+        state = [*setting, f"alter vpoint dc={waves['point'][index]:.0f}", f"alter vcolumn dc={waves['column'][index]:.0f}"]
+        place = folder / f"{path.stem}_again{order}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / setup).write_text(base)
+        nodes = wake_nodes(circuit, netlist_of(base, error), vdd, place, error, state)
+        (place / setup).write_text(base + ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in nodes.items()) + "\n")
+        control = [".control", "set num_threads=1", *state, "op", f"write again.raw {SWEEP_VECTORS}", "quit", ".endc", ".end"]
+        try:
+            ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
+            found = ngspice.read(place / "again.raw", SWEEP_TRACES)
+        except ngspice.NgspiceError as problem:
+            raise error(f"{path}: the point solved again failed: {problem}") from None
+        for name in SWEEP_TRACES:
+            waves[name][index] = float(np.real(found[name]).ravel()[0])
+    still = false_points(waves)
+    if still:
+        raise error(f"{path}: point {waves['point'][still[0]]:g} column {waves['column'][still[0]]:g} stays on a "
+                    "false operating point of the body_bias cell when solved again")
+    raw = RawWrite(plot_name="Transient Analysis", fastacces=False)
+    raw.add_trace(Trace("time", np.arange(waves["point"].size, dtype=np.float64)))
+    for name, vector in zip(SWEEP_TRACES, SWEEP_VECTORS.split()):
+        raw.add_trace(Trace(vector, waves[name]))
+    raw.save(str(path))
+    return len(bad)
+
+
+def netlist_of(setup_text, error):
+    """The line netlist that a bench's setup include names: the second include, after the header."""
+    found = re.findall(r"^\.include (.+)$", setup_text, re.MULTILINE)
+    if len(found) < 2:
+        raise error("the setup include names no line netlist")
+    return found[1].strip()

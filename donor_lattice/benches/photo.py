@@ -338,6 +338,11 @@ def tool_shifts(corner, window=WINDOW):
 
 # the wake-ups that set the cell's nets for the lit and for the dark cases
 LIT_SETTING = (f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n")
+DIM_SETTING = (f"alter ipi{LIT} dc=2n", f"alter ips{LIT} dc=2n")
+
+
+def repair(paths, circuit, folder, setting):
+    return sum(benches.repair_sweep(path, circuit, folder, setting, PhotoError, SETUP) for path in paths)
 # with every base dark the cell's sixteen inputs tie, and the operating point then needs the transient
 # fallback, which leaves wrong currents; a trickle on the lit pixel's isolated base alone keeps one input
 # lowest. With the links off it reaches no smoothing base
@@ -362,6 +367,8 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
 
     run_ngspice(search_deck(text, grid), folder, SEARCH_NAME, corner, header, netlist, grid,
                 "the search grid", [f"photo_search_{column}.raw" for column in COLUMNS], nodeset)
+    circuit = text.partition("\n.control")[0]
+    again = repair(column_raws(folder, "search"), circuit, folder, LIT_SETTING)
     grid, ratios = read_search(folder, grid)
     gates, slopes = {}, {}
     for target in TARGETS:
@@ -372,10 +379,13 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
                     f"set-point run {attempt}", [f"photo_{name}_{column}.raw" for name in ("bright", "dim")
                                                  for column in COLUMNS] + ["photo_one.raw", "photo_five.raw"],
                     nodeset)
+        again += repair(column_raws(folder, "bright"), circuit, folder, LIT_SETTING)
+        again += repair(column_raws(folder, "dim"), circuit, folder, DIM_SETTING)
         if attempt == 1:
             dark_nodeset = wake_nodeset(text, folder, corner, header, netlist, final_points(gates), DARK_SETTING)
             run_ngspice(dark_deck(text), folder, DARK_NAME, corner, header, netlist, final_points(gates),
                         "the dark line", ["photo_dark.raw"], dark_nodeset)
+            again += repair([folder / "photo_dark.raw"], circuit, folder, DARK_SETTING)
         bright, dim, dark = read_final(folder, gates)
         measured = {target: ratio_of(bright, index) for index, target in enumerate(TARGETS, start=1)}
         if all(within(measured[target], target) for target in TARGETS):
@@ -397,6 +407,7 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
     for target in TARGETS:
         result[f"tool_shift_{tag(target)}_pct"] = predicted[target]
     result["search_runs"] = attempt
+    result["points_solved_again"] = again
     return result, dark
 
 

@@ -112,12 +112,20 @@ def run(folder, corner, header, netlist, window=WINDOW, deck=DECK):
     for name in raw_names():
         (folder / name).unlink(missing_ok=True)
     (folder / SETUP).write_text(setup_text(corner, biases, header, netlist, window))
-    nodeset = benches.settled_nodeset(text.partition("\n.control")[0], netlist, "{vdd}", folder, ProfileError)
+    lit = (f"alter ipi{SWEEP_PIXEL} dc=20n", f"alter ips{SWEEP_PIXEL} dc=20n")
+    nodeset = benches.settled_nodeset(text.partition("\n.control")[0], netlist, "{vdd}", folder, ProfileError, lit)
     (folder / SETUP).write_text(setup_text(corner, biases, header, netlist, window, nodeset))
     try:
         ngspice.run(text, folder, NAME)
     except ngspice.NgspiceError as error:
         raise ProfileError(f"the bench failed at {corner}: {error}") from None
+    circuit = text.partition("\n.control")[0]
+    for pixel in (SWEEP_PIXEL, *MIRROR_PIXELS):
+        setting = [f"alter ip{side}{other} dc=0" for other in (SWEEP_PIXEL, *MIRROR_PIXELS) for side in "is"]
+        setting += [f"alter ipi{pixel} dc=20n", f"alter ips{pixel} dc=20n"]
+        if pixel != SWEEP_PIXEL:
+            setting.append(f"alter vpoint dc={MIRROR_POINT}")
+        benches.repair_sweep(folder / f"profile_lit{pixel}.raw", circuit, folder, setting, ProfileError, SETUP)
     return biases
 
 
