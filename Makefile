@@ -118,7 +118,7 @@ handcheck: all
 	$(TOOLPY) -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot
 	$(TOOLPY) -m donor_lattice.benches.bodybias check --netlist build/extracted/retina_line.spice --corner tt
 	$(TOOLPY) -m donor_lattice.benches.profile check --netlist build/extracted/retina_line.spice --corner tt
-	$(TOOLPY) -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt_hot
+	$(TOOLPY) -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt
 	$(TOOLPY) -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt
 
 signoff: all

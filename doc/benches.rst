@@ -158,6 +158,17 @@ The bench takes 13 gate biases at three columns and one bias at 16 columns twice
 
 The faults are the longer part: each of the three bench faults rebuilds the project in its copy and reruns its row at all nine corners, one corner at a time (331 s for index_swap, 352 s for link_opened_mirror and 214 s for link_l_doubled in the first run). A CI run on 2 cores, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 088fe6b with an empty HOME on this machine on 2026-12-23, took 1636 s in all (venv 62 s, build 12 s, test 183 s, handcheck 142 s, signoff 1237 s, of which spec 404 s and faults 832 s), inside the 60 minutes that CI allows. A test run and a hand check outside CI shared those two cores for about two minutes, so the figure is on the high side. The later hand check of the ratio adds three operating points, about 10 s.
 
+Operating points of the line
+----------------------------
+
+The body_bias cell has false DC solutions (``doc/line.rst``, "Body-bias cell"), and on the extracted line ngspice's gmin stepping lands on them at single points of a sweep. The DC benches of the line (profile, photo and the hand checks) therefore run in three steps, with the code in ``donor_lattice/benches/__init__.py``:
+
+#. A wake-up. The bench's own circuit, with the light of its first case, runs from power-down through a 60 us transient (PD falls at 5 us), and every node voltage at its end goes into a ``.nodeset`` of the bench's include.
+#. The sweeps, as before, each writing VBI and the replica base beside the currents.
+#. Every point at which VBI does not lie 0 to 0.5 V below the replica base is solved again as an operating point, after a wake-up at that point's own gate bias and column, and the sweep is written back. A point that stays false fails the bench. The photo bench prints the count as ``points_solved_again``.
+
+Each column is a sweep of its own, because the return to the rail with a column change needed gmin stepping at every step.
+
 Photo bench
 -----------
 
@@ -244,7 +255,45 @@ Hand check
 
 The figures are from the ``make handcheck`` run on 2026-12-23 after this change. Parts of its logs are kept as ``tests/cases/photo_tt_hot_dark.txt``, ``tests/cases/photo_tt_hot_shift_op.txt`` and ``tests/cases/photo_tt_hot_report.txt`` for the parser's tests, from a run on the 424.83 um link. The tool's dark floor is compared with a base of kit devices in ngspice by ``tests/test_leakage.py`` (within 5% of the emitter current and 2 mV of the base at tt and 85 C). The searched biases and the shifts at 0.15, 0.45 and 0.6 come from the same sweeps by the same code and are not checked a second way.
 
+Wide object
+~~~~~~~~~~~
+
+At the 0.45 set-point with pixel 7 at 20 nA, the deck takes VBI and the replica base as an operating point, then lights pixels 5, 6, 8 and 9 at 20 nA as well and takes them again. ``vbi_object_mv`` is the magnitude of the change of VBI, judged by the project's row vbi_object (at most 3 mV), with the signed value beside it (design review B3).
+
+Dark case
+~~~~~~~~~
+
+With every base dark the cell's sixteen inputs tie, and the operating point of the dark line then needed the transient fallback, which left currents of the wrong sign. The dark case therefore puts 10 pA on the isolated base of pixel 7 alone, which keeps one input lowest. With VG at 0 V the links are off, and that current reaches no smoothing base. The dark case runs as a deck of its own with the nodeset of a dark wake-up.
+
 Run time
 ~~~~~~~~
 
 The bench takes 11 to 18 search points at three columns, 30 solves at the four biases and 16 dark solves, 79 to 100 DC solves a corner, in two runs of ngspice. The whole ``signoff run signoff/retina_line.toml`` with the profile and photo benches and all six faults took 9 min 39 s on this machine (8 cores) on 2026-12-23, with 2296 s of CPU time (spec 292 s, faults 286 s), while other runs shared the machine.
+
+
+Flash bench
+-----------
+
+``benches/flash.sp`` runs on the extracted line at each corner as a command, ``python -m donor_lattice.benches.flash run``, which writes the corner's published 0.3 and 0.6 gate biases from ``design/window.csv`` into the include and runs the deck once at each. Column 7 is read at VE_SENSE, IREF sinks 20 nA, and every pixel is dark. A dark base reaches its level only through picoamperes, in milliseconds at 27 C, so the operating point is taken in power-down with the sixteen isolated bases held at the dark level of the corner (an operating point of a pixel's fifteen phototransistors with no photocurrent). PD falls at 5 us, and at 60 us pixel 7 steps from dark to 20 nA on both bases in 10 ns. The run ends at 120 us. The deck's node shunts are 1e13 Ohm, as in the bodybias bench, because with 1e15 Ohm the powered-down operating point at tt and -40 C needed the transient fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - content
+   * - ``flash_vbi_us``
+     - time after the flash until VBI stays within 4 mV of its final value, the slower of the two biases, judged by the project's row line_flash_vbi (at most 10 us)
+   * - ``vbi_r30_us``, ``vbi_r60_us``
+     - the same at each bias
+   * - ``vbi_dark_r30_v``, ``vbi_r30_v``
+     - VBI before the flash and its final value, the mean of the last 10 us, which must be flat within 1 mV
+   * - ``vbi_transfer_r30_v``
+     - the cell's transfer from ``doc/body_bias.csv`` at the final replica base and PI7; the final VBI must lie within 3 mV of it
+   * - ``diff_r30_us``, ``diff_r30_settled``
+     - time after the flash until the difference output of column 7 stays within 1% of its final value; where it still moves at the end, the 60 us of the run stand as a lower bound and ``diff_r30_settled`` is 0. It gates nothing (design review B4)
+   * - ``diff_hand_r30_us``
+     - the hand estimate of the difference output's settling: pixel 6's base falls by the bench's ``ps6_fall_r30_mv`` on the sizing model's base capacitance, drained through the link at its final base current, the model's emitter current over beta + 1
+   * - ``pi7_fall_r30_mv``, ``ps6_fall_r30_mv``
+     - the fall of PI7 and of PS6 from the flash to the end of the run
+
+The same figures are printed for the 0.6 bias with ``r60``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, and the runs of the body_bias cell added B6 and B7. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, the runs of the body_bias cell added B6 and B7, and the line with the cell added N1 and W1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the retina line was read against the requirement before design work 
      - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
      - high
      - The tool models m and beta(I), the dark floor and the emitter switches, and takes the shift at every corner as an objective. A fourth attempt adds a driven line that falls with the rise of the lowest base over the replica base.
-     - Open. The photo bench on the extracted line gives 7.9% (ss, 27 C) to 31.7% (ff, 85 C) at 0.3, 0.45 and 0.6, six corners over the 15% row, and 9.0% to 45.3% at 0.15 over the nine corners (``doc/photo.csv``), and the tool's shift agrees with it within 3 points at 0.3, 0.45 and 0.6 (``doc/decade_compare.csv``). Attempts 1 to 3 leave the least shift at 17.8% with a design that settles in up to 144 us. Attempt 4 in ``doc/sizing.rst`` meets the row in the tool and in a bare line with an ideal stand-in for the driver, best with the body line at alpha 0.5 (-9.9% to +11.3%, a link of 520.17/1 um). The driver is not built, so ``retina_line:spec:decade_shift*`` stays on ``signoff/pending``.
+     - Partly closed. On the extracted line with the body_bias cell the photo bench gave +11.71% at ff and 85 C and -7.48% at ss and -40 C (the ``signoff sim`` runs of 2026-12-24 on the line with the cell, and the signoff run of 2026-12-24 on the commit of this change for the corners it finished, ``doc/benches.rst``). The forced law gave +11.70% at ff and 85 C. Whether the row holds at all nine corners was not shown in a finished run, so ``retina_line:spec:decade_shift*`` stays on ``signoff/pending``.
    * - R4
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
@@ -125,8 +125,8 @@ The plan of the retina line was read against the requirement before design work 
    * - P1
      - At 85 C the right end of the line carries more dark current than the left: PS15 holds both ends of the last link and the drain of link 14, about three link junctions against one on PS0, and a dark run at tt and 85 C on the extracted line read 0.836 nA at column 15 against 0.405 nA at column 0. The mirror row reads 0.94 to 0.97% at the three 85 C corners against its 2%, and 0.074 to 0.079% at the others.
      - low
-     - None yet. The plan leaves the last link out of the line, but every position of the line places the same pixel cell with its link, so the line puts both ends of the last one on PS15, which stops its current but keeps its junctions and gate. A pixel cell without the link for position 15 would remove the asymmetry, and the transient one that ``doc/line.rst`` describes as well. It was not built in this change, because the row is met with half its margin.
-     - The mirror row of the profile bench at all nine corners (``doc/benches.rst``). The photo bench's dark case now reads every column at every corner with 1e15 Ohm shunts: at tt and 85 C, column 0 carries 0.236 nA, column 7 0.351 nA and column 15 1.202 nA (``build/signoff/retina_line/spec/photo/tt_hot/command.log`` of the run that wrote ``doc/photo.csv``). The tool carries three link sides on pixel 15 (``doc/sizing.rst``, "Dark floor").
+     - The last pixel of the line is drawn without its link, so PS15 carries the drain of link 14 alone, as PS0 carries the source of link 0.
+     - Built: the last pixel is ``retina_pixel_end``, the pixel without its link, signed off as a cell of its own (drc, lvs and pex). The dark current of column 15 against the middle of the line at 85 C was not measured on the new line: the photo bench's dark case found no operating point of the body_bias cell at tt and 85 C and at ss and 85 C in the signoff run of 2026-12-24, and now reports ``dark_case = 0`` there. The mirror row at 85 C is in the same run's profile figures (``doc/benches.rst``).
    * - D1
      - The profile bench's node shunts of 1e13 Ohm put about 0.3 pA on every node at a base's potential, some 15 pA on each base of the extracted line. At 85 C they raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C the shift at 0.3 from 11.7% to 15.8%. The plan's dark floor of 46 pA at 27 C and 0.45 to 0.51 nA at 85 C came from operating points with the same shunts.
      - medium
@@ -140,8 +140,8 @@ The plan of the retina line was read against the requirement before design work 
    * - D3
      - The compensated line is found by a fixed-point loop of line solves. On the gate line at alpha 0.55, 0.75 and 0.8 and for one W0p68L0p68 candidate it did not settle within 60 solves at one or two corners.
      - low
-     - None. Those candidates count as failed and carry the reason, and they lie far from the best alpha on either line. A damped loop would reach them, and it would be needed before the tool publishes gate biases through a driver at high gain.
-     - ``doc/sizing_compensation.csv``, the miss column.
+     - The loop steps part of the way with its measured gain and stops at 10 uV, at most 300 solves. The isolated-base law is solved directly.
+     - The damped loop (``doc/sizing.rst``, rerun of ``python -m donor_lattice.sizing compensation``): no candidate fails for lack of convergence. The isolated-base law of the cell needs no loop.
    * - C1
      - A compensation driver that is off in power-down lets the gate line go. At VSS or floating, the links are off while the bases charge in about 0.6 us, and the line must then climb 3.0 to 3.25 V into 12 to 17 pF, pushing about 0.9 pC into each base through the link overlap capacitance (R4's case).
      - high
@@ -161,12 +161,12 @@ The plan of the retina line was read against the requirement before design work 
      - The tool would publish gate biases for an ideal driver. The ratio at ss and -40 C moves about 1.2% per mV of gate line, and an alpha 10% off moves the shift by about 2 points.
      - medium
      - The tool takes the driver's offset and gain at each corner from the driver's netlist and publishes VG through that transfer.
-     - The tolerance runs of attempt 4 (``doc/sizing_tolerance.csv``): on the gate line at alpha 0.2, 10 mV of offset moves the ratio at 0.3 by up to 12.85% and the shift by up to 9 points, and the decade row allows -7.5 to +1.1 mV; on the body line at alpha 0.5 the same offset moves the ratio by up to 5.68% and the row allows -11.7 to +8.8 mV. An alpha 10% off moves the shift by up to 2.3 points. model_ratio_low and model_ratio_high on the line with the driver are open with the driver.
+     - ``python -m donor_lattice.sizing publish`` reads the cell's alpha, offset, knee and input capacitance from ``doc/body_bias.csv`` at every corner and publishes ``design/window.csv`` through them. The model's 0.6 point at ss and -40 C is 3.2526 V with the cell's offset, the photo bench on the line found 3.2516 V, and the tool asks for 6.0 mV less offset, which is printed and not applied because the cell is not resized (``doc/sizing.rst``). The bench's VBI at tt agrees with the tool's to 0.1 mV (2.6563 V).
    * - B1
      - The decade row's margin would be spent twice if the compensation's systematic alpha and offset were budgeted beside the tool's figure. A driver inside every tolerance of the plan read about 17.5% at ff and 85 C.
      - high
      - The row is judged on the extracted line with the real cell, so the systematic figures are inside it. Only mismatch has a budget, 3 sigma of the offset at VBI at most 3 mV and of alpha at most 3%, held by the project rows bias_offset_sigma and bias_alpha_sigma (sigma at most 1 mV and 1%).
-     - The body_bias bench's 30 mismatch samples at tt in the signoff run of 2026-12-24 that wrote ``doc/body_bias.csv``: the offset's 3 sigma is 3.16 mV (upper 90% bound 3.83 mV) and alpha's 4.12% (bound 5.00%), both over the budget, and both rows stand on ``signoff/pending`` (``doc/body_bias.rst``, "Mismatch", with the attempts). The photo bench on the line with the cell belongs to the next issue, the compensated line.
+     - The body_bias bench's 30 mismatch samples at tt in the signoff run of 2026-12-24 that wrote ``doc/body_bias.csv``: the offset's 3 sigma is 3.16 mV (upper 90% bound 3.83 mV) and alpha's 4.12% (bound 5.00%), both over the budget, and both rows stand on ``signoff/pending``. On the line at ff and 85 C, at 0.43 points per mV and 0.2 points per % of alpha, that 3 sigma spends about 1.4 + 0.8 = 2.2 points of the 3.3 points between the measured +11.71% and the row.
    * - B2
      - An input device of 5 fF cannot meet the offset budget with the kit's threshold mismatch (about 11.6 mV um for nfet_g5v0d10v5, 12 mV um for pfet_g5v0d10v5).
      - high
@@ -176,12 +176,12 @@ The plan of the retina line was read against the requirement before design work 
      - The law on the smoothing bases made the smoothing depend on the size of a bright object, because a single lit smoothing base stands above the replica while a uniform field does not.
      - high
      - VL is the lowest of the isolated bases PI[15:0], with a knee Vk of 45 mV at 27 C in place of the sharing offset.
-     - The cell's inputs are the isolated bases, and the bench's tie error (all sixteen inputs against one) is within 0.14 mV at every corner. vbi_object_mv on the line with the cell belongs to the next issue, the compensated line.
+     - The photo bench's vbi_object_mv on the extracted line with the cell: 0.05 mV at ff and 85 C and 0.29 mV at ss and -40 C (the ``signoff sim`` runs of 2026-12-24 on the line with the cell), against the project's row vbi_object of 3 mV.
    * - B4
      - The line's dark-to-bright settling after a flash cannot meet 100 us, because the neighbours of a flashed pixel drain only through link current.
      - high
      - The cell is held to its own figure, VBI within 4 mV of its final value within 10 us after the lowest input steps from the dark level to the replica base.
-     - The bench's flash_vbi_us in the signoff run of 2026-12-24: 5.7 to 9.8 us at five corners and 10.6 to 11.1 us at ss and ff at -40 C and 27 C, so bias_flash stands on ``signoff/pending``. The flash on the extracted line belongs to the next issue.
+     - The flash bench on the extracted line (``doc/benches.rst``): VBI settles to 4 mV in 16 to 42 us after the flash at the corners that settled within the run, and not within the 60 us after the flash at ss and 27 C, ss and -40 C and tt and 27 C, against 10 us. The flashed isolated base must fall from about 0.13 V above its dark level, where the wake-up left it, to the lit level, on its phototransistors, the cell's input and 220 to 360 fF of wiring (``doc/line.rst``). ``retina_line:spec:line_flash*`` stands on ``signoff/pending``. The difference output does not settle within the run at any corner, and its hand estimate is 16 to 90 us.
    * - B5
      - A bench that swept the replica input above the supply and ran a line case at cell level would test neither the real extreme nor the cell.
      - low
@@ -197,3 +197,13 @@ The plan of the retina line was read against the requirement before design work 
      - medium
      - None in this cell. The next issue sets Voff against the 0.6 point at ss and -40 C, and the tool carries the cell's offset at each corner from ``doc/body_bias.csv``, so the decade row on the line sees the real offset. bias_offset stands on ``signoff/pending``.
      - The bench's offset_mv at the nine corners in the signoff run of 2026-12-24.
+   * - N1
+     - The body_bias cell's divider string has false DC solutions hundreds of volts up, where the kit's xhigh_po voltage coefficients turn the resistance negative, and its reference has a state without current. On the extracted line gmin stepping landed there at single points of the profile and photo sweeps (VBI 0.8 V below ground or 3.4 V below the replica base), while a transient at the same point settles to the right state.
+     - high
+     - Every DC bench sets every node from a wake-up of its own circuit, sweeps each column on its own, checks VBI at every point, and solves a false point again from a wake-up at that point (``doc/benches.rst``, "Operating points of the line"). A real start-up that holds the reference out of its zero state in DC would remove one of the two.
+     - The profile and photo benches in the signoff run of 2026-12-24. The photo bench's dark case still finds no operating point at two 85 C corners and at ss and 27 C.
+   * - W1
+     - The isolated-base tracks run 1 um apart over the whole line and on into the cell, so each carries 220 to 360 fF of wiring and 45 to 72 fF to each neighbouring isolated base.
+     - medium
+     - None yet. Wider spacing or shields between the tracks, and the cell's input runs kept short, would cut both. The DC rows do not see it.
+     - ``doc/line.rst``, "Isolated-base wiring", and the flash bench.

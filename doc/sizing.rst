@@ -83,7 +83,7 @@ The solve that generated the committed files chose 15 phototransistors a side, a
    * - column
      - content
    * - ``vbi_v``, ``offset_v``
-     - body line in V with pixel 7 lit at 20 nA, and the offset in V below the replica base (for ``publish``, the cell's Voff less the lowering)
+     - body line in V with pixel 7 lit at 20 nA, and the offset in V below the replica base (for ``publish``, the cell's Voff)
    * - ``vg_r15_v`` to ``vg_r60_v``
      - gate biases in V for ratios of 0.15, 0.3, 0.45 and 0.6 at 20 nA
    * - ``shift_r15_pct`` to ``shift_r60_pct``
@@ -392,7 +392,7 @@ The body line VBI is driven by the body_bias cell (``doc/body_bias.rst``), whose
 
 VR is the replica base at 20 nA, and VL is the lowest isolated base. The tool takes VL from the largest photocurrent of the stimulus, because an isolated base depends on its own photocurrent alone and takes no current from the line. Each isolated emitter sits behind the same two switches as a smoothing emitter, so VL lies below its emitter by their drop, as VR does. VBI is therefore known before the line is solved, and every operating point takes a single line solve (``Sizes.compensate = "isolated"``). alpha, Voff, Vk and the capacitance that the cell's input device puts on each isolated base are read at each corner from ``doc/body_bias.csv`` (``alpha_meas``, ``offset_mv``, ``knee_mv`` and ``input_ff``), and the tool stops on a missing file, corner or column or on a value that is not a finite number. The input capacitance, 125 to 131 fF, is added to the isolated base in the wake-up integration. ``python -m donor_lattice.sizing publish`` writes ``design/window.csv`` this way (design review C4) with the sizes of ``design/pixel.toml``: 15 W3p40L3p40 a side and a link of 423.99/1 um in 21 fingers. No size is solved again.
 
-At 20 nA the isolated base and the replica base carry the same current, and VL lies within 0.1 mV of VR at every corner, so the knee alone lowers VBI by alpha Vk (19.1 to 28.2 mV). With the cell's offset the body line would then stand 56.0 mV below VR at ss and -40 C, where the solve put the 0.6 point at exactly 3.25 V with 50 mV. ``publish`` therefore lowers Voff at every corner by one amount, the least that brings the 0.6 point at ss and -40 C back to 3.25 V, found by a root search. The lowering is zero when the 0.6 point already lies at or below 3.25 V. Here it is 5.997 mV, and the 0.6 point is 3.2500 V. The forced runs of the law on the extracted line needed 3.2543 V there with the line generator's 39.95 mV as Voff. The cell's 36.27 mV is already 3.7 mV lower, so the extracted line may need less lowering than the tool, and the profile bench on the line with the cell decides it.
+At 20 nA the isolated base and the replica base carry the same current, and VL lies within 0.1 mV of VR at every corner, so the knee alone lowers VBI by alpha Vk (19.1 to 28.2 mV). With the cell's offset the body line then stands 56.0 mV below VR at ss and -40 C, where the solve put the 0.6 point at exactly 3.25 V with 50 mV, and the model's 0.6 point there moves to 3.2526 V. ``publish`` finds by a root search the least uniform lowering of Voff that brings it back to 3.25 V and prints it, 5.997 mV. It publishes the window with the cell's offset as drawn and applies none of it, because the published gate biases must follow the cell that the line holds (design review C4), and lowering the cell's offset means resizing its output stage, which was not done in this change. The photo bench on the extracted line found the 0.6 point at ss and -40 C at 3.2516 V (``signoff sim`` of 2026-12-24 and the signoff run below), 1.0 mV below the model's, so the line needs the lowering too, by about 4 mV of Voff. The 0.6 point lies within 0 to 3.3 V at every corner, which the ratio_high row judges, but 1.6 mV above the tool's own 3.25 V margin at ss and -40 C. ``tests/test_sizing.py`` keeps that margin as a test case that is listed as failing (an expected failure).
 
 .. list-table:: Transfer of the body_bias cell (``doc/body_bias.csv``) and the published body line, pixel 7 at 20 nA
    :header-rows: 1
@@ -410,77 +410,77 @@ At 20 nA the isolated base and the replica base carry the same current, and VL l
      - 36.18
      - 35.89
      - 130.2
-     - 30.18
+     - 36.18
      - 2.58878
-     - 2.53919
+     - 2.5332
    * - tt, 27 C
      - 0.5402
      - 46.47
      - 44.66
      - 127.0
-     - 40.47
+     - 46.47
      - 2.72693
-     - 2.66233
+     - 2.6563
    * - tt, 85 C
      - 0.5385
      - 56.87
      - 51.94
      - 125.6
-     - 50.87
+     - 56.87
      - 2.84963
-     - 2.77076
+     - 2.7648
    * - ss, -40 C
      - 0.5428
      - 36.27
      - 36.34
      - 130.6
-     - 30.27
+     - 36.27
      - 2.58485
-     - 2.53485
+     - 2.5289
    * - ss, 27 C
      - 0.5420
      - 46.62
      - 44.92
      - 127.4
-     - 40.62
+     - 46.62
      - 2.72145
-     - 2.65648
+     - 2.6505
    * - ss, 85 C
      - 0.5402
      - 57.11
      - 52.15
      - 126.1
-     - 51.11
+     - 57.11
      - 2.84266
-     - 2.76334
+     - 2.7573
    * - ff, -40 C
      - 0.5382
      - 36.08
      - 35.56
      - 129.9
-     - 30.08
+     - 36.08
      - 2.59221
-     - 2.54299
+     - 2.5370
    * - ff, 27 C
      - 0.5382
      - 46.34
      - 44.48
      - 126.7
-     - 40.35
+     - 46.34
      - 2.73167
-     - 2.66738
+     - 2.6614
    * - ff, 85 C
      - 0.5365
      - 56.86
      - 51.78
      - 125.4
-     - 50.86
+     - 56.86
      - 2.85559
-     - 2.77691
+     - 2.7709
 
-At tt and 27 C ``publish`` prints VR = 2.726931 V and VL = 2.726931 V, so VL - VR + Vk = 44.656 mV, the term is 0.54016 x 44.656 = 24.121 mV, and VR - 40.475 mV - 24.121 mV = 2.662335 V, which is the VBI that the tool prints. ``tests/test_transfer.py`` holds this point.
+At tt and 27 C ``publish`` prints VR = 2.726931 V and VL = 2.726931 V, so VL - VR + Vk = 44.656 mV, the term is 0.54016 x 44.656 = 24.121 mV, and VR - 46.472 mV - 24.121 mV = 2.656338 V, which is the VBI that the tool prints. The extracted line gave 2.6563 V at the same point (``doc/line_replica.csv``). ``tests/test_transfer.py`` holds this point.
 
-The gate biases and shifts below are from the ``publish`` run that wrote the committed ``design/window.csv`` (10 s on 4 worker processes), beside the solve's window for the line with a fixed offset of 50 mV. At -40 C the body line sits where the solve had it, and the gate biases agree within 0.5 mV. At 27 and 85 C the cell's offset and its knee both grow with absolute temperature, where the solve's offset stayed at 50 mV, so VBI stands 14.3 to 29.4 mV lower and the gate biases rise by 6.6 to 14.9 mV.
+The gate biases and shifts below are from the ``publish`` run that wrote the committed ``design/window.csv`` (10 s on 4 worker processes), beside the solve's window for the line with a fixed offset of 50 mV. At -40 C the body line sits 5.2 to 6.0 mV below where the solve had it, and the gate biases rise by up to 2.7 mV. At 27 and 85 C the cell's offset and its knee both grow with absolute temperature, where the solve's offset stayed at 50 mV, so VBI stands 20.3 to 35.4 mV lower and the gate biases rise by 9.5 to 17.9 mV.
 
 .. list-table:: Gate biases in V for the ratios 0.15, 0.3, 0.45 and 0.6, through the cell / solve's window
    :header-rows: 1
@@ -491,50 +491,50 @@ The gate biases and shifts below are from the ``publish`` run that wrote the com
      - 0.45
      - 0.6
    * - tt, -40 C
-     - 3.1018 / 3.1020
-     - 3.1455 / 3.1457
-     - 3.1817 / 3.1818
-     - 3.2186 / 3.2187
+     - 3.1045 / 3.1020
+     - 3.1482 / 3.1457
+     - 3.1843 / 3.1818
+     - 3.2212 / 3.2187
    * - tt, 27 C
-     - 3.0420 / 3.0350
-     - 3.0974 / 3.0905
-     - 3.1437 / 3.1369
-     - 3.1912 / 3.1846
+     - 3.0449 / 3.0350
+     - 3.1002 / 3.0905
+     - 3.1465 / 3.1369
+     - 3.1939 / 3.1846
    * - tt, 85 C
-     - 2.9913 / 2.9767
-     - 3.0569 / 3.0426
-     - 3.1117 / 3.0977
-     - 3.1678 / 3.1542
+     - 2.9942 / 2.9767
+     - 3.0599 / 3.0426
+     - 3.1146 / 3.0977
+     - 3.1706 / 3.1542
    * - ss, -40 C
-     - 3.1329 / 3.1329
-     - 3.1765 / 3.1765
-     - 3.2128 / 3.2128
-     - 3.2500 / 3.2500
+     - 3.1356 / 3.1329
+     - 3.1791 / 3.1765
+     - 3.2154 / 3.2128
+     - 3.2526 / 3.2500
    * - ss, 27 C
-     - 3.0722 / 3.0650
-     - 3.1275 / 3.1204
-     - 3.1741 / 3.1671
-     - 3.2220 / 3.2152
+     - 3.0751 / 3.0650
+     - 3.1303 / 3.1204
+     - 3.1768 / 3.1671
+     - 3.2247 / 3.2152
    * - ss, 85 C
-     - 3.0208 / 3.0059
-     - 3.0862 / 3.0717
-     - 3.1413 / 3.1271
-     - 3.1979 / 3.1842
+     - 3.0238 / 3.0059
+     - 3.0891 / 3.0717
+     - 3.1442 / 3.1271
+     - 3.2007 / 3.1842
    * - ff, -40 C
-     - 3.0706 / 3.0710
-     - 3.1145 / 3.1148
-     - 3.1505 / 3.1509
-     - 3.1872 / 3.1876
+     - 3.0733 / 3.0710
+     - 3.1171 / 3.1148
+     - 3.1532 / 3.1509
+     - 3.1898 / 3.1876
    * - ff, 27 C
-     - 3.0116 / 3.0047
-     - 3.0671 / 3.0604
-     - 3.1132 / 3.1066
-     - 3.1605 / 3.1539
+     - 3.0144 / 3.0047
+     - 3.0699 / 3.0604
+     - 3.1160 / 3.1066
+     - 3.1632 / 3.1539
    * - ff, 85 C
-     - 2.9615 / 2.9470
-     - 3.0274 / 3.0132
-     - 3.0819 / 3.0680
-     - 3.1377 / 3.1241
+     - 2.9645 / 2.9470
+     - 3.0303 / 3.0132
+     - 3.0848 / 3.0680
+     - 3.1405 / 3.1241
 
 .. list-table:: Decade shift in %, through the cell / solve's window
    :header-rows: 1
@@ -545,52 +545,52 @@ The gate biases and shifts below are from the ``publish`` run that wrote the com
      - 0.45
      - 0.6
    * - tt, -40 C
-     - -7.3 / +20.5
-     - -3.6 / +15.1
-     - -2.2 / +10.4
+     - -7.1 / +20.5
+     - -3.5 / +15.1
+     - -2.1 / +10.4
      - -1.6 / +6.7
    * - tt, 27 C
-     - -13.0 / +15.3
-     - -7.1 / +11.9
-     - -4.5 / +8.3
+     - -12.8 / +15.3
+     - -7.0 / +11.9
+     - -4.4 / +8.3
      - -3.1 / +5.3
    * - tt, 85 C
-     - +6.3 / +36.7
-     - +5.4 / +25.6
-     - +5.6 / +19.0
+     - +6.5 / +36.7
+     - +5.5 / +25.6
+     - +5.7 / +19.0
      - +5.4 / +14.1
    * - ss, -40 C
-     - -11.9 / +16.1
-     - -7.0 / +12.2
-     - -4.5 / +8.5
-     - -3.1 / +5.5
+     - -11.8 / +16.1
+     - -6.9 / +12.2
+     - -4.4 / +8.5
+     - -3.0 / +5.5
    * - ss, 27 C
-     - -18.2 / +10.2
-     - -10.9 / +8.6
+     - -18.0 / +10.2
+     - -10.8 / +8.6
      - -7.0 / +6.2
-     - -4.8 / +4.0
+     - -4.7 / +4.0
    * - ss, 85 C
-     - +0.0 / +30.4
-     - +1.0 / +21.8
-     - +2.7 / +16.7
+     - +0.3 / +30.4
+     - +1.2 / +21.8
+     - +2.8 / +16.7
      - +3.7 / +12.7
    * - ff, -40 C
-     - -3.3 / +24.2
-     - -0.8 / +17.6
-     - -0.2 / +12.0
+     - -3.2 / +24.2
+     - -0.6 / +17.6
+     - -0.1 / +12.0
      - -0.3 / +7.7
    * - ff, 27 C
-     - -8.7 / +19.5
-     - -4.0 / +14.7
-     - -2.4 / +10.1
+     - -8.5 / +19.5
+     - -3.9 / +14.7
+     - -2.3 / +10.1
      - -1.7 / +6.5
    * - ff, 85 C
-     - +11.9 / +41.9
-     - +9.1 / +29.0
-     - +8.0 / +21.1
+     - +12.1 / +41.9
+     - +9.2 / +29.0
+     - +8.1 / +21.1
      - +7.0 / +15.3
 
-At 0.3, 0.45 and 0.6 the shift lies between -10.87% (ss, 27 C, 0.3) and +9.07% (ff, 85 C, 0.3), 4.1 points inside the row at its worst. The forced law on the extracted line at alpha 0.54 gave -11.52% and +11.70% at those two points, so the tool stands 0.65 points above the forced figure at ss and 27 C and 2.63 points below it at ff and 85 C, inside the 3 points within which the photo bench must agree with the tool. At 0.15 the shift reaches -18.22% (ss, 27 C) and +11.93% (ff, 85 C), so the stretch row is still missed at ss and 27 C. The photo bench on the line with the cell judges the row.
+At 0.3, 0.45 and 0.6 the shift lies between -10.8% (ss, 27 C, 0.3) and +9.2% (ff, 85 C, 0.3), 4.2 points inside the row at its worst. The forced law on the extracted line at alpha 0.54 gave -11.52% and +11.70% at those two points. At 0.15 the shift reaches -18.0% (ss, 27 C) and +12.1% (ff, 85 C), so the stretch row is still missed at ss and 27 C in the tool. The photo bench on the line with the cell judges the row (``doc/benches.rst``, section "Photo bench").
 
 The cell's law needs no loop. The gate and body modes of attempt 4 keep theirs, damped as described there, and ``python -m donor_lattice.sizing compensation`` was run again with it and rewrote ``doc/sizing_compensation.csv`` and ``doc/sizing_tolerance.csv``. No candidate fails for want of convergence now, and the best candidate of each line is unchanged. Outside the four candidates that failed before, the link widths moved by at most 0.21 um, the shifts by at most 0.1 points and the tolerance figures by at most 0.01.
 

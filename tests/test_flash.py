@@ -51,11 +51,12 @@ def test_body_settling_just_either_side_of_the_band(tmp_path, lead, inside):
         assert figures["vbi_us"] == pytest.approx(10, abs=0.2)
 
 
-def test_body_line_that_still_moves_fails(tmp_path):
+def test_body_line_that_still_moves_gives_a_lower_bound(tmp_path):
     time = np.linspace(0, flash.LENGTH, 1201)
     body = FINAL + 0.05 * (time - flash.FLASH) / flash.LENGTH
-    with pytest.raises(FlashError, match="still moves"):
-        flash.figures_of(flash.read_run(write_run(tmp_path / "flash.raw", body=body)), "tt")
+    figures = flash.figures_of(flash.read_run(write_run(tmp_path / "flash.raw", body=body)), "tt")
+    assert figures["vbi_settled"] == 0
+    assert figures["vbi_us"] == pytest.approx(1e6 * (flash.LENGTH - flash.FLASH))
 
 
 def test_missing_or_garbled_run_fails(tmp_path):

@@ -580,3 +580,11 @@ def test_false_operating_point_of_the_cell_fails(tmp_path):
     raw.save(str(path))
     with pytest.raises(PhotoError, match="operating point is not the cell's"):
         photo.read_final(tmp_path, GATES)
+
+
+def test_dark_case_without_an_operating_point_is_reported(tmp_path):
+    write_final(tmp_path)
+    bright, dim, dark = photo.read_final(tmp_path, GATES, with_dark=False)
+    result = photo.figures(bright, dim, dark, GATES)
+    assert dark is None and result["dark_case"] == 0 and "dark_floor_na" not in result
+    assert "dark smoothing" not in photo.report(result, dark)

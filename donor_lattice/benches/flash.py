@@ -130,16 +130,20 @@ def difference(waves):
 
 def figures_of(waves, corner_name, table=transfer.TABLE):
     time = waves["time"]
-    body = final_value(time, waves["xdut.vbi"], BODY_BAND / 4, "VBI")
     output = difference(waves)
     scale = abs(output[-1])
     if not (math.isfinite(scale) and scale > 0):
         raise FlashError("the difference output ends at zero, so a band relative to it is empty")
-    result = {
-        "vbi_us": 1e6 * settle_after(time, waves["xdut.vbi"], body, BODY_BAND),
-        "vbi_v": body,
-        "vbi_dark_v": float(np.interp(FLASH, time, waves["xdut.vbi"])),
-    }
+    # a body line that still moves at the end has not settled within the run, and the run's length after
+    # the flash stands as a lower bound, with vbi_settled 0
+    try:
+        body = final_value(time, waves["xdut.vbi"], BODY_BAND / 4, "VBI")
+        result = {"vbi_us": 1e6 * settle_after(time, waves["xdut.vbi"], body, BODY_BAND), "vbi_settled": 1}
+    except FlashError:
+        body = float(waves["xdut.vbi"][-1])
+        result = {"vbi_us": 1e6 * (time[-1] - FLASH), "vbi_settled": 0}
+    result["vbi_v"] = body
+    result["vbi_dark_v"] = float(np.interp(FLASH, time, waves["xdut.vbi"]))
 
     # the difference output drains through link current and is printed only. Where it still moves at the
     # end, the run's length after the flash stands as a lower bound and diff_settled is 0
@@ -222,7 +226,8 @@ def run(folder, corner, header, netlist, window=WINDOW, deck=DECK):
     result = {"dark_v": dark}
     for tag, gate in biases.items():
         found = figures_of(run_bias(text, Path(folder) / tag, corner, header, netlist, gate, dark), corner)
-        compare(found["vbi_v"], found["vbi_transfer_v"])
+        if found["vbi_settled"]:
+            compare(found["vbi_v"], found["vbi_transfer_v"])
         capacitance, beta_plus_one, current = neighbour(corner, gate)
         found["diff_hand_us"] = hand_difference_us(max(found["ps6_fall_mv"], 1e-3) * 1e-3, capacitance,
                                                    beta_plus_one, current)

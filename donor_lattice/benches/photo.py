@@ -230,7 +230,7 @@ def within(measured, target, tolerance=SEARCH_TOLERANCE):
 
 # figures
 
-def read_final(folder, gates):
+def read_final(folder, gates, with_dark=True):
     folder = Path(folder)
     expected = final_points(gates)
     sets = {}
@@ -241,6 +241,8 @@ def read_final(folder, gates):
             if abs(seen[point] - expected[point]) > 1e-6:
                 raise PhotoError(f"{path}: point {point} sat at {seen[point]:.6g} V, not at {expected[point]:.6g} V")
         sets[name] = currents
+    if not with_dark:
+        return sets["bright"], sets["dim"], None
     path = folder / "photo_dark.raw"
     dark, seen = read_points(path, [DARK_POINT], range(PIXELS))
     if abs(seen[DARK_POINT]) > 1e-6:
@@ -300,6 +302,9 @@ def figures(bright, dim, dark, gates):
     result["shift_signed_pct"] = value
     result["shift_target"] = target
     result["shift_r15_pct"] = abs(shifts[0.15])
+    result["dark_case"] = int(dark is not None)
+    if dark is None:
+        return result
     if not all(math.isfinite(current) and current > 0 for current in dark):
         raise PhotoError("a dark smoothing emitter current is not positive")
     result["dark_floor_na"] = 1e9 * dark[LIT]
@@ -385,8 +390,14 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
             dark_nodeset = wake_nodeset(text, folder, corner, header, netlist, final_points(gates), DARK_SETTING)
             run_ngspice(dark_deck(text), folder, DARK_NAME, corner, header, netlist, final_points(gates),
                         "the dark line", ["photo_dark.raw"], dark_nodeset)
-            again += repair([folder / "photo_dark.raw"], circuit, folder, DARK_SETTING)
-        bright, dim, dark = read_final(folder, gates)
+            # the dark floor is printed only, so a dark line without an operating point of the cell is
+            # reported with dark_case 0 and leaves the rows to the lit cases
+            try:
+                again += repair([folder / "photo_dark.raw"], circuit, folder, DARK_SETTING)
+                dark_problem = None
+            except PhotoError as error:
+                dark_problem = str(error)
+        bright, dim, dark = read_final(folder, gates, dark_problem is None)
         measured = {target: ratio_of(bright, index) for index, target in enumerate(TARGETS, start=1)}
         if all(within(measured[target], target) for target in TARGETS):
             break
@@ -413,6 +424,8 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
 
 def report(result, dark):
     lines = [f"{name} = {value:.6g}" for name, value in result.items()]
+    if dark is None:
+        return "\n".join(lines)
     lines.append("dark smoothing emitter currents at VG = 0, nA: column, current")
     for column, current in enumerate(dark):
         lines.append(f"  {column:2d}  {1e9 * current:.6g}")
