@@ -267,6 +267,28 @@ def object_levels(folder):
     return levels
 
 
+def object_again(circuit, folder):
+    """The wide-object levels once more, each as an operating point set to every node of a wake-up of its
+    own case, where the sweep's operating point was a false one of the body_bias cell."""
+    folder = Path(folder)
+    base = (folder / SETUP).read_text().split("\n.nodeset", 1)[0].rstrip("\n") + "\n"
+    wide = tuple(f"alter ip{side}{pixel} dc=20n" for pixel in (5, 6, 7, 8, 9) for side in "is")
+    for name, setting in (("one", LIT_SETTING), ("five", wide)):
+        state = [*setting, f"alter vpoint dc={TARGETS.index(0.45) + 1}", f"alter vcolumn dc={LIT}"]
+        place = folder / f"photo_{name}_again"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / SETUP).write_text(base)
+        nodes = benches.wake_nodes(circuit, benches.netlist_of(base, PhotoError), "{vdd}", place, PhotoError, state)
+        (place / SETUP).write_text(base + ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in nodes.items()) + "\n")
+        control = [".control", "set num_threads=1", *state, "op", f"write {folder.resolve() / f'photo_{name}.raw'} v(xdut.vbi) v(iref)",
+                   "quit", ".endc", ".end"]
+        try:
+            ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
+        except ngspice.NgspiceError as error:
+            raise PhotoError(f"the wide-object case solved again failed: {error}") from None
+    return object_levels(folder)
+
+
 def shift_pct(bright, dim):
     if not (math.isfinite(bright) and math.isfinite(dim) and bright > 0 and dim > 0):
         raise PhotoError(f"ratios {bright!r} and {dim!r} are not both positive")
@@ -412,7 +434,10 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
             raise PhotoError(f"the corrected set-points at {corner} are no longer in falling order")
 
     result = figures(bright, dim, dark, gates)
-    levels = object_levels(folder)
+    try:
+        levels = object_levels(folder)
+    except PhotoError:
+        levels = object_again(text.partition("\n.control")[0], folder)
     result["vbi_object_signed_mv"] = 1e3 * (levels["five"] - levels["one"])
     result["vbi_object_mv"] = abs(result["vbi_object_signed_mv"])
     for target in TARGETS:
