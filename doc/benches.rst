@@ -240,6 +240,77 @@ The decade row is missed at six corners. The largest shift is 31.66% at ff and 8
 
 The dark floor is 0.33 to 0.38 nA at 85 C. At -40 and 27 C it is 0.3 to 0.5 pA, set by the 1e15 Ohm shunts on the nodes of each base rather than by the devices, and too small to move a ratio. At tt and 85 C column 15 carries 3.4 times the floor of the middle columns and column 0 two thirds of it (design review P1).
 
+On the line with the body_bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above is from the line with its former generator. In the signoff run of 2026-12-24 on commit 4fcb4b1 the bench on the line with the cell found its four biases at every corner, but exited at seven corners on the dark case or the wide-object case before it printed its figures (both are now solved again or reported, design review N1). The shifts below are worked out with the bench's own code (``read_final`` and ``figures``) from the raw files of its set-point runs in ``build/signoff/retina_line/spec/photo/CORNER``, and no signoff run has judged them yet.
+
+.. list-table:: Decade shift in % on the line with the body_bias cell, signed, from the raw files of the run of 2026-12-24
+   :header-rows: 1
+
+   * - corner
+     - 0.15
+     - 0.3
+     - 0.45
+     - 0.6
+     - vbi_object, mV
+   * - tt, -40 C
+     - -6.84
+     - -3.30
+     - -1.97
+     - -1.48
+     - 0.20 (solved again)
+   * - tt, 27 C
+     - -12.48
+     - -6.80
+     - -4.29
+     - -3.01
+     - 0.11
+   * - tt, 85 C
+     - +7.65
+     - +6.43
+     - +6.35
+     - +5.91
+     - 0.05
+   * - ss, -40 C
+     - -12.43
+     - -7.48
+     - -4.83
+     - -3.30
+     - 0.29
+   * - ss, 27 C
+     - -18.98
+     - -11.64
+     - -7.60
+     - -5.15
+     - 0.14
+   * - ss, 85 C
+     - -0.58
+     - +0.69
+     - +2.53
+     - +3.53
+     - not solved
+   * - ff, -40 C
+     - -1.32
+     - +0.78
+     - +0.83
+     - +0.35
+     - not solved
+   * - ff, 27 C
+     - -6.21
+     - -2.21
+     - -1.12
+     - -0.91
+     - 0.10
+   * - ff, 85 C
+     - +15.75
+     - +11.71
+     - +9.97
+     - +8.20
+     - 0.05
+
+At 0.3 to 0.6 the shift lies between -11.64% (ss, 27 C) and +11.71% (ff, 85 C), inside the 15% row at every corner, against -11.52% and +11.70% for the law forced with an ideal source at alpha 0.54. The stretch row at 0.15 is missed at ss and 27 C and at ff and 85 C. The 0.6 point at ss and -40 C lies at 3.2516 V.
+
 Tool against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -297,3 +368,5 @@ Flash bench
      - the fall of PI7 and of PS6 from the flash to the end of the run
 
 The same figures are printed for the 0.6 bias with ``r60``.
+
+In the signoff run of 2026-12-24 on commit 4fcb4b1 VBI settled to 4 mV in 33.2 to 42.4 us after the flash at tt, ff and ss at 85 C, at ff at -40 and 27 C and at tt at -40 C, the 0.6 bias being the slower everywhere by about 1 us, and had not settled within the 60 us after the flash at tt and ss at 27 C and ss at -40 C, where that run's code failed the bench (it now reports the 60 us as a lower bound). The difference output did not settle within the run at any corner. Its hand estimate at 0.3 is 15.1 to 18.7 us, which counts only pixel 6's own fall of 27 to 64 mV within the run, so it is a lower bound too. The row line_flash_vbi stands on ``signoff/pending``.

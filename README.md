@@ -51,19 +51,19 @@ When no such interpreter exists or pip fails, the build goes on with a plain SPI
 make netlist
 ```
 
-This writes `build/netlist/retina_pixel.spice`, `build/netlist/retina_line.spice`, which holds the pixel as well as the line, so it runs in ngspice on its own, and `build/netlist/body_bias.spice`, the compensated body-bias generator. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts. The sizes of the line's own devices, the power-down switch, the row gate and the body-bias generator, are in `design/line.toml`, and those of the body_bias cell in `design/body_bias.toml`.
+This writes `build/netlist/retina_pixel.spice`, `build/netlist/retina_pixel_end.spice` (the last pixel, without its link), `build/netlist/body_bias.spice`, the compensated body-bias cell, and `build/netlist/retina_line.spice`, which holds all three as well as the line, so it runs in ngspice on its own. The devices use the kit's subcircuits with widths and lengths in micrometres. Parallel devices are separate instances, so the netlist carries no multipliers and no finger counts. The sizes of the line's own devices, the power-down switch and the row gate, are in `design/line.toml`, and those of the body_bias cell in `design/body_bias.toml`.
 
 ## Pixel and line
 
 The pixel's devices, ports and layout are described in `doc/pixel.rst`, the line's in `doc/line.rst`, the body_bias cell's in `doc/body_bias.rst`, and the findings of the design review with their fixes and covering tests are in `doc/design_review.rst`. `make layout` draws the three cells with Magic into `build/layout/`. The body_bias cell is signed off on its own and is not in the line yet.
 
-The benches run under `signoff run` on the extracted line at every corner, and `doc/benches.rst` describes each with its figures. The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` are plain decks, the second with the post script `python -m donor_lattice.benches.bodybias post`. The profile bench `benches/profile.sp` needs the gate biases that the sizing tool published for its corner, which a deck cannot look up, so signoff runs it through `python -m donor_lattice.benches.profile run`. That command writes the corner's biases from `design/window.csv` into the deck's include, runs ngspice through spicelib and prints the figures. The photo bench `benches/photo.sp` searches its own gate biases at each corner before it steps the stimulus down a decade, so it runs through `python -m donor_lattice.benches.photo run` as well. The body_bias bench `benches/body_bias.sp` drives the extracted body_bias cell alone, and `python -m donor_lattice.benches.body_bias run` writes its staircase from the corner's replica base in `doc/line_generator.csv`. Five hand checks run on the extracted cells with
+The benches run under `signoff run` on the extracted line at every corner, and `doc/benches.rst` describes each with its figures. The power-down bench `benches/powerdown.sp` and the body-bias bench `benches/bodybias.sp` are plain decks, the second with the post script `python -m donor_lattice.benches.bodybias post`. The profile bench `benches/profile.sp` needs the gate biases that the sizing tool published for its corner, which a deck cannot look up, so signoff runs it through `python -m donor_lattice.benches.profile run`. That command writes the corner's biases from `design/window.csv` into the deck's include, runs ngspice through spicelib and prints the figures. The photo bench `benches/photo.sp` searches its own gate biases at each corner before it steps the stimulus down a decade, so it runs through `python -m donor_lattice.benches.photo run` as well. The body_bias bench `benches/body_bias.sp` drives the extracted body_bias cell alone, and `python -m donor_lattice.benches.body_bias run` writes its staircase from the corner's replica base in `doc/line_replica.csv`. The flash bench `benches/flash.sp` runs through `python -m donor_lattice.benches.flash run` at the published 0.3 and 0.6 gate biases. Five hand checks run on the extracted cells with
 
 ```
 make handcheck
 ```
 
-which extracts the line and the body_bias cell with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with a lone replica base less the offset at tt and 27 C and fails beyond 10 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. The last runs the photo bench at tt and 85 C, takes the dark floor again from the table that ngspice printed, failing beyond 0.001 nA, and compares the shift at 0.3 with six separate operating points, failing beyond 0.1 points. The fifth runs the body_bias bench at tt and compares its offset, alpha, tie error, supply current and pull-down with separate operating points, each input on its own source, failing beyond 2 mV, 0.01, 0.5 mV, 10% and 25%. `python -m donor_lattice.benches.bodybias supply --netlist build/extracted/retina_line.spice` rewrites `doc/line_generator.csv`, the body-bias generator's offset, supply current and pull-down at every corner, in about 2 minutes. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports, `python -m donor_lattice.benches.photo compare` rewrites `doc/photo.csv` and `doc/decade_compare.csv`, the photo figures and the tool's decade shift against the bench's, and `python -m donor_lattice.benches.body_bias table` rewrites `doc/body_bias.csv`, the body_bias cell's transfer at every corner, and prints the statistics of its mismatch samples. `python -m donor_lattice.benches.body_bias load --netlist build/extracted/retina_line.spice` gives the capacitance of the line's body line that the bench takes as its load.
+which extracts the line and the body_bias cell with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with the body_bias cell's transfer at the line's replica and isolated bases at tt and 27 C and fails beyond 3 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. The last runs the photo bench at tt and 27 C, takes the dark floor again from the table that ngspice printed, failing beyond 0.001 nA, and compares the shift at 0.3 with six separate operating points, failing beyond 0.1 points. The fifth runs the body_bias bench at tt and compares its offset, alpha, tie error, supply current and pull-down with separate operating points, each input on its own source, failing beyond 2 mV, 0.01, 0.5 mV, 10% and 25%. `python -m donor_lattice.benches.bodybias replica --netlist build/extracted/retina_line.spice` rewrites `doc/line_replica.csv`, the replica base and the body line of the line at every corner. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports, `python -m donor_lattice.benches.photo compare` rewrites `doc/photo.csv` and `doc/decade_compare.csv`, the photo figures and the tool's decade shift against the bench's, and `python -m donor_lattice.benches.body_bias table` rewrites `doc/body_bias.csv`, the body_bias cell's transfer at every corner, and prints the statistics of its mismatch samples. `python -m donor_lattice.benches.body_bias load --netlist build/extracted/retina_line.spice` gives the capacitance of the line's body line that the bench takes as its load.
 
 ## Repository layout
 
@@ -72,7 +72,7 @@ which extracts the line and the body_bias cell with `signoff extract`. It compar
 | `donor_lattice/` | the Python package with the design loaders, the netlist generators (`donor_lattice/generators/`), one module a bench with its post script and hand check (`donor_lattice/benches/`) and the sizing tool (`donor_lattice/sizing/`) |
 | `layout/` | the Magic scripts that draw the cells |
 | `design/` | the sizes of the pixel, the gate-bias window and the kit characterisation, all written by the sizing tool, and the sizes of the line's own devices (`line.toml`), which the sizing tool does not write |
-| `benches/` | the ngspice benches that signoff runs (power-down, body bias of the line, body_bias cell, profile and photo so far) |
+| `benches/` | the ngspice benches that signoff runs (power-down, body bias of the line, body_bias cell, profile, photo and flash so far) |
 | `signoff/` | the sign-off configuration, its limits and the pending list |
 | `views/` | symbols, LEF and the Verilog-A model (later) |
 | `doc/` | the pixel, line and body_bias descriptions (`pixel.rst`, `line.rst`, `body_bias.rst`), the bench notes (`benches.rst`), the sizing notes (`sizing.rst`) and the design review table (`design_review.rst`) |
