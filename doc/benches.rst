@@ -16,7 +16,7 @@ Body-bias bench
 body_bias bench
 ---------------
 
-``benches/body_bias.sp`` drives the extracted body_bias cell alone, not the line, with ideal sources on its sixteen isolated-base inputs and its replica input and the body line's capacitance as its load. signoff runs it as a command, ``python -m donor_lattice.benches.body_bias run``, because the replica base of each corner comes from ``doc/line_generator.csv``. It prints the transfer, knee, tie, supply, flash, wake-up and power-down figures of the project's bias rows, and ``--mismatch`` runs a short staircase for the 30 mismatch samples at tt. The schedule, the figures at every corner of a signoff run, the mismatch statistics and the hand check with separate operating points are in ``doc/body_bias.rst``.
+``benches/body_bias.sp`` drives the extracted body_bias cell alone, not the line, with ideal sources on its sixteen isolated-base inputs and its replica input and the body line's capacitance as its load. signoff runs it as a command, ``python -m donor_lattice.benches.body_bias run``, because the replica base of each corner comes from ``doc/line_replica.csv``. It prints the transfer, knee, tie, supply, flash, wake-up and power-down figures of the project's bias rows, and ``--mismatch`` runs a short staircase for the 30 mismatch samples at tt. The schedule, the figures at every corner of a signoff run, the mismatch statistics and the hand check with separate operating points are in ``doc/body_bias.rst``.
 
 Profile bench
 -------------
@@ -87,7 +87,7 @@ The ratio rises from the floor at 2.5 V to 0.79 to 0.92 at 3.3 V. Around the 0.3
 Tool against the extracted line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizing tool solves the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.281 (ff, 85 C) to 0.323 (ss, -40 C), -6.30% to +7.71%, and at the 0.6 bias 0.584 to 0.622, -2.76% to +3.68%. The error is positive at -40 C and negative at 85 C at every process. The window that the tool published before it carried the dark floor and the switches gave -4.04% to +8.65% at 0.3, so the new terms moved the hot corners' biases down by 1 to 2.5 mV and their errors by about 2 points. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (``doc/line_generator.csv``, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. The decade shift is compared by the photo bench below, and the fixed pattern and the settling wait for their benches.
+On the line with the body_bias cell, in the signoff run of 2026-12-24 on commit 4fcb4b1, the ratio at the published 0.3 bias lies -2.02% (ff, 85 C) to +1.67% (ss, 85 C) from 0.3 and at the 0.6 bias -0.72% to +0.93% from 0.6 at eight corners, the mirror row reads 0.0001 to 0.0003% with the last pixel drawn without its link, and peak_offset is 0. At tt and 85 C the profile bench was stopped by signoff (exit -9) and gave no figures. The rest of this paragraph is the line with its former generator. The sizing tool solved the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.281 (ff, 85 C) to 0.323 (ss, -40 C), -6.30% to +7.71%, and at the 0.6 bias 0.584 to 0.622, -2.76% to +3.68%. The error is positive at -40 C and negative at 85 C at every process. The window that the tool published before it carried the dark floor and the switches gave -4.04% to +8.65% at 0.3, so the new terms moved the hot corners' biases down by 1 to 2.5 mV and their errors by about 2 points. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (the former generator's table, ``doc/line_generator.csv`` in the history of the repository, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. The decade shift is compared by the photo bench below, and the fixed pattern and the settling wait for their benches.
 
 Mirror symmetry
 ~~~~~~~~~~~~~~~

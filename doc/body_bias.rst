@@ -1,7 +1,7 @@
 body_bias cell
 ==============
 
-The body_bias cell drives the body line VBI of the line's links. It follows the replica base VR less an offset, as the line's present generator does, and it lowers VBI further as the brightest pixel of the line dims:
+The body_bias cell drives the body line VBI of the line's links. It follows the replica base VR less an offset, as the line's former generator did, and it lowers VBI further as the brightest pixel of the line dims:
 
    VBI = VR - Voff - alpha max(0, VL - VR + Vk)
 
@@ -46,7 +46,7 @@ Every transistor is a 5 V device of the kit (nfet_g5v0d10v5 and pfet_g5v0d10v5),
 Reference and sequencing
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-ENABLE is ROW_GATE inverted. A constant-gm reference of twelve resistor units sets a unit current of about 60 nA at 27 C (n Vt ln 4 over 744 kOhm), which grows with absolute temperature. A start-up branch pulls the mirror gate down for a few microseconds after ROW_GATE falls, until the reference's nfet gate NB has risen. Every tail and current source of the cell is a copy of the unit current, so the whole cell is off while ROW_GATE is high. DISCHARGE is ROW_GATE and not SLOW, where SLOW falls slowly through a 0.42/20 um nfet into two 10/10 um gate capacitors, as in the line's present generator.
+ENABLE is ROW_GATE inverted. A constant-gm reference of twelve resistor units sets a unit current of about 60 nA at 27 C (n Vt ln 4 over 744 kOhm), which grows with absolute temperature. A start-up branch pulls the mirror gate down for a few microseconds after ROW_GATE falls, until the reference's nfet gate NB has risen. Every tail and current source of the cell is a copy of the unit current, so the whole cell is off while ROW_GATE is high. DISCHARGE is ROW_GATE and not SLOW, where SLOW falls slowly through a 0.42/20 um nfet into two 10/10 um gate capacitors, as in the line's former generator.
 
 Minimum of the isolated bases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -64,7 +64,7 @@ A resistor string runs from VBI through 14 units to the tap TAP and through 25 m
 
 so alpha is set by the ratio of two strings of matched units, and Voff = (1 + 14/25) c - alpha Vk. The ratio is 0.56. The bench reads 0.540 at tt, and the ratio was chosen for that figure. Because MIN is at least VR - Vk, the term is zero below the knee. A 2 pF feed-forward capacitor across the 14 units (two 30/17 um MiM plates) keeps the follower's loop stable into the body line.
 
-The replica follower of the line's present generator stays as it was around this output: the boost (a 4/0.5 um nfet with its gate on IREF and its source on VBI, fed from VDD33 while ROW_GATE is low), the clamp, which pulls VBI down once it comes within about 25 mV of the replica base, and two 10/0.5 um nfets that pull VBI to VSS while ROW_GATE is high.
+The replica follower of the line's former generator stays as it was around this output: the boost (a 4/0.5 um nfet with its gate on IREF and its source on VBI, fed from VDD33 while ROW_GATE is low), the clamp, which pulls VBI down once it comes within about 25 mV of the replica base, and two 10/0.5 um nfets that pull VBI to VSS while ROW_GATE is high.
 
 Input devices
 ~~~~~~~~~~~~~
@@ -115,7 +115,7 @@ Bench
 
 ``benches/body_bias.sp`` runs on the extracted cell (capacitance only) at each of the nine corners. Ideal sources drive the sixteen isolated-base inputs, the replica input and ROW_GATE. VBI is loaded with 26.57 pF. 22.17 pF of it is the body line of the extracted line at tt with VG = 0, measured as the current into VBI at 1 kHz with the generator's transistors taken out (``python -m donor_lattice.benches.body_bias load``), and the other 4.4 pF stand in for the p-well junctions, as in ``benches/bodybias.sp``. With VG at the supply the same line shows 12.39 pF, so the load is the heavier case. A hand estimate of the links' gate and overlap capacitance, 17 links of 424 by 1 um at about 3 fF/um2, gives 21.5 pF.
 
-The replica base of each corner is the one that the line's generator sees at 20 nA, from ``doc/line_generator.csv`` (2.58 V at ss and -40 C to 2.86 V at ff and 85 C). The dark level is the isolated base of fifteen W3p40L3p40 phototransistors with no photocurrent, from an operating point at the corner (2.99 V at -40 C, 3.21 V at 27 C, 3.11 V at 85 C). ``python -m donor_lattice.benches.body_bias run`` writes these into the deck's include, with a staircase of the following steps, and reads the raw file.
+The replica base of each corner is the one that the line's replica pixel takes at 20 nA, from ``doc/line_replica.csv`` (2.58 V at ss and -40 C to 2.86 V at ff and 85 C), which ``python -m donor_lattice.benches.bodybias replica`` writes from the extracted line with the cell. It agrees with the former generator's table to 0.1 mV. The dark level is the isolated base of fifteen W3p40L3p40 phototransistors with no photocurrent, from an operating point at the corner (2.99 V at -40 C, 3.21 V at 27 C, 3.11 V at 85 C). ``python -m donor_lattice.benches.body_bias run`` writes these into the deck's include, with a staircase of the following steps, and reads the raw file.
 
 .. list-table::
    :header-rows: 1

@@ -229,6 +229,8 @@ The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the ope
 
 The reference current makes up 20 nA at every corner. At 85 C the deep n-well junctions carry almost all of the rest, the substrate junction about 149 pA a well and the p-well junction about 12 pA a well at tt. The generator itself draws at most 0.70 nA (ff, 85 C, ``doc/line_generator.csv``). The power-down switch carries next to nothing in this bench, because the asserted selects hold VE at the 3.3 V of ISO and SMO. With the readout's reference lower, VE follows it and the switch's off current comes in, at most 78 pA at ff and 85 C (``doc/line_switch.csv``).
 
+In the signoff run of 2026-12-24 on commit 4fcb4b1, with the body_bias cell in the line and the last pixel without its link (16 deep n-wells), the bench gave 20.07 to 23.82 nA. The figures above and the hand check below are from the line with its former generator, and the hand check was not run again on the new line.
+
 Hand check. ``python -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench on the extracted line and then each term from an operating point of its own: the switch alone at the VE that the full run found, the 34 diodes alone, the row gate alone with PD high and ROW_B low, the generator's devices alone with ROW_GATE high, the replica's isolated phototransistors with their base on VDD33, the 34 row switches into their emitters, the reference current, and the shunts, taken from a rerun with the shunt resistance doubled. The check fails beyond 20%. On the extracted line at tt_hot it gave:
 
 .. list-table::
@@ -262,7 +264,7 @@ The sum is 0.1% below the bench's figure. CI runs the same check with ``make han
 Sign-off
 --------
 
-The line passes signoff's drc check and matches its netlist in LVS with 1037 devices and 73 ports. Parasitics are extracted as capacitance only, as for the pixel. With ``parasitics = "rc"`` Magic's resistance extraction left the collectors of 15 phototransistors on 8 nodes that no resistor reaches, and the item stands on ``signoff/pending`` as a tool row.
+The line with the body_bias cell and the last pixel passes signoff's drc check and matches its netlist in LVS (``signoff run`` of 2026-12-24 on commit 4fcb4b1), and so does the last pixel as a cell of its own. Parasitics are extracted as capacitance only, as for the pixel. With ``parasitics = "rc"`` Magic's resistance extraction left the collectors of 15 phototransistors on 8 nodes that no resistor reaches, and the item stands on ``signoff/pending`` as a tool row.
 
 Three layout faults are planted by signoff from patches in ``tests/faults/``. Each must fail its check on the line.
 
@@ -283,3 +285,5 @@ Three layout faults are planted by signoff from patches in ``tests/faults/``. Ea
      - lvs
 
 The opened link must also fail the mirror row, and it does at all nine corners (fault link_opened_mirror, ``doc/benches.rst``). The exchanged ports must also fail the bar polarity row, which waits for the moving-bar bench and stands on ``signoff/pending`` (``unbuilt:fault:ports_swapped_bar``).
+
+The compensation cut (``compensation_cut.patch``) joins the low end of the cell's divider to the replica base in place of the minimum, in the netlist and the layout alike, and must fail the decade row. It was not run to its end in this change.
