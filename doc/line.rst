@@ -229,7 +229,7 @@ The deck sets ``rshunt`` to 1e14 Ohm, because the floating emitters made the ope
 
 The reference current makes up 20 nA at every corner. At 85 C the deep n-well junctions carry almost all of the rest, the substrate junction about 149 pA a well and the p-well junction about 12 pA a well at tt. The generator itself draws at most 0.70 nA (ff, 85 C, ``doc/line_generator.csv``). The power-down switch carries next to nothing in this bench, because the asserted selects hold VE at the 3.3 V of ISO and SMO. With the readout's reference lower, VE follows it and the switch's off current comes in, at most 78 pA at ff and 85 C (``doc/line_switch.csv``).
 
-In the signoff run of 2026-12-24 on commit 4fcb4b1, with the body_bias cell in the line and the last pixel without its link (16 deep n-wells), the bench gave 20.07 to 23.82 nA. The figures above and the hand check below are from the line with its former generator, and the hand check was not run again on the new line.
+In the signoff run of 2026-12-24 on commit 4fcb4b1, with the body_bias cell in the line and the last pixel without its link (16 deep n-wells), the bench gave 20.07 to 23.82 nA. The per-corner figures above are from the line with its former generator. The hand check below was run again on the new extracted line at tt and 85 C on 2026-12-24: switch 0.0000 nA, 16 wells 2.5610, row gate 0.1047, body_bias cell off 0.2292, replica's isolated half 0.0395, row switches 0.0301, reference 20.0000, shunts 0.0682, sum 23.0329 nA against ipd_na 23.2433 nA (-0.9%). The table below is the former line's.
 
 Hand check. ``python -m donor_lattice.benches.powerdown check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench on the extracted line and then each term from an operating point of its own: the switch alone at the VE that the full run found, the 34 diodes alone, the row gate alone with PD high and ROW_B low, the generator's devices alone with ROW_GATE high, the replica's isolated phototransistors with their base on VDD33, the 34 row switches into their emitters, the reference current, and the shunts, taken from a rerun with the shunt resistance doubled. The check fails beyond 20%. On the extracted line at tt_hot it gave:
 
