@@ -1,11 +1,10 @@
 """The Python side of the benches, one module a bench: post scripts, hand checks and command lines."""
 
+import math
 import os
 import re
 import tomllib
 from pathlib import Path
-
-import math
 
 import numpy as np
 from spicelib import RawRead, RawWrite, Trace
@@ -173,10 +172,31 @@ def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
     return values
 
 
+def nodeset_line(values):
+    return ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in values.items())
+
+
 def settled_nodeset(circuit, netlist, vdd, folder, error, setting=()):
     """A .nodeset line of every node at the end of a wake-up of circuit (see wake_nodes)."""
-    values = wake_nodes(circuit, netlist, vdd, folder, error, setting)
-    return ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in values.items())
+    return nodeset_line(wake_nodes(circuit, netlist, vdd, folder, error, setting))
+
+
+def solve_at(circuit, setup_text, setup, place, state, written, raw, error, vdd="{vdd}"):
+    """One operating point of circuit after the control lines of state, set to every node of a wake-up
+    in that state, written to raw. setup_text is the bench's include, named setup in the circuit,
+    whose own nodeset is replaced."""
+    base = setup_text.split("\n.nodeset", 1)[0].rstrip("\n") + "\n"
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / setup).write_text(base)
+    nodes = wake_nodes(circuit, netlist_of(base, error), vdd, place, error, state)
+    (place / setup).write_text(base + nodeset_line(nodes) + "\n")
+    control = [".control", "set num_threads=1", *state, "op", f"write {Path(raw).resolve()} {written}", "quit",
+               ".endc", ".end"]
+    try:
+        ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
+    except ngspice.NgspiceError as problem:
+        raise error(f"{raw}: the operating point solved again failed: {problem}") from None
 
 # the isolated base of a pixel with no photocurrent
 
@@ -227,18 +247,11 @@ def repair_sweep(path, circuit, folder, setting, error, setup, vdd="{vdd}"):
     bad = false_points(waves)
     if not bad:
         return 0
-    base = (folder / setup).read_text()
-    base = base.split("\n.nodeset", 1)[0].rstrip("\n") + "\n"
     for order, index in enumerate(bad):
         state = [*setting, f"alter vpoint dc={waves['point'][index]:.0f}", f"alter vcolumn dc={waves['column'][index]:.0f}"]
         place = folder / f"{path.stem}_again{order}"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / setup).write_text(base)
-        nodes = wake_nodes(circuit, netlist_of(base, error), vdd, place, error, state)
-        (place / setup).write_text(base + ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in nodes.items()) + "\n")
-        control = [".control", "set num_threads=1", *state, "op", f"write again.raw {SWEEP_VECTORS}", "quit", ".endc", ".end"]
+        solve_at(circuit, (folder / setup).read_text(), setup, place, state, SWEEP_VECTORS, place / "again.raw", error)
         try:
-            ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
             found = ngspice.read(place / "again.raw", SWEEP_TRACES)
         except ngspice.NgspiceError as problem:
             raise error(f"{path}: the point solved again failed: {problem}") from None

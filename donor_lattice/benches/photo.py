@@ -20,7 +20,6 @@ WINDOW = REPOSITORY / "design" / "window.csv"
 SETUP = "photo_setup.inc"
 NAME = "photo"
 SEARCH_NAME = "photo_search"
-WRITTEN = "v(point) v(column) v(vg) i(viso) i(vsmo) v(xdut.vbi) v(iref)"
 DARK_NAME = "photo_dark"
 DEFAULT_FOLDER = REPOSITORY / "build" / "photo"
 RUNS = REPOSITORY / "build" / "signoff" / "retina_line" / "spec" / "photo"
@@ -120,7 +119,7 @@ def dark_deck(text):
     """The bench's circuit with the line dark and the gate at 0 V, every column read."""
     circuit = text.partition("\n.control")[0]
     lines = [".control", "set num_threads=1", *DARK_SETTING, f"dc vcolumn 0 {PIXELS - 1} 1",
-             f"write photo_dark.raw {WRITTEN}", "print v(column) i(vsmo)", "quit",
+             f"write photo_dark.raw {benches.SWEEP_VECTORS}", "print v(column) i(vsmo)", "quit",
              ".endc", "", ".end"]
     return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
 
@@ -131,7 +130,7 @@ def search_deck(text, grid):
     lines = [".control", "set num_threads=1", f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n"]
     for column in COLUMNS:
         lines += [f"alter vcolumn dc={column}", f"dc vpoint 0 {len(grid) - 1} 1",
-                  f"write photo_search_{column}.raw {WRITTEN}"]
+                  f"write photo_search_{column}.raw {benches.SWEEP_VECTORS}"]
     lines += ["quit", ".endc", "", ".end"]
     return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
 
@@ -271,21 +270,12 @@ def object_again(circuit, folder):
     """The wide-object levels once more, each as an operating point set to every node of a wake-up of its
     own case, where the sweep's operating point was a false one of the body_bias cell."""
     folder = Path(folder)
-    base = (folder / SETUP).read_text().split("\n.nodeset", 1)[0].rstrip("\n") + "\n"
+    setup_text = (folder / SETUP).read_text()
     wide = tuple(f"alter ip{side}{pixel} dc=20n" for pixel in (5, 6, 7, 8, 9) for side in "is")
     for name, setting in (("one", LIT_SETTING), ("five", wide)):
         state = [*setting, f"alter vpoint dc={TARGETS.index(0.45) + 1}", f"alter vcolumn dc={LIT}"]
-        place = folder / f"photo_{name}_again"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / SETUP).write_text(base)
-        nodes = benches.wake_nodes(circuit, benches.netlist_of(base, PhotoError), "{vdd}", place, PhotoError, state)
-        (place / SETUP).write_text(base + ".nodeset " + "\n+ ".join(f"v({net})={value:.6g}" for net, value in nodes.items()) + "\n")
-        control = [".control", "set num_threads=1", *state, "op", f"write {folder.resolve() / f'photo_{name}.raw'} v(xdut.vbi) v(iref)",
-                   "quit", ".endc", ".end"]
-        try:
-            ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
-        except ngspice.NgspiceError as error:
-            raise PhotoError(f"the wide-object case solved again failed: {error}") from None
+        benches.solve_at(circuit, setup_text, SETUP, folder / f"photo_{name}_again", state, "v(xdut.vbi) v(iref)",
+                         folder / f"photo_{name}.raw", PhotoError)
     return object_levels(folder)
 
 
@@ -416,10 +406,10 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
             # reported with dark_case 0 and leaves the rows to the lit cases
             try:
                 again += repair([folder / "photo_dark.raw"], circuit, folder, DARK_SETTING)
-                dark_problem = None
-            except PhotoError as error:
-                dark_problem = str(error)
-        bright, dim, dark = read_final(folder, gates, dark_problem is None)
+                dark_found = True
+            except PhotoError:
+                dark_found = False
+        bright, dim, dark = read_final(folder, gates, dark_found)
         measured = {target: ratio_of(bright, index) for index, target in enumerate(TARGETS, start=1)}
         if all(within(measured[target], target) for target in TARGETS):
             break

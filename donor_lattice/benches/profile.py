@@ -37,9 +37,6 @@ TARGETS = {"low": (LOW_POINT, 0.3), "high": (HIGH_POINT, 0.6)}
 BIASES = {"vg_r30": "vg_r30_v", "vg_r45": "vg_r45_v", "vg_r60": "vg_r60_v"}
 GATE_RANGE = (0.0, 3.3)
 TRACES = ["point", "column", "vg", "vsmo", "viso", "xdut.vbi", "iref"]
-# a body line at or above the replica base, or further below it than this, is a false operating point
-# of the body_bias cell, which a DC sweep can land on after gmin stepping
-BODY_BELOW_REPLICA = 0.5
 
 # the tolerance on a gate bias read back from the run, against the published value
 BIAS_TOLERANCE = 1e-6
@@ -159,12 +156,14 @@ def points(waves, path, expected_points, expected_columns):
         missing = sorted(wanted - set(found))
         raise ProfileError(f"{path}: {len(found)} points, expected {len(wanted)}"
                            + (f", missing point {missing[0][0]} column {missing[0][1]}" if missing else ""))
-    below = waves["iref"] - waves["xdut.vbi"]
-    if not np.all((below > 0) & (below < BODY_BELOW_REPLICA)):
-        worst = int(np.argmax((below <= 0) | (below >= BODY_BELOW_REPLICA)))
-        raise ProfileError(f"{path}: VBI sits {1e3 * below[worst]:.1f} mV below the replica base at point "
+    # a body line at or above the replica base, or too far below it, is a false operating point of the cell
+    false = benches.false_points(waves)
+    if false:
+        worst = false[0]
+        below = waves["iref"][worst] - waves["xdut.vbi"][worst]
+        raise ProfileError(f"{path}: VBI sits {1e3 * below:.1f} mV below the replica base at point "
                            f"{waves['point'][worst]:g} column {waves['column'][worst]:g}, outside 0 to "
-                           f"{1e3 * BODY_BELOW_REPLICA:g} mV, so the operating point is not the cell's")
+                           f"{1e3 * benches.BODY_BELOW_LIMIT:g} mV, so the operating point is not the cell's")
     for key, current in found.items():
         if not math.isfinite(current) or current <= 0:
             raise ProfileError(f"{path}: smoothing emitter current {current:g} A at point {key[0]} column {key[1]}"
