@@ -475,3 +475,19 @@ def test_check_header_with_a_kit_not_installed_fails(tmp_path):
     design.write_text(profile.PIXEL_DESIGN.read_text().replace('name = "sky130A"', 'name = "nokit"'))
     with pytest.raises(ProfileError, match="nokit"):
         profile.check_header(corners.by_name("tt"), tmp_path, design)
+
+
+def test_points_solved_again_replace_the_printed_ones(tmp_path):
+    place = tmp_path / "profile_lit3_again0"
+    place.mkdir()
+    (place / "again.log").write_text("v(column) = 4.000000e+00\ni(vsmo) = 1.5e-08\n")
+    assert profile.printed_again(tmp_path, 3) == {4: 1.5e-08}
+    assert profile.printed_again(tmp_path, 12) == {}
+
+
+def test_garbled_point_solved_again_fails(tmp_path):
+    place = tmp_path / "profile_lit12_again0"
+    place.mkdir()
+    (place / "again.log").write_text("ngspice-45 done\n")
+    with pytest.raises(ProfileError, match="no printed column"):
+        profile.printed_again(tmp_path, 12)

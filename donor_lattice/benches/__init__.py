@@ -191,8 +191,8 @@ def solve_at(circuit, setup_text, setup, place, state, written, raw, error, vdd=
     (place / setup).write_text(base)
     nodes = wake_nodes(circuit, netlist_of(base, error), vdd, place, error, state)
     (place / setup).write_text(base + nodeset_line(nodes) + "\n")
-    control = [".control", "set num_threads=1", *state, "op", f"write {Path(raw).resolve()} {written}", "quit",
-               ".endc", ".end"]
+    control = [".control", "set num_threads=1", *state, "op", f"write {Path(raw).resolve()} {written}", f"print {written}",
+               "quit", ".endc", ".end"]
     try:
         ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), place, "again")
     except ngspice.NgspiceError as problem:

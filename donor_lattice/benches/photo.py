@@ -525,6 +525,9 @@ def check(netlist, corner_name, folder, window=WINDOW):
     except (CornerError, ProfileError) as error:
         raise PhotoError(str(error)) from None
     result, dark = run(folder, corner.name, header, netlist, window=window)
+    if dark is None:
+        raise PhotoError(f"the dark case found no operating point of the body_bias cell at {corner.name}, so the "
+                         "dark floor has no second reading")
     printed = printed_dark((folder / f"{DARK_NAME}.log").read_text(errors="replace"))
 
     gates = {target: result[f"vg_{tag(target)}_v"] for target in TARGETS}

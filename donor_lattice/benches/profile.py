@@ -251,8 +251,25 @@ def report(result, profiles, curve):
 
 # hand check: mirror_pct from the currents that ngspice printed itself
 
-def printed_profiles(log):
-    """Columns and smoothing emitter currents from the deck's two print tables, in run order."""
+PRINTED_VALUE = re.compile(r"^\s*(v\(column\)|i\(vsmo\))\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def printed_again(folder, pixel):
+    """Smoothing emitter currents by column that ngspice printed for the points of the profile of pixel
+    solved again, each in a folder of its own."""
+    found = {}
+    for log in sorted(Path(folder).glob(f"profile_lit{pixel}_again*/again.log")):
+        values = dict(PRINTED_VALUE.findall(log.read_text(errors="replace")))
+        try:
+            found[int(round(float(values["v(column)"])))] = float(values["i(vsmo)"])
+        except (KeyError, ValueError):
+            raise ProfileError(f"{log}: no printed column and smoothing current") from None
+    return found
+
+
+def printed_profiles(log, again=({}, {})):
+    """Columns and smoothing emitter currents from the deck's two print tables, in run order, with the
+    points solved again taken from their own printed values."""
     tables = []
     current = None
     for line in log.splitlines():
@@ -275,16 +292,17 @@ def printed_profiles(log):
     if len(tables) != len(MIRROR_PIXELS):
         raise ProfileError(f"the log holds {len(tables)} printed profiles, expected {len(MIRROR_PIXELS)}")
     profiles = []
-    for table in tables:
+    for table, corrections in zip(tables, again):
+        table.update(corrections)
         if sorted(table) != list(range(PIXELS)):
             raise ProfileError(f"a printed profile holds columns {sorted(table)}, expected 0 to {PIXELS - 1}")
         profiles.append([table[column] for column in range(PIXELS)])
     return profiles
 
 
-def hand_mirror(log):
+def hand_mirror(log, again=({}, {})):
     # written out again rather than through mirror_pct, so that a wrong reflection there shows up here
-    first, second = printed_profiles(log)
+    first, second = printed_profiles(log, again)
     peak = max(first + second)
     return 100 * max(abs(first[column] - second[PIXELS - 1 - column]) for column in range(PIXELS)) / peak
 
@@ -354,9 +372,9 @@ def ratio_operating_points(folder, corner, biases, header, netlist, window=WINDO
     return printed_ratio((folder / f"{OP_FOLDER}.log").read_text(errors="replace"))
 
 
-def printed_peak_offset(log):
+def printed_peak_offset(log, again=({}, {})):
     """peak_offset from the two print tables of the bench's log."""
-    return peak_offset(dict(zip(MIRROR_PIXELS, printed_profiles(log))))
+    return peak_offset(dict(zip(MIRROR_PIXELS, printed_profiles(log, again))))
 
 
 def spice_options(path=CONFIG):
@@ -381,7 +399,8 @@ def check(netlist, corner_name, folder, window=WINDOW):
     biases = run(folder, corner.name, header.resolve(), netlist, window)
     result, profiles, curve = figures(folder, biases)
     log = (folder / f"{NAME}.log").read_text(errors="replace")
-    hand = {"mirror_pct": hand_mirror(log), "peak_offset": printed_peak_offset(log),
+    again = tuple(printed_again(folder, pixel) for pixel in MIRROR_PIXELS)
+    hand = {"mirror_pct": hand_mirror(log, again), "peak_offset": printed_peak_offset(log, again),
             "ratio_at_low_bias": ratio_operating_points(folder, corner.name, biases, header.resolve(), netlist, window)}
     return corner, result, profiles, curve, hand
 
