@@ -21,6 +21,7 @@ TOOL_ROW = "2.98,30.2,21.2,15,10.6,0.326"
 DARK_LOG = CASES / "photo_tt_hot_dark.txt"
 SHIFT_LOG = CASES / "photo_tt_hot_shift_op.txt"
 REPORT = CASES / "photo_tt_hot_report.txt"
+LIT_REPORT = CASES / "photo_tt_report.txt"
 
 
 def near(value):
@@ -70,17 +71,20 @@ def save_columns(folder, name, rows, skip=()):
         save(folder / f"photo_{name}_{column}.raw", [row for row in rows if row[1] == column], skip)
 
 
-def write_final(folder, biases=None, points=photo.DARK_POINT, dark_gate=0.0, skip=()):
+def write_final(folder, biases=None, points=photo.DARK_POINT, skip=()):
     biases = photo.final_points(GATES) if biases is None else biases
     save_columns(folder, "bright", sweep_rows(bright_ratios()[:points], biases), skip)
     save_columns(folder, "dim", sweep_rows(dim_ratios(QUIET_SHIFTS)[:points], biases), skip)
-    dark = [(photo.DARK_POINT, column, dark_gate, current) for column, current in enumerate(quiet_dark())]
-    save(folder / "photo_dark.raw", dark, skip)
 
 
-def figures(shifts=QUIET_SHIFTS, dark=None):
+def write_dark(folder, dark_gate=0.0, dark=None, skip=()):
     dark = quiet_dark() if dark is None else dark
-    return photo.figures(currents(bright_ratios()), currents(dim_ratios(shifts)), dark, GATES)
+    save(folder / "photo_dark.raw", [(photo.DARK_POINT, column, dark_gate, current)
+                                     for column, current in enumerate(dark)], skip)
+
+
+def figures(shifts=QUIET_SHIFTS):
+    return photo.figures(currents(bright_ratios()), currents(dim_ratios(shifts)), GATES)
 
 
 # set-point search
@@ -181,10 +185,15 @@ def test_negative_shift_at_the_stretch_row():
 
 @pytest.mark.parametrize("peak", [3, 12])
 def test_dark_floor_and_its_largest_column(peak):
-    found = figures(dark=quiet_dark(peak))
+    found = photo.dark_figures(quiet_dark(peak))
     assert found["dark_floor_na"] == near(0.364)
     assert found["dark_floor_max_na"] == near(1.2)
     assert found["dark_floor_max_column"] == peak
+    assert found["dark_end_ratio"] == near(0.38 / 0.364)
+
+
+def test_dark_end_column_against_the_middle():
+    assert photo.dark_figures(quiet_dark())["dark_end_ratio"] == near(1.2 / 0.364)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-10, float("nan")])
@@ -192,25 +201,39 @@ def test_dark_current_that_is_not_positive_fails(value):
     dark = quiet_dark()
     dark[4] = value
     with pytest.raises(PhotoError, match="not positive"):
-        figures(dark=dark)
+        photo.dark_figures(dark)
+
+
+def test_dark_line_short_of_a_column_fails():
+    with pytest.raises(PhotoError, match="15 dark columns, expected 16"):
+        photo.dark_figures(quiet_dark()[:-1])
 
 
 # raw files
 
 def test_quiet_raw_files(tmp_path):
     write_final(tmp_path)
-    bright, dim, dark = photo.read_final(tmp_path, GATES)
+    bright, dim = photo.read_final(tmp_path, GATES)
     assert photo.ratio_of(bright, 3) == near(0.3)
-    assert dark == [near(current) for current in quiet_dark()]
-    assert photo.figures(bright, dim, dark, GATES)["shift_r45_signed_pct"] == near(11.0)
+    assert photo.figures(bright, dim, GATES)["shift_r45_signed_pct"] == near(11.0)
 
 
-@pytest.mark.parametrize("name", ["photo_bright_6.raw", "photo_dim_8.raw", "photo_dark.raw"])
+def test_dark_raw_file(tmp_path):
+    write_dark(tmp_path)
+    assert photo.read_dark(tmp_path) == [near(current) for current in quiet_dark()]
+
+
+@pytest.mark.parametrize("name", ["photo_bright_6.raw", "photo_dim_8.raw"])
 def test_missing_raw_fails(tmp_path, name):
     write_final(tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(PhotoError, match="wrote no"):
         photo.read_final(tmp_path, GATES)
+
+
+def test_missing_dark_raw_fails(tmp_path):
+    with pytest.raises(PhotoError, match="wrote no"):
+        photo.read_dark(tmp_path)
 
 
 def test_garbled_raw_fails(tmp_path):
@@ -241,9 +264,9 @@ def test_gate_off_its_bias_fails(tmp_path):
 
 
 def test_dark_case_off_zero_fails(tmp_path):
-    write_final(tmp_path, dark_gate=0.1)
+    write_dark(tmp_path, dark_gate=0.1)
     with pytest.raises(PhotoError, match="the dark case ran at 0.1 V"):
-        photo.read_final(tmp_path, GATES)
+        photo.read_dark(tmp_path)
 
 
 def test_search_point_off_its_grid_bias_fails(tmp_path):
@@ -270,7 +293,8 @@ def report_text(shifts=QUIET_SHIFTS):
     for target in photo.TARGETS:
         result[f"tool_shift_{photo.tag(target)}_pct"] = 0.0
     result["search_runs"] = 1
-    return photo.report(result, quiet_dark())
+    result["vbi_object_mv"] = 0.2
+    return photo.report(result)
 
 
 def test_report_parses(tmp_path):
@@ -279,19 +303,33 @@ def test_report_parses(tmp_path):
     found = photo.read_report(path)
     assert found["shift_r15_signed_pct"] == near(-20.0)
     assert found["vg_r60_v"] == GATES[0.6]
-    assert found["dark_floor_na"] == near(0.364)
+    assert found["vbi_object_mv"] == near(0.2)
 
 
-def test_report_of_a_signoff_run_parses():
-    found = photo.read_report(REPORT)
-    assert found["shift_pct"] == found["shift_r30_signed_pct"] == 26.7938
-    assert found["vg_r15_v"] == 2.98062
+def test_dark_report_lines_are_not_figures(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(photo.report(photo.dark_figures(quiet_dark()), quiet_dark()))
+    with pytest.raises(PhotoError, match="unparsed line 'dark smoothing emitter currents"):
+        photo.read_report(path)
+
+
+def test_report_of_a_check_run_parses():
+    # the figure lines of python -m donor_lattice.benches.photo check at tt on the line with the body_bias cell
+    found = photo.read_report(LIT_REPORT)
+    assert found["shift_pct"] == -found["shift_r30_signed_pct"] == 6.79861
+    assert found["vg_r15_v"] == 3.04496
+    assert found["vbi_object_mv"] == 0.111722
+
+
+def test_report_of_the_former_bench_with_its_dark_table_fails():
+    with pytest.raises(PhotoError, match="unparsed line 'dark smoothing emitter currents"):
+        photo.read_report(REPORT)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("\nshift_pct = ", "\nshift_pct: "), "unparsed line 'shift_pct:"),
-    (lambda text: re.sub(r"^dark_floor_na = .*\n", "", text, flags=re.M), "no figure dark_floor_na"),
-    (lambda text: re.sub(r"^  15  .*$", "", text, flags=re.M), "15 dark columns, expected 16"),
+    (lambda text: re.sub(r"^vbi_object_mv = .*$", "", text, flags=re.M), "no figure vbi_object_mv"),
+    (lambda text: re.sub(r"^shift_r15_pct = .*\n", "", text, flags=re.M), "no figure shift_r15_pct"),
 ])
 def test_garbled_report_fails(tmp_path, change, message):
     path = tmp_path / "command.log"
@@ -582,9 +620,9 @@ def test_false_operating_point_of_the_cell_fails(tmp_path):
         photo.read_final(tmp_path, GATES)
 
 
-def test_dark_case_without_an_operating_point_is_reported(tmp_path):
+def test_report_of_the_lit_cases_has_no_dark_table(tmp_path):
     write_final(tmp_path)
-    bright, dim, dark = photo.read_final(tmp_path, GATES, with_dark=False)
-    result = photo.figures(bright, dim, dark, GATES)
-    assert dark is None and result["dark_case"] == 0 and "dark_floor_na" not in result
-    assert "dark smoothing" not in photo.report(result, dark)
+    bright, dim = photo.read_final(tmp_path, GATES)
+    result = photo.figures(bright, dim, GATES)
+    assert "dark_floor_na" not in result and "dark_case" not in result
+    assert "dark smoothing" not in photo.report(result)

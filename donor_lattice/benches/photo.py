@@ -37,10 +37,11 @@ TABLE_SIZE = 21
 RAIL = 3.3
 DARK_POINT = len(TARGETS) + 1
 
-# search grid at 20 nA, from the rail down to a margin below the tool's 0.15 bias. Lower points
-# leave the dark bases floating, and at ss one 2.95 V point needed the transient operating point
+# search grid at 20 nA, from a margin above the tool's 0.6 bias down to a margin below its 0.15 bias.
+# The tool's biases lay within 2 mV of the bench's at tt, and every grid point costs an operating point
 GRID_STEP = 0.025
 GRID_MARGIN = 0.06
+GRID_TOP_MARGIN = 0.05
 
 # a set-point counts as found when the ratio at 20 nA lies within this share of the target,
 # and the search gives up after this many runs of the deck
@@ -105,14 +106,22 @@ def read_deck(path=DECK):
     return text
 
 
-def search_grid(lowest):
-    """Gate biases from the rail down in GRID_STEP steps, to the first at or below lowest."""
-    if not (math.isfinite(lowest) and 0.0 < lowest < RAIL):
-        raise PhotoError(f"the lowest search bias {lowest!r} lies outside 0 to {RAIL} V")
-    count = int(math.ceil((RAIL - lowest) / GRID_STEP - 1e-9)) + 1
+def search_grid(lowest, highest=RAIL):
+    """Gate biases from highest down in GRID_STEP steps, to the first at or below lowest."""
+    if not (math.isfinite(highest) and 0.0 < highest <= RAIL):
+        raise PhotoError(f"the highest search bias {highest!r} lies outside 0 to {RAIL} V")
+    if not (math.isfinite(lowest) and 0.0 < lowest < highest):
+        raise PhotoError(f"the lowest search bias {lowest!r} lies outside 0 to {highest:g} V")
+    count = int(math.ceil((highest - lowest) / GRID_STEP - 1e-9)) + 1
     if count > TABLE_SIZE:
         raise PhotoError(f"a search down to {lowest:.3f} V needs {count} points, the gate table holds {TABLE_SIZE}")
-    return [round(RAIL - GRID_STEP * index, 6) for index in range(count)]
+    return [round(highest - GRID_STEP * index, 6) for index in range(count)]
+
+
+def search_range(corner, window=WINDOW):
+    """The search's highest and lowest gate bias, a margin outside the tool's 0.6 and 0.15 biases."""
+    values = window_row(corner, ["vg_r60_v", "vg_r15_v"], window)
+    return min(RAIL, values["vg_r60_v"] + GRID_TOP_MARGIN), values["vg_r15_v"] - GRID_MARGIN
 
 
 def dark_deck(text):
@@ -229,7 +238,7 @@ def within(measured, target, tolerance=SEARCH_TOLERANCE):
 
 # figures
 
-def read_final(folder, gates, with_dark=True):
+def read_final(folder, gates):
     folder = Path(folder)
     expected = final_points(gates)
     sets = {}
@@ -240,13 +249,15 @@ def read_final(folder, gates, with_dark=True):
             if abs(seen[point] - expected[point]) > 1e-6:
                 raise PhotoError(f"{path}: point {point} sat at {seen[point]:.6g} V, not at {expected[point]:.6g} V")
         sets[name] = currents
-    if not with_dark:
-        return sets["bright"], sets["dim"], None
-    path = folder / "photo_dark.raw"
+    return sets["bright"], sets["dim"]
+
+
+def read_dark(folder):
+    path = Path(folder) / "photo_dark.raw"
     dark, seen = read_points(path, [DARK_POINT], range(PIXELS))
     if abs(seen[DARK_POINT]) > 1e-6:
         raise PhotoError(f"{path}: the dark case ran at {seen[DARK_POINT]:.6g} V, not at 0 V")
-    return sets["bright"], sets["dim"], [dark[DARK_POINT, column] for column in range(PIXELS)]
+    return [dark[DARK_POINT, column] for column in range(PIXELS)]
 
 
 def object_levels(folder):
@@ -298,7 +309,7 @@ def largest_shift(shifts):
     return best
 
 
-def figures(bright, dim, dark, gates):
+def figures(bright, dim, gates):
     result = {}
     shifts = {}
     for index, target in enumerate(TARGETS, start=1):
@@ -314,16 +325,18 @@ def figures(bright, dim, dark, gates):
     result["shift_signed_pct"] = value
     result["shift_target"] = target
     result["shift_r15_pct"] = abs(shifts[0.15])
-    result["dark_case"] = int(dark is not None)
-    if dark is None:
-        return result
+    return result
+
+
+def dark_figures(dark):
+    """The dark floor at the lit column, and the largest dark current with its column."""
+    if len(dark) != PIXELS:
+        raise PhotoError(f"{len(dark)} dark columns, expected {PIXELS}")
     if not all(math.isfinite(current) and current > 0 for current in dark):
         raise PhotoError("a dark smoothing emitter current is not positive")
-    result["dark_floor_na"] = 1e9 * dark[LIT]
     column = max(range(PIXELS), key=lambda index: dark[index])
-    result["dark_floor_max_na"] = 1e9 * dark[column]
-    result["dark_floor_max_column"] = column
-    return result
+    return {"dark_floor_na": 1e9 * dark[LIT], "dark_floor_max_na": 1e9 * dark[column],
+            "dark_floor_max_column": column, "dark_end_ratio": dark[PIXELS - 1] / dark[LIT]}
 
 
 # tool prediction
@@ -358,13 +371,15 @@ LIT_SETTING = (f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n")
 DIM_SETTING = (f"alter ipi{LIT} dc=2n", f"alter ips{LIT} dc=2n")
 
 
-def repair(paths, circuit, folder, setting):
-    return sum(benches.repair_sweep(path, circuit, folder, setting, PhotoError, SETUP) for path in paths)
 # with every base dark the cell's sixteen inputs tie, and the operating point then needs the transient
 # fallback, which leaves wrong currents; a trickle on the lit pixel's isolated base alone keeps one input
 # lowest. With the links off it reaches no smoothing base
 TIE_BREAK = "10p"
 DARK_SETTING = (f"alter vpoint dc={DARK_POINT}", f"alter ipi{LIT} dc={TIE_BREAK}")
+
+
+def repair(paths, circuit, folder, setting):
+    return sum(benches.repair_sweep(path, circuit, folder, setting, PhotoError, SETUP) for path in paths)
 
 
 def wake_nodeset(text, folder, corner, header, netlist, points, setting=LIT_SETTING):
@@ -379,7 +394,8 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
     folder = Path(folder)
     text = read_deck(deck)
     predicted = tool_shifts(corner, window)
-    grid = search_grid(window_row(corner, ["vg_r15_v"], window)["vg_r15_v"] - GRID_MARGIN)
+    highest, lowest = search_range(corner, window)
+    grid = search_grid(lowest, highest)
     nodeset = wake_nodeset(text, folder, corner, header, netlist, grid)
 
     run_ngspice(search_deck(text, grid), folder, SEARCH_NAME, corner, header, netlist, grid,
@@ -398,18 +414,7 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
                     nodeset)
         again += repair(column_raws(folder, "bright"), circuit, folder, LIT_SETTING)
         again += repair(column_raws(folder, "dim"), circuit, folder, DIM_SETTING)
-        if attempt == 1:
-            dark_nodeset = wake_nodeset(text, folder, corner, header, netlist, final_points(gates), DARK_SETTING)
-            run_ngspice(dark_deck(text), folder, DARK_NAME, corner, header, netlist, final_points(gates),
-                        "the dark line", ["photo_dark.raw"], dark_nodeset)
-            # the dark floor is printed only, so a dark line without an operating point of the cell is
-            # reported with dark_case 0 and leaves the rows to the lit cases
-            try:
-                again += repair([folder / "photo_dark.raw"], circuit, folder, DARK_SETTING)
-                dark_found = True
-            except PhotoError:
-                dark_found = False
-        bright, dim, dark = read_final(folder, gates, dark_found)
+        bright, dim = read_final(folder, gates)
         measured = {target: ratio_of(bright, index) for index, target in enumerate(TARGETS, start=1)}
         if all(within(measured[target], target) for target in TARGETS):
             break
@@ -423,21 +428,37 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
         if sorted((gates[target] for target in TARGETS), reverse=True) != [gates[target] for target in TARGETS]:
             raise PhotoError(f"the corrected set-points at {corner} are no longer in falling order")
 
-    result = figures(bright, dim, dark, gates)
+    result = figures(bright, dim, gates)
     try:
         levels = object_levels(folder)
     except PhotoError:
-        levels = object_again(text.partition("\n.control")[0], folder)
+        levels = object_again(circuit, folder)
     result["vbi_object_signed_mv"] = 1e3 * (levels["five"] - levels["one"])
     result["vbi_object_mv"] = abs(result["vbi_object_signed_mv"])
     for target in TARGETS:
         result[f"tool_shift_{tag(target)}_pct"] = predicted[target]
     result["search_runs"] = attempt
     result["points_solved_again"] = again
-    return result, dark
+    return result
 
 
-def report(result, dark):
+# the dark line, outside signoff. With every base at its DC dark level, 3.21 V at tt, MIN sits within
+# 0.1 V of the supply, the cell's minimum leaves its range and ngspice lands on false operating points
+# at most corners, so the dark floor is a characterisation run of one corner and gates nothing
+
+def dark_run(folder, corner, header, netlist, gates, deck=DECK):
+    """Smoothing emitter currents of every column with the line dark and the gate at 0 V."""
+    folder = Path(folder)
+    text = read_deck(deck)
+    points = final_points(gates)
+    nodeset = wake_nodeset(text, folder, corner, header, netlist, points, DARK_SETTING)
+    run_ngspice(dark_deck(text), folder, DARK_NAME, corner, header, netlist, points, "the dark line",
+                ["photo_dark.raw"], nodeset)
+    again = repair([folder / "photo_dark.raw"], text.partition("\n.control")[0], folder, DARK_SETTING)
+    return read_dark(folder), again
+
+
+def report(result, dark=None):
     lines = [f"{name} = {value:.6g}" for name, value in result.items()]
     if dark is None:
         return "\n".join(lines)
@@ -447,7 +468,7 @@ def report(result, dark):
     return "\n".join(lines)
 
 
-# hand check: the dark floor from ngspice's print, and the shift at 0.3 from separate operating points
+# hand checks: the shift at 0.3 from separate operating points, and the dark floor from ngspice's print
 
 def printed_dark(log):
     rows = {}
@@ -513,7 +534,7 @@ def compare(name, figure, hand, limit):
     return abs(figure - hand)
 
 
-def check(netlist, corner_name, folder, window=WINDOW):
+def check_setup(netlist, corner_name, folder):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise PhotoError(f"{netlist}: extracted netlist not found")
@@ -524,12 +545,12 @@ def check(netlist, corner_name, folder, window=WINDOW):
         header = profile.check_header(corner, folder).resolve()
     except (CornerError, ProfileError) as error:
         raise PhotoError(str(error)) from None
-    result, dark = run(folder, corner.name, header, netlist, window=window)
-    if dark is None:
-        raise PhotoError(f"the dark case found no operating point of the body_bias cell at {corner.name}, so the "
-                         "dark floor has no second reading")
-    printed = printed_dark((folder / f"{DARK_NAME}.log").read_text(errors="replace"))
+    return netlist, folder, corner, header
 
+
+def check(netlist, corner_name, folder, window=WINDOW):
+    netlist, folder, corner, header = check_setup(netlist, corner_name, folder)
+    result = run(folder, corner.name, header, netlist, window=window)
     gates = {target: result[f"vg_{tag(target)}_v"] for target in TARGETS}
     op_folder = folder / OP_FOLDER
     point = TARGETS.index(0.3) + 1
@@ -537,13 +558,24 @@ def check(netlist, corner_name, folder, window=WINDOW):
     run_ngspice(op_deck(read_deck(), point), op_folder, OP_FOLDER, corner.name, header, netlist, final_points(gates),
                 "operating points at the 0.3 set-point", [], nodeset)
     hand = printed_shift((op_folder / f"{OP_FOLDER}.log").read_text(errors="replace"))
-    return corner, result, dark, printed, hand
+    return corner, result, hand
+
+
+def dark(netlist, corner_name, folder, window=WINDOW):
+    """The dark line at the tool's biases of the corner, with the lit column's current read a second way."""
+    netlist, folder, corner, header = check_setup(netlist, corner_name, folder)
+    values = window_row(corner.name, [f"vg_{tag(target)}_v" for target in TARGETS], window)
+    gates = {target: values[f"vg_{tag(target)}_v"] for target in TARGETS}
+    currents, again = dark_run(folder, corner.name, header, netlist, gates)
+    result = dark_figures(currents)
+    result["points_solved_again"] = again
+    printed = printed_dark((folder / f"{DARK_NAME}.log").read_text(errors="replace"))
+    return corner, result, currents, printed
 
 
 # tool against bench, from the reports of a signoff run
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-DARK_HEADING = "dark smoothing emitter currents"
 
 
 def read_report(path):
@@ -553,32 +585,21 @@ def read_report(path):
     except FileNotFoundError:
         raise PhotoError(f"{path}: bench report not found") from None
     found = {}
-    columns = 0
-    section = False
     for line in text.splitlines():
         if not line.strip():
             continue
+        match = FIGURE_LINE.match(line)
         try:
-            match = FIGURE_LINE.match(line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
-                section = False
-            elif line.startswith(DARK_HEADING):
-                section = True
-            elif section and len(line.split()) == 2:
-                [float(field) for field in line.split()]
-                columns += 1
-            else:
+            if not match:
                 raise ValueError
+            found[match.group(1)] = float(match.group(2))
         except ValueError:
             raise PhotoError(f"{path}: unparsed line '{line.strip()}'") from None
     needed = ([f"shift_{tag(target)}_signed_pct" for target in TARGETS] + [f"vg_{tag(target)}_v" for target in TARGETS]
-              + ["shift_pct", "shift_r15_pct", "dark_floor_na"])
+              + ["shift_pct", "shift_r15_pct", "vbi_object_mv"])
     missing = [name for name in needed if name not in found]
     if missing:
         raise PhotoError(f"{path}: no figure {missing[0]}")
-    if columns != PIXELS:
-        raise PhotoError(f"{path}: {columns} dark columns, expected {PIXELS}")
     return found
 
 
@@ -613,17 +634,15 @@ def compare_text(rows, runs, window=WINDOW):
 
 
 def figure_text(runs, corner_list, window=WINDOW):
-    """One row a corner: the searched biases, the signed shifts and the dark floor of bench and tool."""
+    """One row a corner: the searched biases, the signed shifts and the wide-object figure."""
     lines = [generator_line(runs, window),
              "corner," + ",".join(f"vg_{tag(target)}_v" for target in reversed(TARGETS)) + ","
-             + ",".join(f"shift_{tag(target)}_pct" for target in reversed(TARGETS))
-             + ",dark_floor_na,tool_dark_floor_na"]
+             + ",".join(f"shift_{tag(target)}_pct" for target in reversed(TARGETS)) + ",vbi_object_mv"]
     for corner in corner_list:
         found = read_report(Path(runs) / corner.name / "command.log")
-        tool = window_row(corner.name, ["dark_floor_na"], window)["dark_floor_na"]
         lines.append(",".join([corner.name] + [f"{found[f'vg_{tag(target)}_v']:.4f}" for target in reversed(TARGETS)]
                               + [f"{found[f'shift_{tag(target)}_signed_pct']:+.2f}" for target in reversed(TARGETS)]
-                              + [f"{found['dark_floor_na']:.3g}", f"{tool:.3g}"]))
+                              + [f"{found['vbi_object_mv']:.3f}"]))
     return "\n".join(lines) + "\n"
 
 
@@ -635,24 +654,31 @@ def environment(name):
 
 def run_command(arguments):
     folder = Path(environment("SIGNOFF_DIR"))
-    result, dark = run(folder, environment("SIGNOFF_CORNER"), environment("SIGNOFF_HEADER"),
-                       environment("SIGNOFF_NETLIST"), window=arguments.window)
-    print(report(result, dark))
+    result = run(folder, environment("SIGNOFF_CORNER"), environment("SIGNOFF_HEADER"),
+                 environment("SIGNOFF_NETLIST"), window=arguments.window)
+    print(report(result))
     return 0
 
 
 def check_command(arguments):
-    corner, result, dark, printed, hand = check(arguments.netlist, arguments.corner, arguments.folder, arguments.window)
-    floor = compare("dark_floor_na", result["dark_floor_na"], 1e9 * printed[LIT], 1e-3)
+    corner, result, hand = check(arguments.netlist, arguments.corner, arguments.folder, arguments.window)
     shift = compare("shift_r30_signed_pct", result["shift_r30_signed_pct"], hand, HAND_LIMIT)
     print(f"photo at {corner.name} ({corner.process}, {corner.temp:g} C), {arguments.netlist}")
-    print(report(result, dark))
-    print(f"dark_floor_na from the raw file          {result['dark_floor_na']:.6g}")
-    print(f"dark_floor_na from ngspice's print       {1e9 * printed[LIT]:.6g}")
-    print(f"difference                               {floor:.3g} nA, within 0.001")
+    print(report(result))
     print(f"shift at 0.3 from the sweeps             {result['shift_r30_signed_pct']:.6g}%")
     print(f"shift at 0.3 from six operating points   {hand:.6g}%")
     print(f"difference                               {shift:.3g} points, within {HAND_LIMIT:g}")
+    return 0
+
+
+def dark_command(arguments):
+    corner, result, currents, printed = dark(arguments.netlist, arguments.corner, arguments.folder, arguments.window)
+    floor = compare("dark_floor_na", result["dark_floor_na"], 1e9 * printed[LIT], 1e-3)
+    print(f"dark line at {corner.name} ({corner.process}, {corner.temp:g} C), {arguments.netlist}")
+    print(report(result, currents))
+    print(f"dark_floor_na from the raw file          {result['dark_floor_na']:.6g}")
+    print(f"dark_floor_na from ngspice's print       {1e9 * printed[LIT]:.6g}")
+    print(f"difference                               {floor:.3g} nA, within 0.001")
     return 0
 
 
@@ -678,12 +704,17 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command")
     run_parser = commands.add_parser("run", help="the bench at signoff's corner, in $SIGNOFF_DIR")
     run_parser.add_argument("--window", type=Path, default=WINDOW)
-    check_parser = commands.add_parser("check", help="the bench at one corner, with the dark floor and the shift "
-                                                     "at 0.3 taken a second way")
+    check_parser = commands.add_parser("check", help="the bench at one corner, with the shift at 0.3 taken a "
+                                                     "second way")
     check_parser.add_argument("--netlist", type=Path, required=True)
     check_parser.add_argument("--corner", default="tt_hot")
     check_parser.add_argument("--window", type=Path, default=WINDOW)
     check_parser.add_argument("--folder", type=Path, default=DEFAULT_FOLDER)
+    dark_parser = commands.add_parser("dark", help="the dark line at one corner, at the tool's gate biases")
+    dark_parser.add_argument("--netlist", type=Path, required=True)
+    dark_parser.add_argument("--corner", default="tt_hot")
+    dark_parser.add_argument("--window", type=Path, default=WINDOW)
+    dark_parser.add_argument("--folder", type=Path, default=DEFAULT_FOLDER / "dark")
     compare_parser = commands.add_parser("compare", help="doc/decade_compare.csv and doc/photo.csv from a signoff run")
     compare_parser.add_argument("--runs", type=Path, default=RUNS)
     compare_parser.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -692,7 +723,7 @@ def main(arguments=None):
     compare_parser.add_argument("--figure-csv", type=Path, default=FIGURE_TABLE)
     arguments = parser.parse_args(arguments)
 
-    handlers = {"run": run_command, "check": check_command, "compare": compare_command}
+    handlers = {"run": run_command, "check": check_command, "dark": dark_command, "compare": compare_command}
     if arguments.command not in handlers:
         parser.print_usage(sys.stderr)
         return 2
