@@ -179,13 +179,12 @@ Stimulus and search
 
 ``benches/photo.sp`` holds the circuit of the profile bench: the corner's supply, PD and ROW_B low, IREF at 20 nA, the readout at VE_SENSE through ammeters and the column selects on the swept node ``column``. VG comes from a table of 21 entries on the swept node ``point``, which the include ``photo_setup.inc`` fills. The set-points are searched on the extracted line in the run, so signoff runs the bench as a command, ``python -m donor_lattice.benches.photo run``.
 
-#. Search. Pixel 7 is lit at 20 nA and columns 6 to 8 are read while VG walks down from 3.3 V in 25 mV steps, to 60 mV below the tool's published bias for 0.15. The tool's table only sets where the grid stops. A cubic spline of the log ratio over the grid gives the gate bias of each of the ratios 0.15, 0.3, 0.45 and 0.6.
-#. Case 1. The deck reads columns 6 to 8 at 3.3 V and at the four biases, first with pixel 7 at 20 nA, then at 2 nA, 30 solves.
-#. Case 2. The line is dark, VG is 0 V, and every column is read, 16 solves.
+#. Set-points. The deck reads columns 6 to 8 at 3.3 V and at four gate biases, first with pixel 7 at 20 nA, then at 2 nA, 30 solves, and takes the wide-object case at the 0.45 bias. The first run uses the tool's published biases for 0.15, 0.3, 0.45 and 0.6 (``design/window.csv``).
+#. Search. If the ratio at 20 nA lies more than 0.5% from its target at any of the four biases, a cubic spline of the log ratio over every bias measured so far, 3.3 V among them, gives each target's next bias, along the spline's end slope where the target lies outside the measured biases, by at most 50 mV. Biases within 0.5 mV of a later one are dropped from the spline. The deck then runs again, five runs at most.
 
-If the ratio at 20 nA lies more than 0.5% from its target at any of the four biases, each bias takes one secant step with the slope of the search and the deck runs again, four runs at most. The bench fails when a target is still missed after that, when a target is not reached at 3.3 V or lies below the grid, and on every error, singular matrix, time step too small, no convergence or transient operating point in a log.
+The bench fails when a target is still missed after five runs, when a next bias would lie more than 50 mV beyond the measured ones or above 3.3 V, and on every error, singular matrix, time step too small, no convergence or transient operating point in a log. The tool's biases lay within 2.8 mV of the bench's at every corner in the signoff run of 2026-12-24 on 29dd440. That run still searched a 25 mV grid from 50 mV above the tool's 0.6 bias, which took 8.5 minutes at tt and -40 C, most of it in gmin stepping between the set-points, where the runs at the set-points took 41 s.
 
-The deck's node shunts are 1e15 Ohm. The profile bench's 1e13 Ohm put 0.3 pA on every node at a base's potential, about 15 pA on each base of the extracted line. At 85 C that raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C it raised the shift at 0.3 from 11.7% to 15.8%. Without shunts the bench failed at tt and 85 C and at ss and -40 C. With 1e15 Ohm, the point at 2.95 V of an earlier grid, 110 mV below the 0.15 bias at ss and 27 C, needed the transient operating point, which is why the grid now stops 60 mV below that bias.
+The deck's node shunts are 1e15 Ohm. The profile bench's 1e13 Ohm put 0.3 pA on every node at a base's potential, about 15 pA on each base of the extracted line. At 85 C that raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C it raised the shift at 0.3 from 11.7% to 15.8%. Without shunts the bench failed at tt and 85 C and at ss and -40 C. With 1e15 Ohm, the point at 2.95 V of an earlier search grid, 110 mV below the 0.15 bias at ss and 27 C, needed the transient operating point.
 
 Figures
 ~~~~~~~
@@ -207,16 +206,14 @@ The ratio is the mean of the smoothing emitter currents of columns 6 and 8 over 
      - the largest magnitude over 0.3, 0.45 and 0.6, judged by decade_shift, with its signed value and its set-point
    * - ``shift_r15_pct``
      - the magnitude at 0.15, judged by decade_shift_stretch
-   * - ``dark_floor_na``
-     - the smoothing emitter current of pixel 7 in case 2, in nA
-   * - ``dark_floor_max_na``, ``dark_floor_max_column``
-     - the largest smoothing emitter current of case 2 and its column
+   * - ``vbi_object_mv``, ``vbi_object_signed_mv``
+     - the wide-object figure below, judged by vbi_object
    * - ``tool_shift_r15_pct`` to ``tool_shift_r60_pct``
      - the tool's shift from ``design/window.csv``, printed beside the bench's
    * - ``search_runs``
      - the runs of the deck that the search needed
-
-After the figures it prints the dark current of every column.
+   * - ``points_solved_again``
+     - the sweep points that landed on a false operating point of the body_bias cell and were solved again (design review N1)
 
 Results
 ~~~~~~~
@@ -243,9 +240,9 @@ The dark floor is 0.33 to 0.38 nA at 85 C. At -40 and 27 C it is 0.3 to 0.5 pA, 
 On the line with the body_bias cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table above is from the line with its former generator. In the signoff run of 2026-12-24 on commit 4fcb4b1 the bench on the line with the cell found its four biases at every corner, but exited at seven corners on the dark case or the wide-object case before it printed its figures (both are now solved again or reported, design review N1). The shifts below are worked out with the bench's own code (``read_final`` and ``figures``) from the raw files of its set-point runs in ``build/signoff/retina_line/spec/photo/CORNER``, and no signoff run has judged them yet.
+The table above is from the line with its former generator. The signoff run of 2026-12-24 on commit 29dd440 ran the bench on the line with the cell at all nine corners and judged its figures. The shifts are signed.
 
-.. list-table:: Decade shift in % on the line with the body_bias cell, signed, from the raw files of the run of 2026-12-24
+.. list-table:: Decade shift in % on the line with the body_bias cell, from the signoff run of 2026-12-24 on 29dd440
    :header-rows: 1
 
    * - corner
@@ -254,62 +251,72 @@ The table above is from the line with its former generator. In the signoff run o
      - 0.45
      - 0.6
      - vbi_object, mV
+     - points solved again
    * - tt, -40 C
      - -6.84
      - -3.30
      - -1.97
      - -1.48
-     - 0.20 (solved again)
+     - 0.20
+     - 9
    * - tt, 27 C
-     - -12.48
+     - -12.47
      - -6.80
      - -4.29
      - -3.01
      - 0.11
+     - 2
    * - tt, 85 C
-     - +7.65
-     - +6.43
+     - +7.68
+     - +6.44
      - +6.35
      - +5.91
      - 0.05
+     - 0
    * - ss, -40 C
      - -12.43
      - -7.48
      - -4.83
      - -3.30
      - 0.29
+     - 5
    * - ss, 27 C
      - -18.98
      - -11.64
-     - -7.60
+     - -7.61
      - -5.15
      - 0.14
+     - 1
    * - ss, 85 C
      - -0.58
-     - +0.69
-     - +2.53
+     - +0.71
+     - +2.54
      - +3.53
-     - not solved
+     - 0.05
+     - 0
    * - ff, -40 C
-     - -1.32
+     - -1.31
      - +0.78
      - +0.83
      - +0.35
-     - not solved
+     - 0.15
+     - 9
    * - ff, 27 C
-     - -6.21
-     - -2.21
+     - -6.20
+     - -2.20
      - -1.12
-     - -0.91
+     - -0.92
      - 0.10
+     - 0
    * - ff, 85 C
-     - +15.75
-     - +11.71
-     - +9.97
+     - +15.49
+     - +11.87
+     - +9.98
      - +8.20
      - 0.05
+     - 0
 
-At 0.3 to 0.6 the shift lies between -11.64% (ss, 27 C) and +11.71% (ff, 85 C), inside the 15% row at every corner, against -11.52% and +11.70% for the law forced with an ideal source at alpha 0.54. The stretch row at 0.15 is missed at ss and 27 C and at ff and 85 C. The 0.6 point at ss and -40 C lies at 3.2516 V.
+At 0.3 to 0.6 the shift lies between -11.64% (ss, 27 C) and +11.87% (ff, 85 C), inside the 15% row at every corner with 3.1 points to spare, against -11.52% and +11.70% for the law forced with an ideal source at alpha 0.54. The stretch row at 0.15 is missed at ss and 27 C (-18.98%) and at ff and 85 C (+15.49%). The wide object moves VBI by 0.05 to 0.29 mV, against the 3 mV of the vbi_object row. The 0.6 point at ss and -40 C lies at 3.2516 V.
 
 Tool against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -319,27 +326,24 @@ Tool against the bench
 Hand check
 ~~~~~~~~~~
 
-``python -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the bench at tt and 85 C outside signoff, with the header of the profile check, and takes two figures a second way:
+``python -m donor_lattice.benches.photo check --netlist build/extracted/retina_line.spice --corner tt`` runs the bench at tt and 27 C outside signoff, with the header of the profile check, and takes the shift at 0.3 from a second simulation: the bench's circuit with the gate at the searched 0.3 bias, solved as six separate operating points, columns 6, 7 and 8 at 20 nA and then at 2 nA, and read from ngspice's printed currents. The check fails beyond 0.1 points. On the line with the body_bias cell it gave -6.81303% from the sweeps and -6.81623% from the operating points, in 4 min 48 s with the search that starts at the tool's biases, and at tt and -40 C -3.2936% and -3.29774% in 4 min 23 s. The figure lines of an earlier check at tt on 29dd440, with the grid search, are kept as ``tests/cases/photo_tt_report.txt``.
 
-* ``dark_floor_na`` again from the dark table that ngspice printed in its log, not from the raw file. The check fails beyond 0.001 nA. It gave 0.35067 nA both ways.
-* the shift at 0.3 from a second simulation: the bench's circuit with the gate at the searched 0.3 bias, solved as six separate operating points, columns 6, 7 and 8 at 20 nA and then at 2 nA, and read from ngspice's printed currents. The check fails beyond 0.1 points. It gave 26.7811% from the sweeps and 26.7797% from the operating points.
-
-The figures are from the ``make handcheck`` run on 2026-12-23 after this change. Parts of its logs are kept as ``tests/cases/photo_tt_hot_dark.txt``, ``tests/cases/photo_tt_hot_shift_op.txt`` and ``tests/cases/photo_tt_hot_report.txt`` for the parser's tests, from a run on the 424.83 um link. The tool's dark floor is compared with a base of kit devices in ngspice by ``tests/test_leakage.py`` (within 5% of the emitter current and 2 mV of the base at tt and 85 C). The searched biases and the shifts at 0.15, 0.45 and 0.6 come from the same sweeps by the same code and are not checked a second way.
+The searched biases and the shifts at 0.15, 0.45 and 0.6 come from the same sweeps by the same code and are not checked a second way. ``tests/cases/photo_tt_hot_dark.txt``, ``tests/cases/photo_tt_hot_shift_op.txt`` and ``tests/cases/photo_tt_hot_report.txt`` are parts of the logs of a check run on the line with its former generator and the 424.83 um link, kept for the parser's tests. The tool's dark floor is compared with a base of kit devices in ngspice by ``tests/test_leakage.py`` (within 5% of the emitter current and 2 mV of the base at tt and 85 C).
 
 Wide object
 ~~~~~~~~~~~
 
 At the 0.45 set-point with pixel 7 at 20 nA, the deck takes VBI and the replica base as an operating point, then lights pixels 5, 6, 8 and 9 at 20 nA as well and takes them again. ``vbi_object_mv`` is the magnitude of the change of VBI, judged by the project's row vbi_object (at most 3 mV), with the signed value beside it (design review B3).
 
-Dark case
+Dark line
 ~~~~~~~~~
 
-With every base dark the cell's sixteen inputs tie, and the operating point of the dark line then needed the transient fallback, which left currents of the wrong sign. The dark case therefore puts 10 pA on the isolated base of pixel 7 alone, which keeps one input lowest. With VG at 0 V the links are off, and that current reaches no smoothing base. The dark case runs as a deck of its own with the nodeset of a dark wake-up.
+``python -m donor_lattice.benches.photo dark --netlist build/extracted/retina_line.spice --corner tt_hot`` runs the line dark with VG at 0 V and reads the smoothing emitter current of every column, outside signoff. It prints ``dark_floor_na`` (column 7), ``dark_floor_max_na`` with its column, ``dark_end_ratio`` (column 15 over column 7) and the current of every column, and takes column 7 again from the table that ngspice printed, failing beyond 0.001 nA. With every base dark in DC the body_bias cell's minimum sits within 0.1 V of the supply and out of its range, and at most corners ngspice found no operating point of the cell (design review N2), so the dark line is no longer a case of the signoff bench. With every base dark the cell's sixteen inputs also tie, so the dark line puts 10 pA on the isolated base of pixel 7 alone, which keeps one input lowest. With VG at 0 V the links are off, and that current reaches no smoothing base.
 
 Run time
 ~~~~~~~~
 
-The bench takes 11 to 18 search points at three columns, 30 solves at the four biases and 16 dark solves, 79 to 100 DC solves a corner, in two runs of ngspice. The whole ``signoff run signoff/retina_line.toml`` with the profile and photo benches and all six faults took 9 min 39 s on this machine (8 cores) on 2026-12-23, with 2296 s of CPU time (spec 292 s, faults 286 s), while other runs shared the machine.
+The bench takes 9 to 11 search points at three columns and 30 solves at the four biases, with the two wide-object operating points, about 60 DC solves a corner in two runs of ngspice, and one wake-up of 60 us. In the signoff run of 2026-12-24 on 29dd440 (8 cores) it took 46 to 192 s a corner at 27 and 85 C and 622 to 980 s at -40 C, where 5 to 9 sweep points fell on false operating points of the body_bias cell and each was solved again from a wake-up of its own (design review N1). The nine corners took 3137 s in all. In the run on 4fcb4b1, with the dark line in it and the search from 3.3 V, tt alone took 1325 s.
 
 
 Flash bench

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, the runs of the body_bias cell added B6 and B7, and the line with the cell added N1 and W1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, the runs of the body_bias cell added B6 and B7, and the line with the cell added N1, N2 and W1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan of the retina line was read against the requirement before design work 
      - At 85 C the right end of the line carries more dark current than the left: PS15 holds both ends of the last link and the drain of link 14, about three link junctions against one on PS0, and a dark run at tt and 85 C on the extracted line read 0.836 nA at column 15 against 0.405 nA at column 0. The mirror row reads 0.94 to 0.97% at the three 85 C corners against its 2%, and 0.074 to 0.079% at the others.
      - low
      - The last pixel of the line is drawn without its link, so PS15 carries the drain of link 14 alone, as PS0 carries the source of link 0.
-     - Built: the last pixel is ``retina_pixel_end``, the pixel without its link, signed off as a cell of its own (drc, lvs and pex). The dark current of column 15 against the middle of the line at 85 C was not measured on the new line: the photo bench's dark case found no operating point of the body_bias cell at tt and 85 C and at ss and 85 C in the signoff run of 2026-12-24, and now reports ``dark_case = 0`` there. The mirror row at 85 C is in the same run's profile figures (``doc/benches.rst``).
+     - Built: the last pixel is ``retina_pixel_end``, the pixel without its link, signed off as a cell of its own (drc, lvs and pex). In the photo bench's dark case of the signoff run of 2026-12-24 on 4fcb4b1, at ff and 85 C, column 15 read 0.2616 nA against 0.3820 nA at column 7 and 0.2616 nA at column 0, so both ends now carry the same dark current. At tt and 85 C the dark line found no operating point of the body_bias cell, in that run and again with ``python -m donor_lattice.benches.photo dark`` on 29dd440 (design review N2), so the figure at tt is missing. The mirror row at 85 C is in the profile figures (``doc/benches.rst``).
    * - D1
      - The profile bench's node shunts of 1e13 Ohm put about 0.3 pA on every node at a base's potential, some 15 pA on each base of the extracted line. At 85 C they raised the dark floor from 0.35 to 0.47 nA (tt), and at ss and -40 C the shift at 0.3 from 11.7% to 15.8%. The plan's dark floor of 46 pA at 27 C and 0.45 to 0.51 nA at 85 C came from operating points with the same shunts.
      - medium
@@ -198,10 +198,15 @@ The plan of the retina line was read against the requirement before design work 
      - None in this cell. The next issue sets Voff against the 0.6 point at ss and -40 C, and the tool carries the cell's offset at each corner from ``doc/body_bias.csv``, so the decade row on the line sees the real offset. bias_offset stands on ``signoff/pending``.
      - The bench's offset_mv at the nine corners in the signoff run of 2026-12-24.
    * - N1
-     - The body_bias cell's divider string has false DC solutions hundreds of volts up, where the kit's xhigh_po voltage coefficients turn the resistance negative, and its reference has a state without current. On the extracted line gmin stepping landed there at single points of the profile and photo sweeps (VBI 0.8 V below ground or 3.4 V below the replica base), while a transient at the same point settles to the right state.
+     - The body_bias cell has false DC solutions. The kit's xhigh_po body resistance falls with the voltage across a unit and turns negative beyond about 500 V, so a unit carries almost no current at very high voltages, and its reference has a state without current. On the extracted line Newton fails to converge from the previous point at many steps of a sweep (a column, the gate or the light), and the dynamic gmin stepping that follows left the divider's inner nodes at up to 1e12 V with VBI 0.6 V below ground or 4.3 V, at single points of the profile and photo sweeps. At tt with the cell replaced by a fixed VBI in a scratch copy of the schematic, the same points solved without gmin stepping in about a second each, with the same currents to 5 digits.
      - high
-     - Every DC bench sets every node from a wake-up of its own circuit, sweeps each column on its own, checks VBI at every point, and solves a false point again from a wake-up at that point (``doc/benches.rst``, "Operating points of the line"). A real start-up that holds the reference out of its zero state in DC would remove one of the two.
-     - The profile and photo benches in the signoff run of 2026-12-24. The photo bench's dark case still finds no operating point at two 85 C corners and at ss and 27 C.
+     - Every DC bench sets every node from a wake-up of its own circuit, checks VBI at every point, and solves a false point again from a wake-up at that point (``doc/benches.rst``, "Operating points of the line"). A re-solve costs 25 to 35 s, and the photo and profile benches still spend most of their time in gmin stepping, which keeps CI over its hour. A static start-up of the reference and a divider whose units cannot open in DC would remove both states; neither is built.
+     - The profile and photo benches in the signoff runs of 2026-12-24.
+   * - N2
+     - With the whole line dark the isolated bases settle in DC at their dark level, 3.21 V at tt and 27 C, so MIN sits within 0.1 V of the 3.3 V supply and the cell's minimum leaves its range. The dark line then had no operating point of the cell at seven corners in the signoff run of 2026-12-24 on 4fcb4b1. In a burst the dark bases stay near 2.86 to 2.98 V at the end of a 60 us wake-up at tt, far below that level.
+     - medium
+     - The photo bench no longer runs the dark line at every corner. ``python -m donor_lattice.benches.photo dark`` runs it at one corner outside signoff, and the dark floor gates nothing. The dark-burst case of the wake-up bench (settle_dark_burst) is the row that sees dark bases in use.
+     - ``python -m donor_lattice.benches.photo dark`` at tt and 85 C (``doc/benches.rst``, "Dark line").
    * - W1
      - The isolated-base tracks run 1 um apart over the whole line and on into the cell, so each carries 220 to 360 fF of wiring and 45 to 72 fF to each neighbouring isolated base.
      - medium

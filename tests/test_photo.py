@@ -89,67 +89,78 @@ def figures(shifts=QUIET_SHIFTS):
 
 # set-point search
 
+GRID = [round(3.3 - 0.025 * index, 6) for index in range(16)]
+
+
 @pytest.mark.parametrize("target", photo.TARGETS)
 def test_crossing_of_a_rising_ratio(target):
-    grid = photo.search_grid(2.92)
-    gate, slope = photo.crossing(grid, rising(grid), target)
+    gate = photo.crossing(GRID, rising(GRID), target)
     assert gate == pytest.approx(3.2 + 0.03 * math.log(target / 0.6), abs=1e-6)
-    assert slope == pytest.approx(1 / 0.03, rel=1e-3)
 
 
-@pytest.mark.parametrize("target, message", [(20.0, "is not reached"), (1e-6, "lies below the search grid")])
-def test_target_outside_the_ratios_fails(target, message):
-    grid = photo.search_grid(2.92)
-    with pytest.raises(PhotoError, match=message):
-        photo.crossing(grid, rising(grid), target)
+@pytest.mark.parametrize("target, below", [(0.1, True), (0.62, False)])
+def test_crossing_beyond_the_measured_biases_follows_the_end_slope(target, below):
+    gates = [3.15, 3.175, 3.2]
+    found = photo.crossing(gates, rising(gates), target)
+    assert found == pytest.approx(3.2 + 0.03 * math.log(target / 0.6), abs=2e-4)
+    assert (found < 3.15) == below and (found > 3.2) == (not below)
+
+
+@pytest.mark.parametrize("reach, fails", [(0.0499, False), (0.0501, True)])
+def test_crossing_reaches_at_most_50_mv_beyond(reach, fails):
+    gates = [3.15, 3.175, 3.2]
+    target = 0.6 * math.exp((3.15 - reach - 3.2) / 0.03)
+    if fails:
+        with pytest.raises(PhotoError, match="by more than 50 mV"):
+            photo.crossing(gates, rising(gates), target)
+    else:
+        assert photo.crossing(gates, rising(gates), target) == pytest.approx(3.15 - reach, abs=1e-4)
+
+
+def test_crossing_above_the_rail_fails():
+    gates = [3.25, 3.275, 3.3]
+    with pytest.raises(PhotoError, match="outside 0 to 3.3 V"):
+        photo.crossing(gates, rising(gates), 0.6 * math.exp(0.11 / 0.03))
 
 
 def test_falling_ratio_fails():
-    grid = photo.search_grid(2.92)
     with pytest.raises(PhotoError, match="does not rise"):
-        photo.crossing(grid, rising(grid)[::-1], 0.3)
+        photo.crossing(GRID, rising(GRID)[::-1], 0.3)
 
 
 @pytest.mark.parametrize("gates, ratios, message", [
     ([3.3, 3.275, 3.25], [2.0, 1.0], "one ratio each"),
     ([3.3, 3.275, 3.25], [2.0, float("nan"), 0.5], "not a positive number"),
     ([3.3, 3.275, 3.25], [2.0, 0.0, 0.5], "not a positive number"),
+    ([3.3, 3.3, 3.25], [2.0, 1.0, 0.5], "a gate bias twice"),
 ])
 def test_garbled_search_input_fails(gates, ratios, message):
     with pytest.raises(PhotoError, match=message):
         photo.crossing(gates, ratios, 0.3)
 
 
-@pytest.mark.parametrize("lowest", [2.92, 2.9, 2.8])
-def test_search_grid_from_the_rail_down(lowest):
-    grid = photo.search_grid(lowest)
-    assert grid[0] == photo.RAIL
-    assert np.diff(grid) == pytest.approx([-0.025] * (len(grid) - 1))
-    assert grid[-1] <= lowest + 1e-9 < grid[-2]
+def test_kept_points_drop_an_earlier_one_close_to_a_later_one():
+    seen = [(3.3, 0.9), (3.1, 0.31), (3.1004, 0.302), (3.0, 0.12)]
+    assert photo.kept_points(seen) == [(3.0, 0.12), (3.1004, 0.302), (3.3, 0.9)]
 
 
-@pytest.mark.parametrize("lowest", [-0.1, 3.4, float("nan")])
-def test_search_grid_outside_the_supply_fails(lowest):
-    with pytest.raises(PhotoError, match="outside 0 to 3.3 V"):
-        photo.search_grid(lowest)
+@pytest.mark.parametrize("spacing, count", [(0.39e-3, 4), (0.41e-3, 3)])
+def test_kept_points_just_either_side_of_the_spacing(spacing, count):
+    seen = [(3.3, 0.9), (3.1, 0.31), (3.1004, 0.302), (3.0, 0.12)]
+    assert len(photo.kept_points(seen, spacing)) == count
 
 
-def test_search_grid_longer_than_the_gate_table_fails():
-    with pytest.raises(PhotoError, match="needs 22 points"):
-        photo.search_grid(2.79)
+def test_start_gates_are_the_tool_biases(tmp_path):
+    window = tmp_path / "window.csv"
+    window.write_text("corner,vg_r15_v,vg_r30_v,vg_r45_v,vg_r60_v\ntt,3.04,3.1,3.15,3.19\n")
+    assert photo.start_gates("tt", window) == {0.6: 3.19, 0.45: 3.15, 0.3: 3.1, 0.15: 3.04}
 
 
-@pytest.mark.parametrize("measured, higher", [(0.31, False), (0.29, True)])
-def test_correction_moves_the_gate_towards_the_target(measured, higher):
-    gate = photo.corrected(3.047, 1 / 0.03, measured, 0.3)
-    assert (gate > 3.047) == higher
-    assert gate == pytest.approx(3.047 + 0.03 * math.log(0.3 / measured))
-
-
-@pytest.mark.parametrize("slope", [0.0, -33.0, float("nan")])
-def test_correction_with_a_slope_that_is_not_positive_fails(slope):
-    with pytest.raises(PhotoError, match="is not positive"):
-        photo.corrected(3.047, slope, 0.31, 0.3)
+def test_start_gates_without_a_bias_fail(tmp_path):
+    window = tmp_path / "window.csv"
+    window.write_text("corner,vg_r15_v,vg_r30_v,vg_r45_v\ntt,3.04,3.1,3.15\n")
+    with pytest.raises(PhotoError, match="no number in column vg_r60_v"):
+        photo.start_gates("tt", window)
 
 
 # figures
@@ -267,23 +278,6 @@ def test_dark_case_off_zero_fails(tmp_path):
     write_dark(tmp_path, dark_gate=0.1)
     with pytest.raises(PhotoError, match="the dark case ran at 0.1 V"):
         photo.read_dark(tmp_path)
-
-
-def test_search_point_off_its_grid_bias_fails(tmp_path):
-    grid = photo.search_grid(2.92)
-    gates = list(grid)
-    gates[5] -= 2e-3
-    save_columns(tmp_path, "search", sweep_rows(rising(grid), gates))
-    with pytest.raises(PhotoError, match="point 5 sat at"):
-        photo.read_search(tmp_path, grid)
-
-
-def test_search_reads_back_its_grid(tmp_path):
-    grid = photo.search_grid(2.92)
-    save_columns(tmp_path, "search", sweep_rows(rising(grid), grid))
-    gates, ratios = photo.read_search(tmp_path, grid)
-    assert gates == [near(gate) for gate in grid]
-    assert ratios == [pytest.approx(ratio, rel=1e-5) for ratio in rising(grid)]
 
 
 # reports and the comparison with the tool
@@ -487,18 +481,6 @@ def test_garbled_deck_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(PhotoError, match=message):
         photo.read_deck(path)
-
-
-def test_search_deck_sweeps_its_grid():
-    text = photo.read_deck()
-    grid = photo.search_grid(2.92)
-    deck = photo.search_deck(text, grid)
-    control = control_of(deck)
-    assert deck.startswith(text.partition("\n.control")[0].rstrip())
-    assert deck.count(".control") == 1 and "photo_bright.raw" not in deck
-    assert "alter ipi7 dc=20n" in control and "alter ips7 dc=20n" in control
-    for column in photo.COLUMNS:
-        assert f"\nalter vcolumn dc={column}\ndc vpoint 0 {len(grid) - 1} 1\nwrite photo_search_{column}.raw " in control
 
 
 def test_operating_point_deck_lights_pixel_7_bright_then_dim():

@@ -117,6 +117,11 @@ WAKE_EDGE = 5e-6
 WAKE_LENGTH = 60e-6
 WAKE_STEP = 0.2e-6
 WAKE_LIMIT = 0.5
+
+# only the wake-up's last microsecond is written: spicelib took 4.4 GB to read every node of the whole
+# 60 us, and signoff's parallel benches then ran out of memory (profile killed with -9 at two corners).
+# The step limit is given, because ngspice otherwise limits the step to a fiftieth of the kept time
+WAKE_KEPT = 1e-6
 POWER_DOWN = re.compile(r"^vpd PD 0 0$", re.MULTILINE)
 FLAT_NET = re.compile(r"\bxbias_([A-Za-z0-9_]+)(?=[\s)]|$)", re.MULTILINE)
 
@@ -145,8 +150,8 @@ def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
         raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
     level = vdd if isinstance(vdd, str) else number(vdd)
     wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
-    control = [".control", "set num_threads=1", *setting, f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} uic",
-               "write wake.raw all", "quit", ".endc", ".end"]
+    tran = f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} {number(WAKE_LENGTH - WAKE_KEPT)} {number(WAKE_STEP)} uic"
+    control = [".control", "set num_threads=1", *setting, tran, "write wake.raw all", "quit", ".endc", ".end"]
     folder = Path(folder)
     (folder / "wake.raw").unlink(missing_ok=True)
     try:

@@ -19,7 +19,6 @@ DECK = REPOSITORY / "benches" / "photo.sp"
 WINDOW = REPOSITORY / "design" / "window.csv"
 SETUP = "photo_setup.inc"
 NAME = "photo"
-SEARCH_NAME = "photo_search"
 DARK_NAME = "photo_dark"
 DEFAULT_FOLDER = REPOSITORY / "build" / "photo"
 RUNS = REPOSITORY / "build" / "signoff" / "retina_line" / "spec" / "photo"
@@ -37,16 +36,16 @@ TABLE_SIZE = 21
 RAIL = 3.3
 DARK_POINT = len(TARGETS) + 1
 
-# search grid at 20 nA, from a margin above the tool's 0.6 bias down to a margin below its 0.15 bias.
-# The tool's biases lay within 2 mV of the bench's at tt, and every grid point costs an operating point
-GRID_STEP = 0.025
-GRID_MARGIN = 0.06
-GRID_TOP_MARGIN = 0.05
+# the search starts at the tool's biases, which lay within 2.8 mV of the bench's at every corner, and moves
+# each bias to where a spline through every ratio measured so far reaches its target. A sweep of a 25 mV
+# grid cost 8 minutes at -40 C, most of it in gmin stepping between the set-points
+MERGE_SPACING = 0.5e-3
+REACH = 0.05
 
 # a set-point counts as found when the ratio at 20 nA lies within this share of the target,
 # and the search gives up after this many runs of the deck
 SEARCH_TOLERANCE = 5e-3
-SEARCH_RUNS = 4
+SEARCH_RUNS = 5
 
 COMPARE_LIMIT = 3.0
 
@@ -106,41 +105,12 @@ def read_deck(path=DECK):
     return text
 
 
-def search_grid(lowest, highest=RAIL):
-    """Gate biases from highest down in GRID_STEP steps, to the first at or below lowest."""
-    if not (math.isfinite(highest) and 0.0 < highest <= RAIL):
-        raise PhotoError(f"the highest search bias {highest!r} lies outside 0 to {RAIL} V")
-    if not (math.isfinite(lowest) and 0.0 < lowest < highest):
-        raise PhotoError(f"the lowest search bias {lowest!r} lies outside 0 to {highest:g} V")
-    count = int(math.ceil((highest - lowest) / GRID_STEP - 1e-9)) + 1
-    if count > TABLE_SIZE:
-        raise PhotoError(f"a search down to {lowest:.3f} V needs {count} points, the gate table holds {TABLE_SIZE}")
-    return [round(highest - GRID_STEP * index, 6) for index in range(count)]
-
-
-def search_range(corner, window=WINDOW):
-    """The search's highest and lowest gate bias, a margin outside the tool's 0.6 and 0.15 biases."""
-    values = window_row(corner, ["vg_r60_v", "vg_r15_v"], window)
-    return min(RAIL, values["vg_r60_v"] + GRID_TOP_MARGIN), values["vg_r15_v"] - GRID_MARGIN
-
-
 def dark_deck(text):
     """The bench's circuit with the line dark and the gate at 0 V, every column read."""
     circuit = text.partition("\n.control")[0]
     lines = [".control", "set num_threads=1", *DARK_SETTING, f"dc vcolumn 0 {PIXELS - 1} 1",
              f"write photo_dark.raw {benches.SWEEP_VECTORS}", "print v(column) i(vsmo)", "quit",
              ".endc", "", ".end"]
-    return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
-
-
-def search_deck(text, grid):
-    """The bench's circuit with pixel 7 lit at 20 nA and the grid swept from the rail down."""
-    circuit = text.partition("\n.control")[0]
-    lines = [".control", "set num_threads=1", f"alter ipi{LIT} dc=20n", f"alter ips{LIT} dc=20n"]
-    for column in COLUMNS:
-        lines += [f"alter vcolumn dc={column}", f"dc vpoint 0 {len(grid) - 1} 1",
-                  f"write photo_search_{column}.raw {benches.SWEEP_VECTORS}"]
-    lines += ["quit", ".endc", "", ".end"]
     return circuit.rstrip() + "\n\n" + "\n".join(lines) + "\n"
 
 
@@ -181,29 +151,49 @@ def ratio_of(currents, point):
 
 # set-point search
 
+def start_gates(corner, window=WINDOW):
+    """The tool's published gate biases of the four set-points, where the search starts."""
+    values = window_row(corner, [f"vg_{tag(target)}_v" for target in TARGETS], window)
+    return {target: values[f"vg_{tag(target)}_v"] for target in TARGETS}
+
+
+def kept_points(seen, spacing=MERGE_SPACING):
+    """The measured (gate, ratio) pairs, latest first, without any that lies within spacing of a later one."""
+    kept = []
+    for gate, ratio in reversed(seen):
+        if all(abs(gate - other) > spacing for other, _ in kept):
+            kept.append((gate, ratio))
+    return kept
+
+
 def crossing(gates, ratios, target):
-    """Gate bias at which the ratio reaches target, from a spline of the log ratio over the gate bias."""
+    """Gate bias at which the ratio reaches target, from a spline of the log ratio over the gate bias, or
+    beyond the measured biases along the slope at their end, by at most REACH."""
     gates = np.asarray(gates, dtype=float)
     ratios = np.asarray(ratios, dtype=float)
     if gates.shape != ratios.shape or gates.size < 2:
         raise PhotoError("the search needs two or more gate biases with one ratio each")
-    if not np.all(np.isfinite(ratios) & (ratios > 0)):
+    if not np.all(np.isfinite(gates) & np.isfinite(ratios) & (ratios > 0)):
         raise PhotoError("the search found a ratio that is not a positive number")
     order = np.argsort(gates)
     gates, logs = gates[order], np.log(ratios[order])
     if np.any(np.diff(gates) <= 0):
-        raise PhotoError("the search grid holds a gate bias twice")
+        raise PhotoError("the search holds a gate bias twice")
     if np.any(np.diff(logs) <= 0):
-        raise PhotoError("the ratio does not rise with the gate bias over the search grid")
-    goal = math.log(target)
-    if goal > logs[-1]:
-        raise PhotoError(f"ratio {target:g} is not reached: {ratios[order][-1]:.4g} at {gates[-1]:g} V")
-    if goal < logs[0]:
-        raise PhotoError(f"ratio {target:g} lies below the search grid: {ratios[order][0]:.4g} at {gates[0]:g} V")
+        raise PhotoError("the ratio does not rise with the gate bias over the measured biases")
     spline = CubicSpline(gates, logs)
-    index = int(np.searchsorted(logs, goal))
-    if index == 0:
-        return float(gates[0]), float(spline(gates[0], 1))
+    goal = math.log(target)
+    if goal < logs[0] or goal > logs[-1]:
+        end = 0 if goal < logs[0] else -1
+        slope = float(spline(gates[end], 1))
+        if not (math.isfinite(slope) and slope > 0):
+            raise PhotoError(f"the log ratio's slope {slope!r} at {gates[end]:.4f} V is not positive")
+        found = float(gates[end] + (goal - logs[end]) / slope)
+        if abs(found - gates[end]) > REACH or not 0 < found <= RAIL:
+            raise PhotoError(f"ratio {target:g} lies at {found:.4f} V, beyond the measured {gates[0]:.4f} to "
+                             f"{gates[-1]:.4f} V by more than {1e3 * REACH:g} mV or outside 0 to {RAIL} V")
+        return found
+    index = max(int(np.searchsorted(logs, goal)), 1)
     low, high = gates[index - 1], gates[index]
     # bisection on the spline inside the bracketing interval, where it is monotonic enough
     for _ in range(60):
@@ -212,24 +202,7 @@ def crossing(gates, ratios, target):
             low = middle
         else:
             high = middle
-    found = 0.5 * (low + high)
-    return float(found), float(spline(found, 1))
-
-
-def read_search(folder, grid):
-    path = Path(folder) / "photo_search_*.raw"
-    currents, gates = read_points(column_raws(folder, "search"), range(len(grid)), COLUMNS)
-    for point, gate in enumerate(grid):
-        if abs(gates[point] - gate) > 1e-6:
-            raise PhotoError(f"{path}: point {point} sat at {gates[point]:.6g} V, not at {gate:g} V")
-    return [gates[point] for point in range(len(grid))], [ratio_of(currents, point) for point in range(len(grid))]
-
-
-def corrected(gate, slope, measured, target):
-    """One secant step of the gate bias towards target, with the log-ratio slope of the search."""
-    if not (math.isfinite(slope) and slope > 0):
-        raise PhotoError(f"the search slope {slope!r} at {gate:.4f} V is not positive")
-    return gate + math.log(target / measured) / slope
+    return float(0.5 * (low + high))
 
 
 def within(measured, target, tolerance=SEARCH_TOLERANCE):
@@ -393,20 +366,13 @@ def wake_nodeset(text, folder, corner, header, netlist, points, setting=LIT_SETT
 def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
     folder = Path(folder)
     text = read_deck(deck)
-    predicted = tool_shifts(corner, window)
-    highest, lowest = search_range(corner, window)
-    grid = search_grid(lowest, highest)
-    nodeset = wake_nodeset(text, folder, corner, header, netlist, grid)
-
-    run_ngspice(search_deck(text, grid), folder, SEARCH_NAME, corner, header, netlist, grid,
-                "the search grid", [f"photo_search_{column}.raw" for column in COLUMNS], nodeset)
     circuit = text.partition("\n.control")[0]
-    again = repair(column_raws(folder, "search"), circuit, folder, LIT_SETTING)
-    grid, ratios = read_search(folder, grid)
-    gates, slopes = {}, {}
-    for target in TARGETS:
-        gates[target], slopes[target] = crossing(grid, ratios, target)
+    predicted = tool_shifts(corner, window)
+    gates = start_gates(corner, window)
+    nodeset = wake_nodeset(text, folder, corner, header, netlist, final_points(gates))
 
+    again = 0
+    seen = []
     for attempt in range(1, SEARCH_RUNS + 1):
         run_ngspice(text, folder, NAME, corner, header, netlist, final_points(gates),
                     f"set-point run {attempt}", [f"photo_{name}_{column}.raw" for name in ("bright", "dim")
@@ -423,8 +389,10 @@ def run(folder, corner, header, netlist, deck=DECK, window=WINDOW):
                       for target in TARGETS if not within(measured[target], target)]
             raise PhotoError(f"the set-points were not found within {100 * SEARCH_TOLERANCE:g}% "
                              f"in {SEARCH_RUNS} runs at {corner}: " + ", ".join(missed))
+        seen += [(RAIL, ratio_of(bright, 0))] + [(gates[target], measured[target]) for target in TARGETS]
+        points = kept_points(seen)
         for target in TARGETS:
-            gates[target] = corrected(gates[target], slopes[target], measured[target], target)
+            gates[target] = crossing([gate for gate, _ in points], [ratio for _, ratio in points], target)
         if sorted((gates[target] for target in TARGETS), reverse=True) != [gates[target] for target in TARGETS]:
             raise PhotoError(f"the corrected set-points at {corner} are no longer in falling order")
 

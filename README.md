@@ -63,7 +63,7 @@ The benches run under `signoff run` on the extracted line at every corner, and `
 make handcheck
 ```
 
-which extracts the line and the body_bias cell with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with the body_bias cell's transfer at the line's replica and isolated bases at tt and 27 C and fails beyond 3 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. The last runs the photo bench at tt and 27 C, takes the dark floor again from the table that ngspice printed, failing beyond 0.001 nA, and compares the shift at 0.3 with six separate operating points, failing beyond 0.1 points. The fifth runs the body_bias bench at tt and compares its offset, alpha, tie error, supply current and pull-down with separate operating points, each input on its own source, failing beyond 2 mV, 0.01, 0.5 mV, 10% and 25%. `python -m donor_lattice.benches.bodybias replica --netlist build/extracted/retina_line.spice` rewrites `doc/line_replica.csv`, the replica base and the body line of the line at every corner. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports, `python -m donor_lattice.benches.photo compare` rewrites `doc/photo.csv` and `doc/decade_compare.csv`, the photo figures and the tool's decade shift against the bench's, and `python -m donor_lattice.benches.body_bias table` rewrites `doc/body_bias.csv`, the body_bias cell's transfer at every corner, and prints the statistics of its mismatch samples. `python -m donor_lattice.benches.body_bias load --netlist build/extracted/retina_line.spice` gives the capacitance of the line's body line that the bench takes as its load.
+which extracts the line and the body_bias cell with `signoff extract`. It compares the power-down figure with a sum of separate operating points at tt and 85 C and fails beyond 20%, compares the body line with the body_bias cell's transfer at the line's replica and isolated bases at tt and 27 C and fails beyond 3 mV, and runs the profile bench at tt, works out `mirror_pct` and `peak_offset` again from the currents that ngspice printed, failing beyond 0.001 points or on any difference, and compares the ratio at the published 0.3 bias with three separate operating points, failing beyond 0.1%. The last runs the photo bench at tt and 27 C and compares the shift at 0.3 with six separate operating points, failing beyond 0.1 points. The fifth runs the body_bias bench at tt and compares its offset, alpha, tie error, supply current and pull-down with separate operating points, each input on its own source, failing beyond 2 mV, 0.01, 0.5 mV, 10% and 25%. `python -m donor_lattice.benches.bodybias replica --netlist build/extracted/retina_line.spice` rewrites `doc/line_replica.csv`, the replica base and the body line of the line at every corner. After a `signoff run`, `python -m donor_lattice.benches.profile table` rewrites `doc/profile.csv` and `doc/profile_ratio.csv`, the profile figures and the ratio over the gate-bias grid at every corner, from that run's printed reports, `python -m donor_lattice.benches.photo compare` rewrites `doc/photo.csv` and `doc/decade_compare.csv`, the photo figures and the tool's decade shift against the bench's, and `python -m donor_lattice.benches.body_bias table` rewrites `doc/body_bias.csv`, the body_bias cell's transfer at every corner, and prints the statistics of its mismatch samples. `python -m donor_lattice.benches.body_bias load --netlist build/extracted/retina_line.spice` gives the capacitance of the line's body line that the bench takes as its load. `python -m donor_lattice.benches.photo dark --netlist build/extracted/retina_line.spice --corner tt_hot` runs the dark line at one corner, outside CI, prints the dark current of every column and takes the lit column's again from ngspice's printed table, failing beyond 0.001 nA.
 
 ## Repository layout
 
