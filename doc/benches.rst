@@ -218,9 +218,9 @@ The ratio is the mean of the smoothing emitter currents of columns 6 and 8 over 
 Results
 ~~~~~~~
 
-The run of ``signoff run signoff/retina_line.toml`` on 2026-12-23 that made the profile tables above gave these figures. ``python -m donor_lattice.benches.photo compare`` wrote ``doc/photo.csv`` and ``doc/decade_compare.csv`` from its printed reports (``build/signoff/retina_line/spec/photo/CORNER/command.log``). Every corner found its four biases in one run of the deck. The shifts are signed.
+The run of ``signoff run signoff/retina_line.toml`` on 2026-12-23 that made the profile tables above gave these figures, on the line with its former generator. Every corner found its four biases in one run of the deck. The shifts are signed.
 
-.. csv-table:: Photo figures by corner, copied from ``doc/photo.csv`` (gate biases in V, shifts in %, floors in nA)
+.. csv-table:: Photo figures by corner on the line with its former generator, as ``doc/photo.csv`` held them then (gate biases in V, shifts in %, floors in nA)
    :header: "corner", "vg_r15_v", "vg_r30_v", "vg_r45_v", "vg_r60_v", "shift_r15_pct", "shift_r30_pct", "shift_r45_pct", "shift_r60_pct", "dark_floor_na", "tool_dark_floor_na"
 
    tt_cold, 3.0979, 3.1416, 3.1777, 3.2146, +20.63, +15.28, +10.48, +6.74, 0.000315, 3.71e-05
@@ -321,7 +321,7 @@ At 0.3 to 0.6 the shift lies between -11.64% (ss, 27 C) and +11.87% (ff, 85 C), 
 Tool against the bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``doc/decade_compare.csv`` holds the bench's shift and the tool's at every corner and set-point. At 0.3, 0.45 and 0.6 they agree within 3 points everywhere, the largest difference being -2.66 points at ff and 85 C, 0.3. At 0.15 they agree within 3 points except at ff and 85 C, where the tool gives 41.9% against the bench's 45.30%, 3.40 points short. The tool's dark floor at 85 C is 0.322 to 0.335 nA against the bench's 0.328 to 0.382 nA, and at ff and 85 C, where the tool falls shortest, it lacks 0.06 nA of floor. The agreement came after the tool took in the emitter switches (design review D2).
+``python -m donor_lattice.benches.photo compare`` wrote ``doc/photo.csv`` and ``doc/decade_compare.csv`` from the printed reports of the signoff run of 2026-12-24 on 29dd440 (``build/signoff/retina_line/spec/photo/CORNER/command.log``). ``doc/decade_compare.csv`` holds the bench's shift and the tool's at every corner and set-point. At 0.3, 0.45 and 0.6 they agree within 3 points everywhere, the largest difference being -2.67 points at ff and 85 C, 0.3, where the tool gives +9.2% against the bench's +11.87%. At 0.15 they agree within 3 points except at ff and 85 C, where the tool gives +12.1% against +15.49%, 3.39 points short. The tool's dark floor is no longer compared, because the photo bench has no dark line at every corner (design review N2). On the line with its former generator the dark floors at 85 C were 0.322 to 0.335 nA in the tool against 0.328 to 0.382 nA on the line.
 
 Hand check
 ~~~~~~~~~~

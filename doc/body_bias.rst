@@ -416,7 +416,7 @@ The bound is 3 sigma times the square root of 29 over the 10% quantile of chi-sq
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-``python -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt`` (run by ``make handcheck``) runs the bench on the extracted cell and then takes separate operating points with each input on its own source and the same node shunts: the offset with PI7 100 mV below VR, alpha from PI7 at VR + 100 and VR + 200 mV, the tie from all sixteen inputs at VR + 100 mV against PI7 alone, the supply current with PI7 at VR, and the pull-down current with VBI held at 0.3 V and ROW_GATE at the level that it had on the bench as VBI passed 0.3 V (2.37 V, because the row gate's 100 ns ramp is not over by then). On 2026-12-24, with the cell of commit c89ef9a, it gave:
+``python -m donor_lattice.benches.body_bias check --netlist build/extracted/body_bias.spice --corner tt`` (run by ``make handcheck``) runs the bench on the extracted cell and then takes separate operating points with each input on its own source and the same node shunts: the offset with PI7 100 mV below VR, alpha from PI7 at VR + 100 and VR + 200 mV, the tie from all sixteen inputs at VR + 100 mV against PI7 alone, the supply current with PI7 at VR, and the pull-down current with VBI held at 0.3 V and ROW_GATE at the level that it had on the bench as VBI passed 0.3 V (2.37 V, because the row gate's 100 ns ramp is not over by then). Each active point starts from every node at the end of a 60 us wake-up of its own deck, because on the cell with its pin columns plain operating points landed on false solutions (alpha -15.49 at tt, design review N1). On 2026-12-24, with the cell of commit c89ef9a, it gave the figures below. With the pin columns and the wake-up start (the check run of 2026-12-24 on the commit that added that start, 2 min 10 s) it gave the same offset, alpha 0.540376 against 0.540323, tie -0.045 against -0.453 mV, supply 11.9155 uA both ways and pull-down 1.539 against 1.792 mA.
 
 .. list-table::
    :header-rows: 1

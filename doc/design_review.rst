@@ -26,7 +26,7 @@ The plan of the retina line was read against the requirement before design work 
      - The ratio shift over the photocurrent decade is pulled one way by the beta droop of the phototransistors (beta + 1 falls to 0.62 to 0.75 of its value from 20 nA to 2 nA) and the other way by the link's source coefficient m, which moves from 0.70 to 1.04 between -40 C and 85 C. Bare lines gave -27% to +19%.
      - high
      - The tool models m and beta(I), the dark floor and the emitter switches, and takes the shift at every corner as an objective. A fourth attempt adds a driven line that falls with the rise of the lowest base over the replica base.
-     - Partly closed. On the extracted line with the body_bias cell the photo bench gave +11.71% at ff and 85 C and -7.48% at ss and -40 C (the ``signoff sim`` runs of 2026-12-24 on the line with the cell, and the signoff run of 2026-12-24 on the commit of this change for the corners it finished, ``doc/benches.rst``). The forced law gave +11.70% at ff and 85 C. Whether the row holds at all nine corners was not shown in a finished run, so ``retina_line:spec:decade_shift*`` stays on ``signoff/pending``.
+     - Closed for the binding row. On the extracted line with the body_bias cell the photo bench gave -11.64% (ss, 27 C) to +11.87% (ff, 85 C) at 0.3 to 0.6 at all nine corners, and signoff passed decade_shift (signoff run of 2026-12-24 on 29dd440, ``doc/benches.rst``). The forced law gave -11.52% and +11.70% at those corners. The stretch row at 0.15 is missed at ss and 27 C (-18.98%) and at ff and 85 C (+15.49%). The compensation cut fails the row (fault compensation_cut, caught in the same run).
    * - R4
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
@@ -166,7 +166,7 @@ The plan of the retina line was read against the requirement before design work 
      - The decade row's margin would be spent twice if the compensation's systematic alpha and offset were budgeted beside the tool's figure. A driver inside every tolerance of the plan read about 17.5% at ff and 85 C.
      - high
      - The row is judged on the extracted line with the real cell, so the systematic figures are inside it. Only mismatch has a budget, 3 sigma of the offset at VBI at most 3 mV and of alpha at most 3%, held by the project rows bias_offset_sigma and bias_alpha_sigma (sigma at most 1 mV and 1%).
-     - The body_bias bench's 30 mismatch samples at tt in the signoff run of 2026-12-24 that wrote ``doc/body_bias.csv``: the offset's 3 sigma is 3.16 mV (upper 90% bound 3.83 mV) and alpha's 4.12% (bound 5.00%), both over the budget, and both rows stand on ``signoff/pending``. On the line at ff and 85 C, at 0.43 points per mV and 0.2 points per % of alpha, that 3 sigma spends about 1.4 + 0.8 = 2.2 points of the 3.3 points between the measured +11.71% and the row.
+     - The body_bias bench's 30 mismatch samples at tt in the signoff runs of 2026-12-24 on 4fcb4b1 and 29dd440, with the cell in its final layout: the offset's sigma is 1.174 mV (3 sigma 3.52 mV, upper 90% bound 4.27 mV) and alpha's 1.192% (3 sigma 3.58%, bound 4.33%), both over the budget, and both rows stand on ``signoff/pending``. On the line at ff and 85 C, at 0.43 points per mV and 0.2 points per % of alpha, that 3 sigma spends about 1.5 + 0.7 = 2.2 points of the 3.1 points between the measured +11.87% and the row, which leaves 0.9 points.
    * - B2
      - An input device of 5 fF cannot meet the offset budget with the kit's threshold mismatch (about 11.6 mV um for nfet_g5v0d10v5, 12 mV um for pfet_g5v0d10v5).
      - high
@@ -176,12 +176,12 @@ The plan of the retina line was read against the requirement before design work 
      - The law on the smoothing bases made the smoothing depend on the size of a bright object, because a single lit smoothing base stands above the replica while a uniform field does not.
      - high
      - VL is the lowest of the isolated bases PI[15:0], with a knee Vk of 45 mV at 27 C in place of the sharing offset.
-     - The photo bench's vbi_object_mv on the extracted line with the cell: 0.05 mV at ff and 85 C and 0.29 mV at ss and -40 C (the ``signoff sim`` runs of 2026-12-24 on the line with the cell), against the project's row vbi_object of 3 mV.
+     - The photo bench's vbi_object_mv on the extracted line with the cell: 0.05 to 0.29 mV at the nine corners (signoff run of 2026-12-24 on 29dd440), against the project's row vbi_object of 3 mV, which passed.
    * - B4
      - The line's dark-to-bright settling after a flash cannot meet 100 us, because the neighbours of a flashed pixel drain only through link current.
      - high
      - The cell is held to its own figure, VBI within 4 mV of its final value within 10 us after the lowest input steps from the dark level to the replica base.
-     - The flash bench on the extracted line (``doc/benches.rst``): VBI settles to 4 mV in 16 to 42 us after the flash at the corners that settled within the run, and not within the 60 us after the flash at ss and 27 C, ss and -40 C and tt and 27 C, against 10 us. The flashed isolated base must fall from about 0.13 V above its dark level, where the wake-up left it, to the lit level, on its phototransistors, the cell's input and 220 to 360 fF of wiring (``doc/line.rst``). ``retina_line:spec:line_flash*`` stands on ``signoff/pending``. The difference output does not settle within the run at any corner, and its hand estimate is 16 to 90 us.
+     - The flash bench on the extracted line (``doc/benches.rst``): VBI settles to 4 mV in 34 to 42 us after the flash at six corners, and not within the 60 us after the flash at ss and 27 C, ss and -40 C and tt and 27 C, against 10 us (signoff runs of 2026-12-24 on 4fcb4b1 and 29dd440). The flashed isolated base must fall from about 0.13 V above its dark level, where the wake-up left it, to the lit level, on its phototransistors, the cell's input and 220 to 360 fF of wiring (``doc/line.rst``). ``retina_line:spec:line_flash*`` stands on ``signoff/pending``. The difference output does not settle within the run at any corner, and its hand estimate is 16 to 90 us.
    * - B5
      - A bench that swept the replica input above the supply and ran a line case at cell level would test neither the real extreme nor the cell.
      - low

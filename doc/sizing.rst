@@ -138,7 +138,7 @@ A dark smoothing base with its links off rests where the forward base current of
 
 The row and column switches touch only the emitter nodes, and their junctions to the switch n-well sit within millivolts of zero bias there, so they carry no term at the base. At -40 and 27 C the floor is below 0.2 pA, most of it gmin across the junctions. The first and last bases differ: pixel 0 has one link side and pixel 15 three, because the last pixel's own link has both ends on its base, and the tool carries both.
 
-The photo bench measures the same figure on the extracted line (``dark_floor_na``, ``doc/photo.csv``). At 85 C the two agree within the spread of the inputs the tool leaves out. The drawn diffusion on a middle base of the extracted line is 129.2 um2 and 904 um of perimeter against the tool's 123.2 um2 and 852 um, and the generator holds VBI about 60 mV below its replica at 85 C against the tool's 50 mV (design review G3), which adds reverse bias to the link junctions. At -40 and 27 C the bench's floor is set by its own node shunts, a few hundred femtoamperes, and lies far below any current that moves the ratio.
+The photo bench measured the same figure on the extracted line with its former generator (``dark_floor_na``, ``doc/benches.rst``). On the line with the body_bias cell the dark line runs only as ``python -m donor_lattice.benches.photo dark`` at one corner, and it found no operating point of the cell at tt and 85 C (design review N2), so the tool's floor is not compared with the line as built. On the former line, at 85 C the two agreed within the spread of the inputs the tool leaves out. The drawn diffusion on a middle base of the extracted line is 129.2 um2 and 904 um of perimeter against the tool's 123.2 um2 and 852 um, and the generator holds VBI about 60 mV below its replica at 85 C against the tool's 50 mV (design review G3), which adds reverse bias to the link junctions. At -40 and 27 C the bench's floor is set by its own node shunts, a few hundred femtoamperes, and lies far below any current that moves the ratio.
 
 Decade study
 ------------
@@ -590,7 +590,7 @@ The gate biases and shifts below are from the ``publish`` run that wrote the com
      - +8.1 / +21.1
      - +7.0 / +15.3
 
-At 0.3, 0.45 and 0.6 the shift lies between -10.8% (ss, 27 C, 0.3) and +9.2% (ff, 85 C, 0.3), 4.2 points inside the row at its worst. The forced law on the extracted line at alpha 0.54 gave -11.52% and +11.70% at those two points. At 0.15 the shift reaches -18.0% (ss, 27 C) and +12.1% (ff, 85 C), so the stretch row is still missed at ss and 27 C in the tool. The photo bench on the line with the cell judges the row (``doc/benches.rst``, section "Photo bench").
+At 0.3, 0.45 and 0.6 the shift lies between -10.8% (ss, 27 C, 0.3) and +9.2% (ff, 85 C, 0.3), 4.2 points inside the row at its worst. The forced law on the extracted line at alpha 0.54 gave -11.52% and +11.70% at those two points. At 0.15 the shift reaches -18.0% (ss, 27 C) and +12.1% (ff, 85 C), so the stretch row is still missed at ss and 27 C in the tool. The photo bench on the extracted line with the cell judged the row in the signoff run of 2026-12-24 on 29dd440 and passed it at all nine corners, with -11.64% (ss, 27 C) to +11.87% (ff, 85 C) at 0.3 to 0.6, and -18.98% and +15.49% at 0.15 at the same two corners (``doc/benches.rst``, section "Photo bench"). The tool's shift at 0.3 lies 0.8 points from the bench's at ss and 27 C and 2.7 points below it at ff and 85 C, within the 3 points that the comparison allows, and attempt 4 therefore closes the binding row on the line as built.
 
 The cell's law needs no loop. The gate and body modes of attempt 4 keep theirs, damped as described there, and ``python -m donor_lattice.sizing compensation`` was run again with it and rewrote ``doc/sizing_compensation.csv`` and ``doc/sizing_tolerance.csv``. No candidate fails for want of convergence now, and the best candidate of each line is unchanged. Outside the four candidates that failed before, the link widths moved by at most 0.21 um, the shifts by at most 0.1 points and the tolerance figures by at most 0.01.
 
@@ -726,6 +726,6 @@ A bare line lacks the body-bias generator and the wiring, so the tool is trusted
 
 The profile bench compares the window. At the tool's published gate biases the extracted line gives 0.281 to 0.323 for 0.3 (-6.30% to +7.71%) and 0.584 to 0.622 for 0.6 (-2.76% to +3.68%) over the nine corners, against -0.7% to +0.7% for the bare line above. Most of the difference follows the generator's offset, 40 to 60 mV against the tool's 50 mV (design review G3). The model_ratio rows allow 25%.
 
-The photo bench compares the decade shift (``doc/decade_compare.csv``). At 0.3, 0.45 and 0.6 the tool's shift lies within 3 points of the bench's at every corner, the largest difference being -2.66 points at ff and 85 C, 0.3. At 0.15 it lies within 3 points except at ff and 85 C (-3.40 points). The agreement came from two terms the tool did not carry before, the dark floor and the emitter switches. Without the switches the tool stood 3.2 and 3.9 points above the bench at 0.3 at ss and 27 C and at ss and 85 C, and 7.8 points above it at 0.15 (design review D2). The dark floor of the tool is 0.322 to 0.335 nA at 85 C against the bench's 0.328 to 0.382 nA.
+The photo bench compares the decade shift (``doc/decade_compare.csv``). On the line with its former generator, at 0.3, 0.45 and 0.6 the tool's shift lay within 3 points of the bench's at every corner, the largest difference being -2.66 points at ff and 85 C, 0.3, and at 0.15 within 3 points except at ff and 85 C (-3.40 points). On the line with the body_bias cell (signoff run of 2026-12-24 on 29dd440) the figures are -2.67 and -3.39 points at the same points. The agreement came from two terms the tool did not carry before, the dark floor and the emitter switches. Without the switches the tool stood 3.2 and 3.9 points above the bench at 0.3 at ss and 27 C and at ss and 85 C, and 7.8 points above it at 0.15 (design review D2). The dark floor of the tool was 0.322 to 0.335 nA at 85 C against 0.328 to 0.382 nA on the line with its former generator.
 
 The fixed pattern waits for the fpn bench and the settling for the wake-up bench, and both stay open in ``signoff/pending``.

@@ -88,3 +88,19 @@ def test_transient_operating_point_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(NGspiceSimulator, "run", run)
     with pytest.raises(NgspiceError, match="transient operating point"):
         operating_point("* divider\nvsource a 0 1\nrload a 0 1k\n", {"va": "v(a)"}, tmp_path)
+
+
+# the end of a wake-up transient, shared by the benches that start operating points from it
+
+def test_wake_end_reads_every_node_at_the_end(tmp_path):
+    from donor_lattice import benches
+    deck = "wake of an rc\nvin in 0 pwl(0 1 5u 1 5.01u 0)\nr1 in out 1k\nc1 out 0 1n\n"
+    values = benches.wake_end(deck, tmp_path, RuntimeError)
+    assert values["in"] == pytest.approx(0.0, abs=1e-9)
+    assert values["out"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_end_of_a_broken_deck_fails(tmp_path):
+    from donor_lattice import benches
+    with pytest.raises(RuntimeError, match="wake-up before the operating point|holds no node voltage"):
+        benches.wake_end("broken\nr1 in\n", tmp_path, RuntimeError)

@@ -140,22 +140,16 @@ def cell_nets(netlist_text, error, design=BODY_BIAS_DESIGN):
     raise error("the line netlist has no body_bias cell xbias")
 
 
-def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
-    """Every node voltage at the end of a wake-up of circuit, a bench's deck before its control block with
-    PD held by 'vpd PD 0 0', after the control lines of setting (the light and gate of the case)."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise error(f"{path}: line netlist not found")
-    if len(POWER_DOWN.findall(circuit)) != 1:
-        raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
-    level = vdd if isinstance(vdd, str) else number(vdd)
-    wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
+def wake_end(circuit, folder, error, setting=()):
+    """Every node voltage at the end of a wake-up transient of circuit, which must wake itself (a source
+    with a falling edge at WAKE_EDGE), after the control lines of setting."""
     tran = f"tran {number(WAKE_STEP)} {number(WAKE_LENGTH)} {number(WAKE_LENGTH - WAKE_KEPT)} {number(WAKE_STEP)} uic"
     control = [".control", "set num_threads=1", *setting, tran, "write wake.raw all", "quit", ".endc", ".end"]
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "wake.raw").unlink(missing_ok=True)
     try:
-        ngspice.run(wake.rstrip() + "\n" + "\n".join(control), folder, "wake")
+        ngspice.run(circuit.rstrip() + "\n" + "\n".join(control), folder, "wake")
         raw = RawRead(str(folder / "wake.raw"), verbose=False)
         values = {}
         for name in raw.get_trace_names():
@@ -166,6 +160,22 @@ def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
         raise error(f"wake-up before the operating point: {problem}") from None
     except Exception as problem:
         raise error(f"cannot read {folder / 'wake.raw'}: {problem}") from None
+    if not values:
+        raise error(f"{folder / 'wake.raw'} holds no node voltage")
+    return values
+
+
+def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
+    """Every node voltage at the end of a wake-up of circuit, a bench's deck before its control block with
+    PD held by 'vpd PD 0 0', after the control lines of setting (the light and gate of the case)."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise error(f"{path}: line netlist not found")
+    if len(POWER_DOWN.findall(circuit)) != 1:
+        raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
+    level = vdd if isinstance(vdd, str) else number(vdd)
+    wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
+    values = wake_end(wake, folder, error, setting)
     for net in ("xdut.vbi", "iref"):
         if net not in values or not math.isfinite(values[net]):
             raise error(f"the wake-up wrote no {net}")
