@@ -52,7 +52,7 @@ Results
 
 ``signoff run signoff/retina_line.toml`` on the extracted line gave the figures below, in the run on 2026-12-23 that also wrote ``doc/photo.csv``, with the link of 423.99 um and the window that the tool published with its dark floor and emitter switches. The tables are ``doc/profile.csv`` and ``doc/profile_ratio.csv``, written by ``python -m donor_lattice.benches.profile table`` from that run's printed reports (``build/signoff/retina_line/spec/profile/CORNER/command.log``). The errors are signed, the measured ratio against the target; the rows judge their magnitude (at most 25%).
 
-.. csv-table:: Profile figures by corner, copied from ``doc/profile.csv`` (gate biases in V, errors in %)
+.. csv-table:: Profile figures by corner on the line with its former generator, as ``doc/profile.csv`` held them then (gate biases in V, errors in %)
    :header: "corner", "vg_r30_v", "ratio_r30", "err_r30_pct", "vg_r60_v", "ratio_r60", "err_r60_pct", "ratio_max", "ratio_min", "mirror_pct", "peak_offset"
 
    tt_cold, 3.1457, 0.3176, +5.85, 3.2187, 0.6172, +2.87, 0.8692, 0.000232, 0.075, 0
@@ -67,7 +67,7 @@ Results
 
 All six rows and the stretch row pass at every corner. The worst figures are ratio_high 0.790 at ss, -40 C (at least 0.6), ratio_low 1.67e-3 at ff, 85 C (at most 0.3, and at most 0.15 for the stretch row), model_ratio_low 7.71% and model_ratio_high 3.68% at ss, -40 C (at most 25%), mirror 0.956% at ss, 85 C (at most 2%) and peak_offset 0 everywhere.
 
-.. csv-table:: Ratio over the gate-bias grid, copied from ``doc/profile_ratio.csv``
+.. csv-table:: Ratio over the gate-bias grid on the line with its former generator, as ``doc/profile_ratio.csv`` held it then
    :header: "vg_v", "tt_cold", "tt", "tt_hot", "ss_cold", "ss", "ss_hot", "ff_cold", "ff", "ff_hot"
 
    0, 0.0002325, 0.000185, 0.001349, 0.0002003, 0.0001537, 0.001084, 0.0002673, 0.0002215, 0.001669
@@ -87,7 +87,7 @@ The ratio rises from the floor at 2.5 V to 0.79 to 0.92 at 3.3 V. Around the 0.3
 Tool against the extracted line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the line with the body_bias cell, in the signoff run of 2026-12-24 on commit 4fcb4b1, the ratio at the published 0.3 bias lies -2.02% (ff, 85 C) to +1.67% (ss, 85 C) from 0.3 and at the 0.6 bias -0.72% to +0.93% from 0.6 at eight corners, the mirror row reads 0.0001 to 0.0003% with the last pixel drawn without its link, and peak_offset is 0. At tt and 85 C the profile bench was stopped by signoff (exit -9) and gave no figures. The rest of this paragraph is the line with its former generator. The sizing tool solved the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.281 (ff, 85 C) to 0.323 (ss, -40 C), -6.30% to +7.71%, and at the 0.6 bias 0.584 to 0.622, -2.76% to +3.68%. The error is positive at -40 C and negative at 85 C at every process. The window that the tool published before it carried the dark floor and the switches gave -4.04% to +8.65% at 0.3, so the new terms moved the hot corners' biases down by 1 to 2.5 mV and their errors by about 2 points. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (the former generator's table, ``doc/line_generator.csv`` in the history of the repository, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. The decade shift is compared by the photo bench below, and the fixed pattern and the settling wait for their benches.
+On the line with the body_bias cell, in the signoff run of CI on a clean clone of commit 5a3c8f7 on 2026-12-24, the ratio at the published 0.3 bias lies -2.02% (ff, 85 C) to +1.67% (ss, 85 C) from 0.3 and at the 0.6 bias -0.72% to +0.93% from 0.6 at all nine corners, the mirror row reads 0.0001 to 0.0003% with the last pixel drawn without its link, and peak_offset is 0. ``python -m donor_lattice.benches.profile table`` wrote ``doc/profile.csv`` and ``doc/profile_ratio.csv`` from that run (``../clean-main/build/signoff/retina_line/spec/profile/CORNER/command.log``). In the run on 4fcb4b1 the bench at tt and 85 C was killed by signoff (exit -9), as were tt and 85 C and ff and 27 C in the run on 29dd440, because reading a whole wake-up took 4.4 GB and the parallel runs ran out of memory. Only the wake-up's last microsecond is written now. The rest of this paragraph is the line with its former generator. The sizing tool solved the window on a model of a bare line with a fixed 50 mV body offset (``doc/sizing.rst``). On the extracted line the measured ratio at the tool's 0.3 bias is 0.281 (ff, 85 C) to 0.323 (ss, -40 C), -6.30% to +7.71%, and at the 0.6 bias 0.584 to 0.622, -2.76% to +3.68%. The error is positive at -40 C and negative at 85 C at every process. The window that the tool published before it carried the dark floor and the switches gave -4.04% to +8.65% at 0.3, so the new terms moved the hot corners' biases down by 1 to 2.5 mV and their errors by about 2 points. That is the sense of the body-bias generator's offset, 40 to 42 mV at -40 C and 58 to 60 mV at 85 C against the tool's 50 mV (the former generator's table, ``doc/line_generator.csv`` in the history of the repository, design review G3): a smaller offset gives a higher body, a lower threshold and a higher ratio. The largest error is a third of the 25% row, so the tool need not model the offset per corner for these rows. The tool's window is therefore trusted at the 0.3 and the 0.6 points within these errors. The decade shift is compared by the photo bench below, and the fixed pattern and the settling wait for their benches.
 
 Mirror symmetry
 ~~~~~~~~~~~~~~~

@@ -104,7 +104,7 @@ ROW_GATE is ROW_B or PD. It drives the row switches of every pixel and shuts the
 
 The power-down switch must drop less than 1 mV at the largest line current, 13.6 uA at ss and 85 C, so its on-resistance must stay under 73 Ohm. Eight fingers of 20/0.5 um give the figures of ``doc/line_switch.csv``, which ``python -m donor_lattice.benches.powerdown switch`` writes at every corner of the limits file.
 
-The last pixel has no link (design review P1). With the link of pixel 15 drawn and both its ends on PS15, as in the line before, PS15 carried that link's junctions and gate besides the drain of link 14, and at tt and 85 C column 15 read 1.202 nA of dark emitter current against 0.351 nA at column 7. Without the link PS15 holds the drain of link 14 only, as PS0 holds the source of link 0, and the DC profile stays mirror-symmetric about the centre of the line. With the last pixel drawn without its link, the dark line at ff and 85 C read 0.2616 nA at column 15, 0.3820 nA at column 7 and 0.2616 nA at column 0 (photo bench of the signoff run of 2026-12-24 on 4fcb4b1), so column 15 carries 0.68 of the middle's dark current, as column 0 does. At tt and 85 C the dark line has no operating point of the body_bias cell (design review N2), in that run and with ``python -m donor_lattice.benches.photo dark`` on 29dd440.
+The last pixel has no link (design review P1). With the link of pixel 15 drawn and both its ends on PS15, as in the line before, PS15 carried that link's junctions and gate besides the drain of link 14, and at tt and 85 C column 15 read 1.202 nA of dark emitter current against 0.351 nA at column 7. Without the link PS15 holds the drain of link 14 only, as PS0 holds the source of link 0, and the DC profile stays mirror-symmetric about the centre of the line. With the last pixel drawn without its link, the dark line at ff and 85 C read 0.2616 nA at column 15, 0.3820 nA at column 7 and 0.2616 nA at column 0 (photo bench of the signoff run of 2026-12-24 on 4fcb4b1), so column 15 carries 0.68 of the middle's dark current, as column 0 does. At tt and 85 C the dark line has no operating point of the body_bias cell (design review N2), in that run and with ``python -m donor_lattice.benches.photo dark`` on 29dd440. With pixel 3 and pixel 12 lit in turn, the mirror row at 85 C reads 0.00020% at tt, 0.00017% at ss and 0.00026% at ff, against 0.93 to 0.96% with the link drawn on the last pixel (profile bench in the CI run on 5a3c8f7).
 
 Body-bias cell
 --------------

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead, RawWrite, Trace
 
-from donor_lattice import body_bias as body_bias_file
 from donor_lattice import design as design_file
 from donor_lattice import ngspice
 from donor_lattice.design import REPOSITORY, DesignError
@@ -17,7 +16,6 @@ from donor_lattice.generators import line as line_generator
 
 CONFIG = REPOSITORY / "signoff" / "retina_line.toml"
 PIXEL_DESIGN = REPOSITORY / "design" / "pixel.toml"
-BODY_BIAS_DESIGN = REPOSITORY / "design" / "body_bias.toml"
 LINE_PIXELS = 16
 READ_PIXEL = 7
 STIMULUS = 20e-9
@@ -112,7 +110,8 @@ def check_header(corner, folder, error, design=PIXEL_DESIGN):
 # the divider string of the body_bias cell has false solutions hundreds of volts up, where the
 # resistors' voltage coefficients turn negative, and its reference has a state without current that
 # only the start-up pulse leaves. gmin stepping on the line lands on both, so every DC bench first
-# wakes its own circuit from power-down in a transient and sets the cell's named nets to where it ends
+# wakes its own circuit from power-down in a transient and sets every node to where it ends. Node names
+# are not relied on, because a netlist extracted from a patched layout names none of the cell's nets
 WAKE_EDGE = 5e-6
 WAKE_LENGTH = 60e-6
 WAKE_STEP = 0.2e-6
@@ -123,23 +122,6 @@ WAKE_LIMIT = 0.5
 # The step limit is given, because ngspice otherwise limits the step to a fiftieth of the kept time
 WAKE_KEPT = 1e-6
 POWER_DOWN = re.compile(r"^vpd PD 0 0$", re.MULTILINE)
-FLAT_NET = re.compile(r"\bxbias_([A-Za-z0-9_]+)(?=[\s)]|$)", re.MULTILINE)
-
-
-def cell_nets(netlist_text, error, design=BODY_BIAS_DESIGN):
-    """ngspice names of the named nets of the line's body_bias cell, flat when extracted, nested in the schematic."""
-    flat = sorted({name.lower() for name in FLAT_NET.findall(netlist_text) if not name.lower().startswith("net_")})
-    if flat:
-        return [f"xdut.xbias_{name}" for name in flat]
-    if re.search(r"^\s*xbias\s", netlist_text, re.MULTILINE | re.IGNORECASE):
-        try:
-            cell = body_bias_file.load(design)
-        except DesignError as problem:
-            raise error(str(problem)) from None
-        return [f"xdut.xbias.{name.lower()}" for name in body_bias_file.internal_nets(cell)]
-    raise error("the line netlist has no body_bias cell xbias")
-
-
 def wake_end(circuit, folder, error, setting=()):
     """Every node voltage at the end of a wake-up transient of circuit, which must wake itself (a source
     with a falling edge at WAKE_EDGE), after the control lines of setting."""
@@ -183,7 +165,6 @@ def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
     if not 0 < below < WAKE_LIMIT:
         raise error(f"after the wake-up VBI sits {1e3 * below:.1f} mV below the replica base, outside 0 to "
                     f"{1e3 * WAKE_LIMIT:g} mV, so the cell did not start")
-    cell_nets(path.read_text(errors="replace"), error)
     return values
 
 
