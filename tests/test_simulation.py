@@ -104,3 +104,18 @@ def test_wake_end_of_a_broken_deck_fails(tmp_path):
     from donor_lattice import benches
     with pytest.raises(RuntimeError, match="wake-up before the operating point|holds no node voltage"):
         benches.wake_end("broken\nr1 in\n", tmp_path, RuntimeError)
+
+
+@pytest.mark.parametrize("deck", ["vrow ROW_GATE 0 0\nvrow2 X 0 0\n"])
+def test_woken_source_falls_after_the_edge(deck):
+    from donor_lattice import benches
+    text = benches.woken(deck, "vrow", "ROW_GATE", 3.3, RuntimeError)
+    assert text.splitlines()[0] == "vrow ROW_GATE 0 pwl(0 3.3 5e-06 3.3 5.01e-06 0)"
+    assert text.splitlines()[1] == "vrow2 X 0 0"
+
+
+@pytest.mark.parametrize("deck", ["vrow ROW_GATE 0 1\n", "vrow ROW_GATE 0 0\nvrow ROW_GATE 0 0\n", ""])
+def test_woken_without_exactly_one_held_source_fails(deck):
+    from donor_lattice import benches
+    with pytest.raises(RuntimeError, match="exactly once"):
+        benches.woken(deck, "vrow", "ROW_GATE", 3.3, RuntimeError)

@@ -121,7 +121,19 @@ WAKE_LIMIT = 0.5
 # 60 us, and signoff's parallel benches then ran out of memory (profile killed with -9 at two corners).
 # The step limit is given, because ngspice otherwise limits the step to a fiftieth of the kept time
 WAKE_KEPT = 1e-6
-POWER_DOWN = re.compile(r"^vpd PD 0 0$", re.MULTILINE)
+
+
+def woken(circuit, source, net, vdd, error):
+    """circuit with the line 'source net 0 0' replaced by a source that holds net at vdd until WAKE_EDGE
+    and then falls, the line appearing exactly once."""
+    held = re.compile(rf"^{re.escape(source)} {re.escape(net)} 0 0$", re.MULTILINE)
+    if len(held.findall(circuit)) != 1:
+        raise error(f"the deck must hold {net} with '{source} {net} 0 0' exactly once")
+    level = vdd if isinstance(vdd, str) else number(vdd)
+    edge = f"pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)"
+    return held.sub(f"{source} {net} 0 {edge}", circuit)
+
+
 def wake_end(circuit, folder, error, setting=()):
     """Every node voltage at the end of a wake-up transient of circuit, which must wake itself (a source
     with a falling edge at WAKE_EDGE), after the control lines of setting."""
@@ -153,11 +165,7 @@ def wake_nodes(circuit, netlist, vdd, folder, error, setting=()):
     path = Path(netlist)
     if not path.is_file():
         raise error(f"{path}: line netlist not found")
-    if len(POWER_DOWN.findall(circuit)) != 1:
-        raise error("the deck must hold PD with 'vpd PD 0 0' exactly once")
-    level = vdd if isinstance(vdd, str) else number(vdd)
-    wake = POWER_DOWN.sub(f"vpd PD 0 pwl(0 {level} {number(WAKE_EDGE)} {level} {number(WAKE_EDGE + 10e-9)} 0)", circuit)
-    values = wake_end(wake, folder, error, setting)
+    values = wake_end(woken(circuit, "vpd", "PD", vdd, error), folder, error, setting)
     for net in ("xdut.vbi", "iref"):
         if net not in values or not math.isfinite(values[net]):
             raise error(f"the wake-up wrote no {net}")

@@ -562,19 +562,13 @@ def point_deck(header, netlist, replica, inputs, vdd, row_gate=0.0, body=None):
 
 # the active points start from every node of a wake-up of their own deck: without it gmin stepping left
 # alpha at -15.5 at tt on the cell with its pin columns (design review N1)
-ROW_GATE_SOURCE = re.compile(r"^vrow ROW_GATE 0 0$", re.MULTILINE)
-
-
 def point(header, netlist, replica, inputs, vdd, folder, row_gate=0.0, body=None):
     measures = {"vbi": "v(vbi)", "minimum": "v(xdut.min)", "supply": "i(vvdd)"}
     if body is not None:
         measures["force"] = "i(vforce)"
     deck = point_deck(header, netlist, replica, inputs, vdd, row_gate, body)
     if row_gate == 0.0 and body is None:
-        level = benches.number(vdd)
-        edge = benches.WAKE_EDGE
-        wake = ROW_GATE_SOURCE.sub(f"vrow ROW_GATE 0 pwl(0 {level} {benches.number(edge)} {level} "
-                                   f"{benches.number(edge + 10e-9)} 0)", deck)
+        wake = benches.woken(deck, "vrow", "ROW_GATE", vdd, BodyBiasError)
         values = benches.wake_end(wake, Path(folder) / "wake", BodyBiasError)
         deck = deck.rstrip() + "\n" + benches.nodeset_line(values) + "\n"
     try:

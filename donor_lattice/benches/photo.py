@@ -532,9 +532,7 @@ def check(netlist, corner_name, folder, window=WINDOW):
 def dark(netlist, corner_name, folder, window=WINDOW):
     """The dark line at the tool's biases of the corner, with the lit column's current read a second way."""
     netlist, folder, corner, header = check_setup(netlist, corner_name, folder)
-    values = window_row(corner.name, [f"vg_{tag(target)}_v" for target in TARGETS], window)
-    gates = {target: values[f"vg_{tag(target)}_v"] for target in TARGETS}
-    currents, again = dark_run(folder, corner.name, header, netlist, gates)
+    currents, again = dark_run(folder, corner.name, header, netlist, start_gates(corner.name, window))
     result = dark_figures(currents)
     result["points_solved_again"] = again
     printed = printed_dark((folder / f"{DARK_NAME}.log").read_text(errors="replace"))
