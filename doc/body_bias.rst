@@ -46,7 +46,7 @@ Every transistor is a 5 V device of the kit (nfet_g5v0d10v5 and pfet_g5v0d10v5),
 Reference and sequencing
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-ENABLE is ROW_GATE inverted. A constant-gm reference of twelve resistor units sets a unit current of about 60 nA at 27 C (n Vt ln 4 over 744 kOhm), which grows with absolute temperature. A start-up branch pulls the mirror gate down for a few microseconds after ROW_GATE falls, until the reference's nfet gate NB has risen. Every tail and current source of the cell is a copy of the unit current, so the whole cell is off while ROW_GATE is high. DISCHARGE is ROW_GATE and not SLOW, where SLOW falls slowly through a 0.42/20 um nfet into two 10/10 um gate capacitors, as in the line's former generator.
+ENABLE is ROW_GATE inverted. A constant-gm reference of twelve resistor units sets a unit current of about 60 nA at 27 C (n Vt ln 4 over 744 kOhm), which grows with absolute temperature. A start-up branch pulls the mirror gate down for a few microseconds after ROW_GATE falls, until the reference's nfet gate NB has risen. The pulse is timed by LATE, which charges from VDD33 through two 0.42/20 um pfets gated by ROW_GATE, so it comes only on a falling edge of ROW_GATE. ROW_GATE (PD or ROW_B on the line) must be high while VDD33 rises and fall only once the supply has settled, because a supply that rises slowly with ROW_GATE low lets LATE follow VDD33. The reference then stays without current, and VBI stays wrong, until ROW_GATE next falls. Every tail and current source of the cell is a copy of the unit current, so the whole cell is off while ROW_GATE is high. DISCHARGE is ROW_GATE and not SLOW, where SLOW falls slowly through a 0.42/20 um nfet into two 10/10 um gate capacitors, as in the line's former generator.
 
 Minimum of the isolated bases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, the runs of the body_bias cell added B6 and B7, and the line with the cell added N1, N2 and W1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
+The plan of the retina line was read against the requirement before design work started, and a second reading added three cases (S1 to S3). The sizing work added T1 and T2, a later reading of the line's mode changes added L1 to L5, the runs of the body-bias generator added G1 to G3, the profile bench added P1, the photo bench added D1 to D3, the review of the decade and wake-up plan added C1 to C4, the review of the compensated body line added B1 to B5, the runs of the body_bias cell added B6 and B7, and the line with the cell added N1, N2, W1 and U1. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet names that part and stays open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the retina line was read against the requirement before design work 
      - With PD high but ROW_B and one SEL_B asserted, the selected pixel keeps its emitters at 3.3 V through the switches and the readout buses. Its lit isolated phototransistor alone draws 154 nA (tt, -40 C) to 426 nA (ss, 85 C), and with every select asserted the line draws 5 to 14 uA.
      - high
      - The line gates the row switches with ROW_B or PD in thick-oxide logic from VDD33, so every emitter floats in power-down.
-     - The power-down bench (``benches/powerdown.sp``) on the extracted line, with PD high and ROW_B and every select asserted, gives 20.02 to 23.86 nA at the nine corners against the 100 nA row, 20 nA of it the replica's reference current, and ISO and SMO together carry 37 pA at tt, 85 C, so every emitter floats (``doc/line.rst``). The wake-up bench with column 7 selected throughout is still open (``retina_line:spec:settle*``).
+     - The power-down bench (``benches/powerdown.sp``) on the extracted line, with PD high and ROW_B and every select asserted, gives 20.02 to 23.86 nA at the nine corners against the 100 nA row, 20 nA of it the replica's reference current, and ISO and SMO together carry 37 pA at tt, 85 C, so every emitter floats (``doc/line.rst``). The wake-up bench with column 7 selected throughout is still open (``retina_line:spec:settle*``), and the extracted line already misses the settle row at ss and -40 C at either published bias.
    * - R2
      - With the link body on a fixed bias 300 mV below the lit base, a 300/8 link reaches a ratio of only 0.10 (ss, -40 C) to 0.27 (ff, 85 C) at VG = 3.3 V. A bias fixed for 85 C forward-biases the p-well into the bases by up to 0.57 V at -40 C.
      - high
@@ -31,7 +31,7 @@ The plan of the retina line was read against the requirement before design work 
      - The body line of fifteen 300/8 links holds 40 to 50 pF and needs about 73 pC at every wake-up. If the emitter rail comes up first, the rising body line pushes 0.5 to 1 pC into each base and turns its emitter junction off, and settling took 0.4 to 0.75 ms.
      - high
      - A body-bias generator inside the line drives VBI from a loaded replica base (L1 replaced the plan to raise VBI ahead of the emitter rail), settling counts from the first enable edge, and the wake-up bench drives VG through its stated source impedance.
-     - The bodybias bench on the extracted line: at VG = 3.3 V VBI follows the bases as they charge, and at VG = 0 it reaches them 2 to 3 us after the bases have charged, so a smaller push remains there (G1). VBI settles to 1% in 9.0 to 16.0 us and pixel 7's base in 13.0 to 24.9 us (``doc/line.rst``). Open for the wake-up bench and model_settle (``unbuilt:bench:wakeup``).
+     - The bodybias bench on the extracted line: at VG = 3.3 V VBI follows the bases as they charge, and at VG = 0 it reaches them 2 to 3 us after the bases have charged, so a smaller push remains there (G1). VBI settles to 1% in 9.0 to 16.0 us and pixel 7's base in 13.0 to 24.9 us (``doc/line.rst``). Open for the wake-up bench and model_settle (``unbuilt:bench:wakeup``). The extracted line already misses the settle row at ss and -40 C, and model_settle at tt and at ss and -40 C.
    * - R5
      - ngspice's default gmin of 1e-12 S puts about 44 pA on a base of fifteen W3p40L3p40 at 2.9 V, against 0.07 pA of real dark current, and moves the 0.3 ratio at 2 nA by about 9%.
      - medium
@@ -51,7 +51,7 @@ The plan of the retina line was read against the requirement before design work 
      - At the set-point biases the inverted link channel loads every base. A 250/8 link shows 4.6 pF of common-mode capacitance at VG = 3.2 V, and a base loaded by a 1000/8 link settled to 1% in 141 to 144 us against 3.2 us unloaded.
      - high
      - Gate area is a settling constraint of the sizing solve, with the capacitance taken from the kit model at the set point.
-     - The solve keeps the predicted settling of a bare line at or below 75 us, which led to a link of L = 1 um. The prediction is 45 to 64 us, and bare lines in ngspice agree within 2.5% at three corners (``doc/sizing.rst``). Open for the wake-up bench on the extracted line (``retina_line:spec:model_settle*``).
+     - The solve keeps the predicted settling of a bare line at or below 75 us, which led to a link of L = 1 um. The prediction is 45 to 64 us, and bare lines in ngspice agree within 2.5% at three corners (``doc/sizing.rst``). Open for the wake-up bench on the extracted line (``retina_line:spec:model_settle*``). The extracted line already settles far later than the tool's bare-line figure at tt and at ss and -40 C, so it misses model_settle there.
    * - R9
      - The read pixel draws from ISO and SMO held at 3.3 V while the rest of the line is fed through the power-down switch. In the fpn bench 0.66 mV of switch drop shifts its difference output by -2.6% (27 C) to -3.0% (85 C) of the edge response.
      - medium
@@ -66,12 +66,12 @@ The plan of the retina line was read against the requirement before design work 
      - A pixel that was dark in the last burst has its smoothing base about 0.25 V above the lit level. After a 20 us power-down and with the pixel newly lit at 20 nA, only the photocurrent can lower the base, and removing about 3.3 pC takes about 160 us against the 100 us limit. A bench that starts from the fully discharged power-down state passes anyway.
      - high
      - Fixed in the pixel. An nfet_g5v0d10v5 of 0.42/2 um from PS to VSS, gated by PD, discharges the smoothing base in power-down. Its length keeps its off-state leakage low. An ngspice operating point at tt of a bare stack of fifteen W3p40L3p40 with this switch on its base, run for this row and not committed, gave 0.12 pA of dark emitter current at 27 C (0.07 pA without the switch) and 135 pA at 85 C (130 pA without it).
-     - The spec row settle_dark_burst in ``signoff/retina_line.toml`` holds the dark-burst case, open under ``retina_line:spec:settle*`` until the wake-up bench exists. The dark-base test of R5 covers the switch's leakage at 27 C.
+     - The spec row settle_dark_burst in ``signoff/retina_line.toml`` holds the dark-burst case, open under ``retina_line:spec:settle*`` until the wake-up bench exists. The extracted line already misses the settle row at ss and -40 C without a dark burst. The dark-base test of R5 covers the switch's leakage at 27 C.
    * - S3
      - The wake-up bench and the tool's settling prediction name no gate bias. At the 0.3 set-point the 1% band is 1.6 times tighter, while at 0.6 the lit base has less than half the current, so a bench can pick a bias that passes while the other misses 100 us.
      - medium
      - The wake-up bench must run at the published 0.3 and 0.6 gate biases and report the slower settling, and the tool must publish a prediction for each, with the larger error taken for model_settle.
-     - Open. The rule is in the pending rows ``retina_line:spec:settle*`` and ``retina_line:spec:model_settle*``.
+     - Open. The rule is in the pending rows ``retina_line:spec:settle*`` and ``retina_line:spec:model_settle*``. The extracted line already misses settle at ss and -40 C at both published biases, and model_settle at tt and at ss and -40 C.
    * - T1
      - A DC sweep of the bare line at tt fails gmin and source stepping below about 3.22 V of gate bias with ngspice's default Sparse 1.3 solver. The transient operating point that ngspice falls back on reports success, and the sweep goes on with emitter currents of several microamperes and of either sign.
      - high
@@ -96,7 +96,7 @@ The plan of the retina line was read against the requirement before design work 
      - The base discharge holds every link in strong inversion through power-down, so the gate line takes 0.86 to 1.1 nC at every wake-up of the plan's link and still sinks about 70 nA at 100 us. Through a 100 kOhm bias source VG sits about 7 mV high, which moves the 0.3 ratio by about 9%.
      - medium
      - The datasheet states VG's source impedance from that tail current, and the wake-up bench drives VG through exactly that impedance at every corner.
-     - Open. The wake-up bench and model_settle (``unbuilt:bench:wakeup``).
+     - Open. The wake-up bench and model_settle (``unbuilt:bench:wakeup``). The extracted line already misses model_settle at tt and at ss and -40 C with a stiff VG.
    * - L4
      - With ROW_B high and PD low every emitter floats while VBI stays driven. At ff, 85 C the lit base falls under its photocurrent, and VBI ends 0.38 V above it, with the whole 20 nA flowing through the link junctions. In a tile this is the normal state of every row but one.
      - medium
@@ -111,7 +111,7 @@ The plan of the retina line was read against the requirement before design work 
      - At wake-up with VG = 0 the links are off, the bases charge through their emitter junctions in about 0.6 us, and VBI, slewing at the follower's 16 uA into about 25 pF, reached its level 3 to 5 us later. The rising body then pushed the bases up through the links' junctions, by about 0.3 V for pixel 7, and the lit bases came back only with their photocurrent. VBI followed its replica down and settled in 16.6 to 25.0 us, with an excess of 0.115 to 0.182 V.
      - medium
      - A boost, a 4/0.5 um nfet follower of the replica base switched by ROW_GATE, lifts VBI to about 1.3 V while the bases charge and stops a threshold below them. The follower does the last 1.3 V in 2 to 3 us, VBI settles in 9.0 to 16.0 us, and the excess fell to 0.034 to 0.109 V. A smaller push remains. A follower with three times the tail current cut the excess at ss, -40 C from 0.180 to 0.115 V in one trial without the boost, at 40 uA more supply current, and was not kept. A follower that slews with the bases needs about 150 uA of pull-up while they charge, and a class-AB output stage for it was not designed.
-     - The bodybias bench at every corner, and the wake-up bench (open, ``unbuilt:bench:wakeup``), which must show whether the remaining push costs the settle row.
+     - The bodybias bench at every corner, and the wake-up bench (open, ``unbuilt:bench:wakeup``), which must show whether the remaining push costs the settle row. The extracted line already misses that row at ss and -40 C, and the push's share of the delay has not been measured.
    * - G2
      - Magic's extraction gives the replica's dummy link, whose source and drain are both IREF, 193.7 um2 of junction on IREF against the 129.1 um2 that its stripes hold and that PS7 gets. The replica is pushed further than the pixels at VG = 0 (G1), so the extracted line overstates the excess. The last link, with both ends on PS15, is treated the same way.
      - low
@@ -212,3 +212,8 @@ The plan of the retina line was read against the requirement before design work 
      - medium
      - None yet. Wider spacing or shields between the tracks, and the cell's input runs kept short, would cut both. The DC rows do not see it.
      - ``doc/line.rst``, "Isolated-base wiring", and the flash bench.
+   * - U1
+     - A slow VDD33 ramp with PD and ROW_B low can leave the cell's reference off, because its start pulse needs a falling ROW_GATE.
+     - medium
+     - PD or ROW_B held high while VDD33 rises (``doc/line.rst``).
+     - None. No bench ramps the supply.

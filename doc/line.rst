@@ -53,6 +53,8 @@ The netlist names the buses bit by bit (``SEL_B7`` for SEL_B[7]), in the order o
 
 VE_SENSE is valid only while PD is low. In power-down VE floats, so the readout needs a fixed reference then, and it must slew back to VE_SENSE at wake-up. While the line is active every emitter sees a node at the potential of VE. The readout holds ISO and SMO at VE_SENSE rather than at VDD33, because otherwise the read pixel would sit above its neighbours by the drop of the power-down switch (design review R9).
 
+PD or ROW_B must be high while VDD33 rises and fall only once the supply has settled, because the reference of the body_bias cell starts only on a falling edge of ROW_GATE. A supply that rises slowly with PD and ROW_B both low leaves the reference without current, and the body line and the ratio stay wrong until ROW_GATE next falls (design review U1).
+
 Circuit
 -------
 

@@ -625,7 +625,7 @@ This follows the paper's equation (8), with the capacitance and current taken as
      - 59.0
      - 58.8
 
-The bare-line figures come from ``python -m donor_lattice.sizing.bareline wakeup design/pixel.toml --offset 0.05 --gate G`` at the tool's gate bias from the solve's ``design/window.csv`` of that time, run for 1 ms at the 0.3 point and 250 us at the 0.6 point. Runs of 2 ms at the same points stopped between 0.29 and 1.8 ms with "timestep too small" on the gate or body source, so the shorter runs were used. Their last 10% was flat to 0.1%. The two agree within 2.5%, well inside the 25% that the model_settle row allows on the extracted line, but the bare line starts from ideal VG and VBI, as the tool does, so this comparison does not test the body-line and gate-line terms.
+The bare-line figures come from ``python -m donor_lattice.sizing.bareline wakeup design/pixel.toml --offset 0.05 --gate G`` at the tool's gate bias from the solve's ``design/window.csv`` of that time, run for 1 ms at the 0.3 point and 250 us at the 0.6 point. Runs of 2 ms at the same points stopped between 0.29 and 1.8 ms with "timestep too small" on the gate or body source, so the shorter runs were used. Their last 10% was flat to 0.1%. On the bare line the two agree within 2.5%. The bare line starts from ideal VG and VBI, as the tool does, so this comparison does not test the body-line and gate-line terms. The extracted line settles far later than the tool's figure at tt and at ss and -40 C, and misses the model_settle row there.
 
 Body-bias generator
 -------------------
